@@ -1,0 +1,124 @@
+# negres: the cross-coupled pair with its envelope detector, V-to-I and constant-gm bias
+
+namespace eval riot::negres {
+    variable pi [expr {acos(-1)}]
+    variable pins {LA LB IT0 IT1 IT2 VDD VSS}
+}
+
+# Fundamental of tanh(x cos t) against cos t, over one period.
+proc riot::negres::a1 {x} {
+    variable pi
+    set steps 256
+    set sum 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set t [expr {2 * $pi * ($i + 0.5) / $steps}]
+        set sum [expr {$sum + tanh($x * cos($t)) * cos($t)}]
+    }
+    return [expr {2.0 * $sum / $steps}]
+}
+
+# ln I0(z), modified Bessel function of order 0, without overflow.
+proc riot::negres::ln_bessel0 {z} {
+    variable pi
+    set steps 256
+    set sum 0.0
+    for {set i 0} {$i < $steps} {incr i} {
+        set t [expr {$pi * ($i + 0.5) / $steps}]
+        set sum [expr {$sum + exp($z * (cos($t) - 1.0))}]
+    }
+    return [expr {$z + log($sum / $steps)}]
+}
+
+# Drop of the held node P: the clamp sets the top of X, the follower holds its bottom,
+# and each loses n UT ln I0(a / n UT) to the exponential law.
+proc riot::negres::detector_drop {vdiff attenuation nut} {
+    set amplitude [expr {$attenuation * $vdiff / 2.0}]
+    return [expr {2.0 * $nut * [ln_bessel0 [expr {$amplitude / $nut}]]}]
+}
+
+# V-to-I current: Ik Rv = Q0 + drop - nUT ln(Ik / Ik0), solved on a log scale.
+proc riot::negres::vtoi {drop q0 rv nut} {
+    set ik0 [expr {$q0 / $rv}]
+    set low [expr {log($ik0 * 1e-3)}]
+    set high [expr {log(($q0 + $drop + 1.0) / $rv)}]
+    for {set i 0} {$i < 80} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set current [expr {exp($middle)}]
+        set error [expr {$current * $rv - $q0 - $drop + $nut * log($current / $ik0)}]
+        if {$error > 0} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {exp(0.5 * ($low + $high))}]
+}
+
+# Tail current of the law at one differential peak.
+proc riot::negres::tail {model vdiff} {
+    dict with model {
+        set drop [detector_drop $vdiff $attenuation $nut_detector]
+        return [expr {$weight * $gain * [vtoi $drop $q0 $rv $nut_vtoi]}]
+    }
+}
+
+# |Rin| from the in-phase fundamental of the pair's port current.
+proc riot::negres::rin {model vdiff} {
+    dict with model {}
+    set current [tail $model $vdiff]
+    set x [expr {$vdiff / 2.0 / $nut_pair}]
+    set conductance [expr {[a1 $x] * $current / (2.0 * $vdiff) - $gds_id_pair * $current / 4.0}]
+    if {$conductance <= 0} {
+        return Inf
+    }
+    return [expr {1.0 / $conductance}]
+}
+
+proc riot::negres::sweep {first last points} {
+    set values {}
+    for {set i 0} {$i < $points} {incr i} {
+        lappend values [expr {$first * pow($last / $first, double($i) / ($points - 1))}]
+    }
+    return $values
+}
+
+# Smallest and largest |Rin| over the amplitudes, with the amplitude of each.
+proc riot::negres::extremes {model amplitudes} {
+    set least {Inf 0}
+    set most {0 0}
+    foreach vdiff $amplitudes {
+        set value [rin $model $vdiff]
+        if {$value < [lindex $least 0]} {
+            set least [list $value $vdiff]
+        }
+        if {$value > [lindex $most 0]} {
+            set most [list $value $vdiff]
+        }
+    }
+    return [list $least $most]
+}
+
+proc riot::negres::worst_ratio {model amplitudes} {
+    lassign [extremes $model $amplitudes] least most
+    return [expr {[lindex $most 0] / [lindex $least 0]}]
+}
+
+# Chooses Q0 for the flattest |Rin| over the swing, then Rv for its centre.
+# |Rin| scales with Rv at a fixed Q0, so the shape is fitted first.
+proc riot::negres::fit {model amplitudes centre} {
+    set best {}
+    foreach q0 [sweep 0.02 0.4 40] {
+        dict set model q0 $q0
+        set ratio [worst_ratio $model $amplitudes]
+        if {$best eq "" || $ratio < [lindex $best 1]} {
+            set best [list $q0 $ratio]
+        }
+    }
+    dict set model q0 [lindex $best 0]
+    for {set i 0} {$i < 3} {incr i} {
+        lassign [extremes $model $amplitudes] least most
+        set middle [expr {sqrt([lindex $least 0] * [lindex $most 0])}]
+        dict set model rv [expr {[dict get $model rv] * $centre / $middle}]
+    }
+    return $model
+}

@@ -1,0 +1,87 @@
+# What Riot prints about a sizing, and reading the sizes back
+
+namespace eval riot::report {}
+
+proc riot::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return 2
+    }
+    return $count
+}
+
+proc riot::report::read_sizes {path} {
+    set text [riot::read_file $path]
+    set child [interp create -safe]
+    try {
+        $child eval $text
+        set sizes [$child eval {set sizes}]
+    } on error {message} {
+        riot::fail "garbled sizes $path: $message"
+    } finally {
+        interp delete $child
+    }
+    foreach key {devices rv_segments rb_segments rwidth segment caps spec} {
+        if {![dict exists $sizes $key]} {
+            riot::fail "sizes $path have no '$key'"
+        }
+    }
+    return $sizes
+}
+
+# The law's |Rin| over the swing, its extremes, and the margins at the corner factors.
+proc riot::report::rin_summary {model amplitudes bench factors window} {
+    lassign $window low high
+    set lines {}
+    foreach vdiff $bench {
+        lappend lines [format "  |Rin| at vdiff %5.3f V: %6.1f kOhm" $vdiff [expr {[riot::negres::rin $model $vdiff] / 1e3}]]
+    }
+    lassign [riot::negres::extremes $model $amplitudes] least most
+    lappend lines [format "  worst ratio over %.2f..%.2f V: %.3f (%.1f kOhm at %.3f V, %.1f kOhm at %.3f V)" \
+        [lindex $amplitudes 0] [lindex $amplitudes end] [expr {[lindex $most 0] / [lindex $least 0]}] \
+        [expr {[lindex $least 0] / 1e3}] [lindex $least 1] [expr {[lindex $most 0] / 1e3}] [lindex $most 1]]
+    foreach factor $factors {
+        set smallest [expr {[lindex $least 0] * $factor}]
+        set largest [expr {[lindex $most 0] * $factor}]
+        lappend lines [format "  corner factor %.2f: %.1f..%.1f kOhm, margin %+.1f kOhm to %g and %+.1f kOhm to %g" \
+            $factor [expr {$smallest / 1e3}] [expr {$largest / 1e3}] [expr {($smallest - $low) / 1e3}] [expr {$low / 1e3}] \
+            [expr {($high - $largest) / 1e3}] [expr {$high / 1e3}]]
+    }
+    return $lines
+}
+
+proc riot::report::negres {sizes} {
+    set spec [dict get $sizes spec]
+    set model [dict get $sizes model]
+    set rin [dict get $spec rin]
+    set lines [list "negres: predicted at [dict get $spec tables corner], [dict get $spec tables temp] C, every I_T switch on"]
+    lappend lines {*}[rin_summary $model [dict get $sizes amplitudes] [dict get $rin bench] [dict get $rin factors] \
+        [list [dict get $rin min] [dict get $rin max]]]
+
+    # no oscillation without drive: |Rin| stays above the tank's own resistance
+    set least Inf
+    foreach vdiff [riot::negres::sweep 0.001 2.2 40] {
+        set least [expr {min($least, [riot::negres::rin $model $vdiff])}]
+    }
+    lappend lines [format "  smallest |Rin| over 1 mV..2.2 V: %.1f kOhm (floor %.0f kOhm)" [expr {$least / 1e3}] \
+        [expr {[dict get $rin floor] / 1e3}]]
+    if {$least <= [dict get $rin floor]} {
+        riot::fail "impossible target: |Rin| falls to [riot::eng $least] Ohm, under the floor"
+    }
+
+    lappend lines [format "  law: Q0 %.1f mV, Rv %.1f kOhm (%d segments), Ik0 %.1f nA, I0 %.3f uA, I_T(2.0 V) %.2f uA" \
+        [expr {[dict get $model q0] * 1e3}] [expr {[dict get $model rv] / 1e3}] [dict get $sizes rv_segments] \
+        [expr {[dict get $sizes ik0] * 1e9}] [expr {[riot::negres::tail $model 0.0] * 1e6}] \
+        [expr {[riot::negres::tail $model 2.0] * 1e6}]]
+    lappend lines [format "  bias: Ib %.0f nA, Rb %.1f kOhm (%d segments), stack %.1f nA (MRS W %.2f um), hold pull-up %.1f nA, bleed %.1f nA" \
+        [expr {[dict get $sizes ib] * 1e9}] [expr {[dict get $sizes rb] / 1e3}] [dict get $sizes rb_segments] \
+        [expr {[dict get $sizes ist] * 1e9}] [dict get $sizes stack_width] [expr {[dict get $sizes idis] * 1e9}] \
+        [expr {[dict get $sizes ibleed] * 1e9}]]
+
+    # supply at a 1.8 V LA peak (vdiff 2.0 V), per branch
+    set tail [riot::negres::tail $model 2.0]
+    set vtoi [expr {$tail / [dict get $model gain]}]
+    set bias [expr {2 * [dict get $sizes ib] + [dict get $sizes ist] + [dict get $sizes idis] + 2 * [dict get $sizes ibleed]}]
+    lappend lines [format "  supply at a 1.8 V LA peak: tail %.2f uA, V-to-I and mirror %.2f uA, bias and detector %.2f uA, total %.2f uA" \
+        [expr {$tail * 1e6}] [expr {2 * $vtoi * 1e6}] [expr {$bias * 1e6}] [expr {($tail + 2 * $vtoi + $bias) * 1e6}]]
+    return [join $lines \n]
+}

@@ -1,0 +1,253 @@
+# Sizing of negres from the specification and the tables
+
+namespace eval riot::size {}
+
+proc riot::size::read_spec {path} {
+    set text [riot::read_file $path]
+    set child [interp create -safe]
+    try {
+        $child eval $text
+        set spec [$child eval {set spec}]
+    } on error {message} {
+        riot::fail "garbled specification $path: $message"
+    } finally {
+        interp delete $child
+    }
+    foreach key {kit frequency vdc tables rin pair tail vtoi detector bias resistor} {
+        if {![dict exists $spec $key]} {
+            riot::fail "specification $path has no '$key'"
+        }
+    }
+    return $spec
+}
+
+# A parameter of one section of the kit's corner library, such as rsh_rppd in res_typ.
+proc riot::size::kit_parameter {kitdir file section name} {
+    set text [riot::read_file [file join $kitdir libs.tech ngspice models $file]]
+    set inside 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase "^\\.LIB\\s+$section\\s*$" [string trim $line]]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\.ENDL} [string trim $line]]} {
+            break
+        } elseif {$inside && [regexp "\\.param\\s+$name\\s*=\\s*(\\S+)" $line -> value]} {
+            return [riot::number $value "$name in $file"]
+        }
+    }
+    riot::fail "no $name in section $section of $file"
+}
+
+proc riot::size::check_range {what value low high} {
+    if {$value < $low || $value > $high} {
+        riot::fail "impossible target: $what = [riot::eng $value] is outside [riot::eng $low] .. [riot::eng $high]"
+    }
+}
+
+proc riot::size::negres {spec tabledir} {
+    set kitdir [riot::kit_dir [dict get $spec kit]]
+    set corner [dict get $spec tables corner]
+    set temp [dict get $spec tables temp]
+    set nmos [riot::lookup::load [riot::lookup::table_path $tabledir sg13_hv_nmos $corner $temp]]
+    set pmos [riot::lookup::load [riot::lookup::table_path $tabledir sg13_hv_pmos $corner $temp]]
+    set rsh [kit_parameter $kitdir cornerRES.lib res_typ rsh_rppd]
+    set carea [expr {[kit_parameter $kitdir cornerCAP.lib cap_typ cap_carea] * 1e12}]
+
+    set rin [dict get $spec rin]
+    set centre [dict get $rin centre]
+    check_range "rin centre" $centre [dict get $rin floor] 10e6
+    if {$centre < [dict get $rin min] || $centre > [dict get $rin max]} {
+        riot::fail "impossible target: rin centre [riot::eng $centre] is outside its window"
+    }
+    set amplitudes [riot::negres::sweep {*}[dict get $rin sweep]]
+    set amplitudes [lsort -real -unique [concat $amplitudes [dict get $rin bench]]]
+
+    # bias: VSG(Ib, 2 units) - VSG(Ib, 2 ratio units) = Ib Rb, pMOS in its own well
+    set bias [dict get $spec bias]
+    set ib [dict get $bias current]
+    check_range "bias current" $ib 20e-9 5e-6
+    set unit [dict get $bias unit_width]
+    set blength [dict get $bias length]
+    set ratio [dict get $bias ratio]
+    set vgs_one [dict get [riot::lookup::by_density $pmos $blength 0.5 [expr {$ib / (2 * $unit)}]] vgs]
+    set vgs_many [dict get [riot::lookup::by_density $pmos $blength 0.5 [expr {$ib / (2 * $unit * $ratio)}]] vgs]
+    set rb_target [expr {($vgs_one - $vgs_many) / $ib}]
+    set resistor [dict get $spec resistor]
+    set rwidth [dict get $resistor width]
+    set segment [dict get $resistor segment]
+    set rsegment [expr {$rsh * $segment / ($rwidth + 0.006) + [dict get $resistor head_ohm]}]
+    set rb_segments [expr {max(1, round($rb_target / $rsegment))}]
+    set rb [expr {$rb_segments * $rsegment}]
+
+    # mirror gate voltages at Ib: nMOS and pMOS diodes of 2 units
+    set vgs_nb [dict get [riot::lookup::by_density $nmos $blength 0.5 [expr {$ib / (2 * $unit)}]] vgs]
+    set vsg_pb [dict get [riot::lookup::by_density $pmos $blength 0.5 [expr {$ib / (2 * $unit)}]] vgs]
+    set detector [dict get $spec detector]
+    # series devices in weak inversion act as one of their summed length
+    lassign [dict get $detector pullup] pullup_w pullup_l pullup_n
+    lassign [dict get $detector bleed] bleed_w bleed_l bleed_n
+    set idis [expr {[dict get [riot::lookup::by_vgs $pmos $pullup_l 0.5 $vsg_pb] id_w] * $pullup_w / $pullup_n}]
+    set ibleed [expr {[dict get [riot::lookup::by_vgs $pmos $bleed_l 1.3 $vsg_pb] id_w] * $bleed_w / $bleed_n}]
+
+    # pair: enough units that gm/ID at I0/2 is near its weak-inversion ceiling
+    set pair [dict get $spec pair]
+    set plength [dict get $pair length]
+    set punit [dict get $pair unit_width]
+    set ceiling [lindex [riot::lookup::falling_branch [lindex [riot::lookup::curves $pmos $plength 0.9] 0]] 0 2]
+    set i0_guess [expr {4 * 0.035 / $centre}]
+    set units 2
+    while {1} {
+        set point [riot::lookup::by_density $pmos $plength 0.9 [expr {$i0_guess / 2 / ($units * $punit)}]]
+        if {[dict get $point gm_id] >= [dict get $pair gm_id_share] * $ceiling} {
+            break
+        }
+        incr units 2
+        if {$units > 64} {
+            riot::fail "impossible target: the pair cannot reach gm/ID [format %.1f [expr {[dict get $pair gm_id_share] * $ceiling}]]"
+        }
+    }
+
+    # detector and V-to-I slopes from the tables
+    lassign [dict get $detector unit] dunit_w dunit_l
+    set follower [riot::lookup::by_density $pmos $dunit_l 0.9 [expr {$idis / 2 / $dunit_w}]]
+    lassign [dict get $detector coupling] cw cl
+    set coupling [expr {$carea * $cw * $cl}]
+    set stray [expr {[dict get $follower cgg_w] * $dunit_w + [dict get $detector stray_ff] * 1e-15}]
+    set model [dict create \
+        attenuation [expr {$coupling / ($coupling + $stray)}] \
+        nut_detector [expr {1.0 / [dict get $follower gm_id]}] \
+        nut_vtoi 0.035 nut_pair [expr {1.0 / [dict get $point gm_id]}] \
+        gds_id_pair [dict get $point gds_id] \
+        gain [dict get $spec tail gain] weight 1.0 q0 0.1 rv 500e3]
+
+    # two passes, so that the V-to-I and pair slopes sit at the fitted currents
+    set vtoi [dict get $spec vtoi]
+    set vunits [dict get $vtoi units]
+    set vunit [dict get $vtoi unit_width]
+    set vlength [dict get $vtoi length]
+    for {set pass 0} {$pass < 2} {incr pass} {
+        set model [riot::negres::fit $model $amplitudes $centre]
+        set ik0 [expr {[dict get $model q0] / [dict get $model rv]}]
+        set at_rest [riot::lookup::by_density $pmos $vlength 0.9 [expr {$ik0 / ($vunits * $vunit)}]]
+        dict set model nut_vtoi [expr {1.0 / [dict get $at_rest gm_id]}]
+        set i0 [riot::negres::tail $model 0.0]
+        set point [riot::lookup::by_density $pmos $plength 0.9 [expr {$i0 / 2 / ($units * $punit)}]]
+        dict set model nut_pair [expr {1.0 / [dict get $point gm_id]}]
+        dict set model gds_id_pair [dict get $point gds_id]
+    }
+
+    # round Rv to whole segments and refit Q0 for it
+    set rv_segments [expr {max(1, round([dict get $model rv] / $rsegment))}]
+    dict set model rv [expr {$rv_segments * $rsegment}]
+    set best {}
+    foreach q0 [riot::negres::sweep 0.02 0.4 80] {
+        dict set model q0 $q0
+        lassign [riot::negres::extremes $model $amplitudes] least most
+        set score [expr {abs(log(sqrt([lindex $least 0] * [lindex $most 0]) / $centre))}]
+        if {$best eq "" || $score < [lindex $best 1]} {
+            set best [list $q0 $score]
+        }
+    }
+    dict set model q0 [lindex $best 0]
+    set ik0 [expr {[dict get $model q0] / [dict get $model rv]}]
+
+    # stack current: Q0 is the sum of the stack's VSG over the detector's, device by device
+    set vsg_vtoi [dict get [riot::lookup::by_density $pmos $vlength 0.9 [expr {$ik0 / ($vunits * $vunit)}]] vgs]
+    set vsg_follower [dict get $follower vgs]
+    set vsg_clamp [dict get [riot::lookup::by_density $pmos $dunit_l 0.9 [expr {$ibleed / $dunit_w}]] vgs]
+    set detector_sum [expr {$vsg_vtoi + $vsg_follower + $vsg_clamp}]
+    set low [expr {log(1e-10)}]
+    set high [expr {log(5e-6)}]
+    for {set i 0} {$i < 60} {incr i} {
+        set middle [expr {0.5 * ($low + $high)}]
+        set vsg [dict get [riot::lookup::by_density $pmos $dunit_l 0.5 [expr {exp($middle) / $dunit_w}]] vgs]
+        if {3 * $vsg - $detector_sum > [dict get $model q0]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set ist [expr {exp(0.5 * ($low + $high))}]
+    set stack_length [dict get $bias stack_length]
+    set density [dict get [riot::lookup::by_vgs $nmos $stack_length 0.9 $vgs_nb] id_w]
+    set stack_width [expr {max(0.3, round($ist / $density / 0.01) * 0.01)}]
+
+    set sizes [dict create \
+        ib $ib rb $rb rb_segments $rb_segments rv [dict get $model rv] rv_segments $rv_segments \
+        rsegment $rsegment segment $segment rwidth $rwidth \
+        pair_units $units ik0 $ik0 q0 [dict get $model q0] ist $ist stack_width $stack_width \
+        idis $idis ibleed $ibleed model $model amplitudes $amplitudes \
+        caps [dict create coupling [dict get $detector coupling] hold [dict get $detector hold]] \
+        spec $spec]
+    dict set sizes devices [devices $spec $sizes]
+    return $sizes
+}
+
+# A chain of equal devices from the supply down to a node, with a common gate.
+proc riot::size::series {name model node gate supply width length count} {
+    set rows {}
+    set source $supply
+    for {set i 1} {$i <= $count} {incr i} {
+        set drain [expr {$i == $count ? $node : "${name}_N$i"}]
+        lappend rows [list ${name}$i $model [list $drain $gate $source $supply] $width $length 1]
+        set source $drain
+    }
+    return $rows
+}
+
+# The cell, one row an instance group: name model {d g s b} width length count.
+proc riot::size::devices {spec sizes} {
+    set pair [dict get $spec pair]
+    set tail [dict get $spec tail]
+    set vtoi [dict get $spec vtoi]
+    set detector [dict get $spec detector]
+    set bias [dict get $spec bias]
+    set p sg13_hv_pmos
+    set n sg13_hv_nmos
+    set pl [dict get $pair length]
+    set pw [dict get $pair unit_width]
+    set half [expr {[dict get $sizes pair_units]}]
+    set tw [dict get $tail unit_width]
+    set tl [dict get $tail length]
+    set per_weight [expr {[dict get $tail gain] * [dict get $tail weights] / [dict get $tail weights]}]
+    lassign [dict get $tail switch] sw sl
+    lassign [dict get $tail inverter] iw il
+    lassign [dict get $detector unit] dw dl
+    lassign [dict get $detector bleed] blw bll bln
+    lassign [dict get $detector pullup] puw pul pun
+    set bw [dict get $bias unit_width]
+    set bl [dict get $bias length]
+    set startup [dict get $bias startup]
+
+    set rows {}
+    lappend rows [list M1 $p {LA LB T T} $pw $pl $half]
+    lappend rows [list M2 $p {LB LA T T} $pw $pl $half]
+    for {set k 0} {$k < [dict get $tail weights]} {incr k} {
+        lappend rows [list MW$k $p [list TW$k PK VDD VDD] $tw $tl $per_weight]
+        lappend rows [list MS$k $p [list T ITN$k TW$k VDD] $sw $sl 1]
+        lappend rows [list MIN$k $n [list ITN$k IT$k VSS VSS] $iw $il 1]
+        lappend rows [list MIP$k $p [list ITN$k IT$k VDD VDD] $iw $il 1]
+    }
+    lappend rows [list MPD $p {PK PK VDD VDD} $tw $tl [dict get $tail weights]]
+    lappend rows [list MN2 $n {PK NK VSS VSS} $tw $tl [dict get $tail weights]]
+    lappend rows [list MN1 $n {NK NK VSS VSS} $tw $tl [dict get $tail weights]]
+    lappend rows [list MV $p {NK P Q Q} [dict get $vtoi unit_width] [dict get $vtoi length] [dict get $vtoi units]]
+    lappend rows [list MCA $p {VSS NR XA VDD} $dw $dl 1]
+    lappend rows [list MCB $p {VSS NR XB VDD} $dw $dl 1]
+    lappend rows [list MFA $p {VSS XA P P} $dw $dl 1]
+    lappend rows [list MFB $p {VSS XB P P} $dw $dl 1]
+    foreach {name node count} [list MBLA XA $bln MBLB XB $bln MPU P $pun] {
+        lappend rows {*}[series $name $p $node PB VDD $blw $bll $count]
+    }
+    lappend rows [list MR1 $p {S1 S1 VDD VDD} $dw $dl 1]
+    lappend rows [list MR2 $p {S2 S2 S1 S1} $dw $dl 1]
+    lappend rows [list MR3 $p {NR NR S2 VDD} $dw $dl 1]
+    lappend rows [list MRS $n {NR NB VSS VSS} [dict get $sizes stack_width] [dict get $bias stack_length] 1]
+    lappend rows [list MB1 $n {NB NB VSS VSS} $bw $bl 2]
+    lappend rows [list MB2 $n {PB NB VSS VSS} $bw $bl 2]
+    lappend rows [list MB3 $p {PB PB VDD VDD} $bw $bl 2]
+    lappend rows [list MB4 $p {NB PB RB RB} $bw $bl [expr {2 * [dict get $bias ratio]}]]
+    lappend rows [list MSU1 $p {SU VDD VDD VDD} {*}[dict get $startup pullup] 1]
+    lappend rows [list MSU2 $n {SU NB VSS VSS} {*}[dict get $startup sense] 1]
+    lappend rows [list MSU3 $n {PB SU NB VSS} {*}[dict get $startup inject] 1]
+    return $rows
+}

@@ -1,0 +1,79 @@
+# Errors, files and the kit
+
+namespace eval riot {
+    variable kits {ihp-sg13g2}
+}
+
+# Every failure goes through here, so the command line can print it and exit 1.
+proc riot::fail {message} {
+    return -code error -errorcode RIOT $message
+}
+
+proc riot::kit_dir {kit} {
+    variable kits
+    if {$kit ni $kits} {
+        fail "unknown kit '$kit' (Riot knows: [join $kits {, }])"
+    }
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set"
+    }
+    set dir [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory [file join $dir libs.tech ngspice models]]} {
+        fail "kit '$kit' has no ngspice models under $dir"
+    }
+    return $dir
+}
+
+proc riot::read_file {path} {
+    if {![file readable $path]} {
+        fail "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Files are written beside their target and renamed, so a failure leaves no half-written file.
+proc riot::write_files {files} {
+    set staged {}
+    try {
+        dict for {path text} $files {
+            file mkdir [file dirname $path]
+            set temporary $path.riot-tmp
+            set channel [open $temporary w]
+            puts -nonewline $channel $text
+            close $channel
+            lappend staged $temporary $path
+        }
+    } on error {message} {
+        foreach {temporary path} $staged {
+            file delete -force $temporary
+        }
+        fail "cannot write output: $message"
+    }
+    foreach {temporary path} $staged {
+        file rename -force $temporary $path
+    }
+}
+
+proc riot::number {value what} {
+    if {![string is double -strict $value]} {
+        fail "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+# SPICE-style engineering value, e.g. 1.04e-4 -> 104u
+proc riot::eng {value} {
+    if {$value == 0} {
+        return 0
+    }
+    foreach {scale suffix} {1e-15 f 1e-12 p 1e-9 n 1e-6 u 1e-3 m 1 {} 1e3 k 1e6 Meg} {
+        set scaled [expr {$value / $scale}]
+        if {abs($scaled) < 1000} {
+            return [format %g $scaled]$suffix
+        }
+    }
+    return [format %g $value]
+}
