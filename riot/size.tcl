@@ -88,19 +88,19 @@ proc riot::size::negres {spec tabledir} {
     set idis [expr {[dict get [riot::lookup::by_vgs $pmos $pullup_l 0.5 $vsg_pb] id_w] * $pullup_w / $pullup_n}]
     set ibleed [expr {[dict get [riot::lookup::by_vgs $pmos $bleed_l 1.3 $vsg_pb] id_w] * $bleed_w / $bleed_n}]
 
-    # pair: enough units that gm/ID at I0/2 is near its weak-inversion ceiling
+    # pair: enough units, in fours for the common-centroid rows, that gm/ID at I0/2 is near its ceiling
     set pair [dict get $spec pair]
     set plength [dict get $pair length]
     set punit [dict get $pair unit_width]
     set ceiling [lindex [riot::lookup::falling_branch [lindex [riot::lookup::curves $pmos $plength 0.9] 0]] 0 2]
     set i0_guess [expr {4 * 0.035 / $centre}]
-    set units 2
+    set units 4
     while {1} {
         set point [riot::lookup::by_density $pmos $plength 0.9 [expr {$i0_guess / 2 / ($units * $punit)}]]
         if {[dict get $point gm_id] >= [dict get $pair gm_id_share] * $ceiling} {
             break
         }
-        incr units 2
+        incr units 4
         if {$units > 64} {
             riot::fail "impossible target: the pair cannot reach gm/ID [format %.1f [expr {[dict get $pair gm_id_share] * $ceiling}]]"
         }

@@ -18,7 +18,7 @@ set spec {
 
     pair {length 1 unit_width 1 rows 2 gm_id_share 0.85}
 
-    tail {weights 3 gain 4 unit_width 1 length 4 switch {1 0.5} inverter {0.5 0.5}}
+    tail {weights 3 gain 4 unit_width 1 length 4 switch {1 1} inverter {1 1}}
 
     vtoi {units 16 unit_width 1 length 2}
 
@@ -37,7 +37,7 @@ set spec {
         unit_width 2
         length 2
         stack_length 10
-        startup {pullup {2 0.5} sense {1 1} inject {0.3 1}}
+        startup {pullup {2 1} sense {1 1} inject {1 1}}
     }
 
     resistor {width 0.5 segment 40 head_ohm 140}

@@ -1,0 +1,516 @@
+# Magic layout of negres from build/riot/sizes.tcl, run from the project's root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/negres.tcl
+# Devices come from the kit's Magic generators, one cell a device group, in rows. Each row has a
+# channel below it with one metal2 track a net; metal3 stubs drop from the terminals to the
+# tracks, and metal3 spines on the left join the tracks of one net across channels.
+
+set sizes_file [expr {[info exists env(RIOT_SIZES)] ? $env(RIOT_SIZES) : "build/riot/sizes.tcl"}]
+set out [expr {[info exists env(RIOT_LAYOUT)] ? $env(RIOT_LAYOUT) : "build/layout"}]
+source $sizes_file
+file mkdir $out
+cd $out
+
+# internal units, 200 to the micron
+proc u {microns} {
+    return [expr {int(round($microns * 200))}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}i ${y1}i ${x2}i ${y2}i
+    paint $layer
+}
+
+proc fail {message} {
+    puts stderr "layout/negres.tcl: $message"
+    quit -noprompt
+    exit 1
+}
+
+# Extent and labels of a cell, read from its .mag file.
+proc cell_info {name} {
+    set channel [open $name.mag r]
+    set text [read $channel]
+    close $channel
+    set layer ""
+    lassign {1000000000 1000000000 -1000000000 -1000000000} xmin ymin xmax ymax
+    set labels {}
+    set rects {}
+    # a file without magscale is in lambda, two internal units
+    set scale 2
+    if {[regexp -line {^magscale (\d+) (\d+)} $text -> a b]} {
+        set scale [expr {2 * $a / $b}]
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2] && $layer ne "checkpaint"} {
+            lassign [lmap v [list $x1 $y1 $x2 $y2] {expr {$v * $scale}}] x1 y1 x2 y2
+            set xmin [expr {min($xmin, $x1)}]
+            set ymin [expr {min($ymin, $y1)}]
+            set xmax [expr {max($xmax, $x2)}]
+            set ymax [expr {max($ymax, $y2)}]
+            dict lappend rects $layer [list $x1 $y1 $x2 $y2]
+        }
+        if {[regexp {^rlabel (\S+) (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $line -> llayer x y label]} {
+            lappend labels [list $label [expr {$x * $scale}] [expr {$y * $scale}] $llayer]
+        }
+    }
+    return [dict create name $name bbox [list $xmin $ymin $xmax $ymax] labels $labels rects $rects]
+}
+
+proc generate {name device parameters} {
+    if {![file exists $name.mag]} {
+        load $name
+        box 0 0 0 0
+        sg13g2::${device}_draw [dict merge [sg13g2::${device}_defaults] $parameters]
+        save $name
+    }
+    return [cell_info $name]
+}
+
+# A MOS group as one cell of nf fingers in its own guard ring, so its body is a terminal.
+# Terminals: kind {x y}, with the extra metal each needs drawn by draw_terminals.
+proc mos_cell {model width length fingers} {
+    set tag [expr {$model eq "sg13_hv_pmos" ? "p" : "n"}]
+    set name [string map {. p} "negres_${tag}_w${width}_l${length}_f$fingers"]
+    set info [generate $name $model [list w $width l $length nf $fingers m 1 guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
+    set columns {}
+    set gates {}
+    set body_y ""
+    foreach label [dict get $info labels] {
+        lassign $label text x y
+        if {[regexp {^[DS]\d*$} $text]} {
+            lappend columns $x
+        } elseif {$text eq "G"} {
+            lappend gates [list $x $y]
+        } elseif {$text eq "B"} {
+            set body_y $y
+        }
+    }
+    set columns [lsort -integer $columns]
+    set pitch [expr {[lindex $columns 1] - [lindex $columns 0]}]
+    set first [lindex $columns 0]
+    set columns {}
+    for {set i 0} {$i <= $fingers} {incr i} {
+        lappend columns [expr {$first + $i * $pitch}]
+    }
+    set gate [lindex [lsort -integer -index 0 [lmap g $gates {list [expr {abs([lindex $g 0])}] {*}$g}]] 0]
+    set contact [expr {$tag eq "p" ? "hvnsubdiffcont" : "hvpsubdiffcont"}]
+    set sides [lmap r [dict get $info rects $contact] {
+        expr {[lindex $r 2] - [lindex $r 0] < [lindex $r 3] - [lindex $r 1] ? $r : [continue]}
+    }]
+    set ring_left [lindex [lsort -integer -index 0 $sides] 0]
+    set body_x [expr {([lindex $ring_left 0] + [lindex $ring_left 2]) / 2}]
+    # the gate pad clears the drain and source pads only from L = 1 um on
+    if {$length < 1.0} {
+        fail "$name: L under 1 um leaves no room for the gate's via"
+    }
+    set bus [expr {$fingers > 1 ? [u 0.25] : 0}]
+    if {$fingers > 1 && $width < 0.9} {
+        fail "$name: fingers need W >= 0.9 um for the drain and source buses"
+    }
+    set last_source [lindex $columns [expr {$fingers % 2 == 1 ? $fingers : $fingers - 1}]]
+    # vias on the gate row's label and on the middle of the guard ring's bottom side
+    set gate_y [lindex $gate 2]
+    set body_y [middle_y [dict get $info rects $contact] [lindex $gate 1] $body_y]
+    set body_x [expr {$body_x + [u 0.1]}]
+    dict set info columns $columns
+    dict set info bus $bus
+    dict set info terminals [list \
+        D [list [lindex $columns 0] $bus] \
+        G [list [lindex $gate 1] $gate_y] \
+        S [list $last_source [expr {-$bus}]] \
+        B [list $body_x $body_y]]
+    set xs [lsort -integer [lmap {k p} [dict get $info terminals] {lindex $p 0}]]
+    for {set i 1} {$i < [llength $xs]} {incr i} {
+        if {[lindex $xs $i] - [lindex $xs [expr {$i - 1}]] < [u 0.41]} {
+            fail "$name: terminals closer than 0.41 um in x ($xs)"
+        }
+    }
+    return $info
+}
+
+# Middle in y of the widest rectangle through a point.
+proc middle_y {rects x y} {
+    set best ""
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        if {$x1 <= $x && $x <= $x2 && $y1 <= $y && $y <= $y2} {
+            if {$best eq "" || $x2 - $x1 > [lindex $best 2] - [lindex $best 0]} {
+                set best $r
+            }
+        }
+    }
+    if {$best eq ""} {
+        return $y
+    }
+    return [expr {([lindex $best 1] + [lindex $best 3]) / 2}]
+}
+
+proc resistor_cell {width length} {
+    set name [string map {. p} "negres_rppd_w${width}_l$length"]
+    set info [generate $name rppd [list w $width l $length nx 1 guard 0 bar 0]]
+    foreach label [dict get $info labels] {
+        lassign $label text x y
+        dict set info terminals $text [list $x $y]
+    }
+    return $info
+}
+
+proc cap_cell {width length} {
+    set name [string map {. p} "negres_cmim_w${width}_l$length"]
+    return [generate $name cap_cmim [list w $width l $length]]
+}
+
+# via stack from metal1 (or metal2) up to metal3 at a point, with legal pads
+# Via stack up to metal3 at a point. The metal2 pad runs along the metal it sits on
+# (vertical on a drain or source column, horizontal on a gate row or guard ring) and is
+# long enough for the 0.144 um2 minimum area; on a bus no pad is needed.
+proc via_up {x y from shape} {
+    set h [u 0.1]
+    set e [u 0.145]
+    set long [u 0.26]
+    if {$from eq "metal1"} {
+        # contact rows and columns carry only 0.16 um of metal1
+        set across [u 0.105]
+        set along [u 0.15]
+        if {$shape eq "vertical"} {
+            rect metal1 [expr {$x - $across}] [expr {$y - $along}] [expr {$x + $across}] [expr {$y + $along}]
+        } else {
+            rect metal1 [expr {$x - $along}] [expr {$y - $across}] [expr {$x + $along}] [expr {$y + $across}]
+        }
+        rect via1 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    }
+    switch -- $shape {
+        vertical { rect metal2 [expr {$x - $e}] [expr {$y - $long}] [expr {$x + $e}] [expr {$y + $long}] }
+        horizontal { rect metal2 [expr {$x - $long}] [expr {$y - $e}] [expr {$x + $long}] [expr {$y + $e}] }
+    }
+    rect via2 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect metal3 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+}
+
+# ---------------------------------------------------------------------------------------
+# the cell's devices, by group name
+
+set groups {}
+foreach row [dict get $sizes devices] {
+    lassign $row name model nets width length count
+    dict set groups $name [list $model $nets $width $length $count]
+}
+
+# placed items: cell x y terminals {net x y from}
+set items {}
+
+proc place_mos {group nets x y} {
+    global items placed_cells
+    lassign $group model width length fingers
+    set info [mos_cell $model $width $length $fingers]
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    set ox [expr {$x - $x1}]
+    set oy [expr {$y - $y1}]
+    set terminals {}
+    foreach kind {D G S B} net $nets {
+        lassign [dict get $info terminals $kind] tx ty
+        lappend terminals [list $net [expr {$ox + $tx}] [expr {$oy + $ty}] $kind]
+    }
+    lappend items [list $info $ox $oy $terminals]
+    return [expr {$x2 - $x1}]
+}
+
+proc group_of {name} {
+    global groups
+    lassign [dict get $groups $name] model nets width length count
+    return [list [list $model $width $length $count] $nets]
+}
+
+set pair_units [dict get $sizes pair_units]
+set per_row [expr {$pair_units / 2}]
+set pattern_a {A B B A}
+set rows {}
+foreach start {A B} {
+    set row [list DUMMY]
+    for {set i 0} {$i < $per_row * 2} {incr i} {
+        set letter [lindex $pattern_a [expr {$i % 4}]]
+        if {$start eq "B"} {
+            set letter [expr {$letter eq "A" ? "B" : "A"}]
+        }
+        lappend row PAIR_$letter
+    }
+    lappend row DUMMY
+    lappend rows $row
+}
+lappend rows {MW0 MS0 MW1 MS1} {MW2 MS2 MPD MN1 MN2} {MV MR1 MR2 MR3} {MB4 MB1 MB2 MB3} \
+    {MCA MCB MFA MFB MRS MSU1 MSU2 MSU3} {MIN0 MIP0 MIN1 MIP1 MIN2 MIP2 MBLA1 MBLA2} \
+    {MBLB1 MBLB2 MPU1 MPU2} RESISTORS CAPACITORS
+
+# ---------------------------------------------------------------------------------------
+# placement, rows top-down, each followed by its channel
+
+set gap [u 1.0]
+set track_pitch [u 0.5]
+set spine_pitch [u 0.6]
+set row_top 0
+set channels {}
+set links {}
+set caps {}
+
+proc row_group {name} {
+    global sizes
+    switch -- $name {
+        DUMMY { return [list [list sg13_hv_pmos 1 [dict get $sizes spec pair length] 1] {T T T T}] }
+        PAIR_A { lassign [group_of M1] group nets }
+        PAIR_B { lassign [group_of M2] group nets }
+        default { return [group_of $name] }
+    }
+    lset group 3 1
+    return [list $group $nets]
+}
+
+foreach row $rows {
+    set first [llength $items]
+    set x 0
+    if {$row eq "RESISTORS"} {
+        set info [resistor_cell [dict get $sizes rwidth] [dict get $sizes segment]]
+        lassign [dict get $info bbox] x1 y1 x2 y2
+        set oy [expr {$row_top - $y2}]
+        set row_bottom [expr {$row_top - ($y2 - $y1)}]
+        foreach {from to count} [list Q VDD [dict get $sizes rv_segments] RB VDD [dict get $sizes rb_segments]] {
+            for {set i 1} {$i <= $count} {incr i} {
+                set ox [expr {$x - $x1}]
+                lassign [dict get $info terminals R1] tx ty
+                set top [list [expr {$ox + $tx}] [expr {$oy + $ty}]]
+                lassign [dict get $info terminals R2] tx ty
+                set bottom [list [expr {$ox + $tx}] [expr {$oy + $ty}]]
+                set terminals {}
+                if {$i == 1} {
+                    lappend terminals [list $from {*}$top metal2]
+                }
+                if {$i == $count} {
+                    lappend terminals [list $to {*}[expr {$i % 2 == 1 ? $bottom : $top}] metal2]
+                }
+                # link i to i+1 at the bottom for odd i, at the top for even i
+                if {$i > 1} {
+                    lset links end [list {*}[lindex $links end] [expr {$i % 2 == 0 ? $bottom : $top}]]
+                }
+                if {$i < $count} {
+                    lappend links [list [expr {$i % 2 == 1 ? $bottom : $top}] [expr {$i % 2 == 1 ? "bottom" : "top"}]]
+                }
+                lappend items [list $info $ox $oy $terminals]
+                incr x [u 1.2]
+            }
+            incr x [u 2.0]
+        }
+    } elseif {$row eq "CAPACITORS"} {
+        set row_bottom $row_top
+        foreach {top bottom key} {XA LA coupling XB LB coupling P VSS hold} {
+            lassign [dict get $sizes caps $key] cw cl
+            set info [cap_cell $cw $cl]
+            lassign [dict get $info bbox] x1 y1 x2 y2
+            set ox [expr {$x - $x1}]
+            set oy [expr {$row_top - [u 1.0] - $y2}]
+            set plate_bottom [expr {$oy + $y1}]
+            # tabs below the plate: bottom plate on metal5, top plate on TopMetal1
+            set bx [expr {$ox - [u 5.0]}]
+            set tx [expr {$ox + [u 5.0]}]
+            set ty [expr {$plate_bottom - [u 3.0]}]
+            lappend caps [list $info $ox $oy $bx $tx $ty]
+            lappend items [list $info $ox $oy [list [list $bottom $bx [expr {$plate_bottom - [u 1.0]}] metal3] \
+                [list $top $tx $ty metal3]]]
+            incr x [expr {$x2 - $x1 + [u 4.0]}]
+            set row_bottom [expr {min($row_bottom, $ty - [u 0.5])}]
+        }
+    } else {
+        set height 0
+        foreach name $row {
+            lassign [row_group $name] group nets
+            lassign [dict get [mos_cell {*}$group] bbox] x1 y1 x2 y2
+            set height [expr {max($height, $y2 - $y1)}]
+        }
+        set row_bottom [expr {$row_top - $height}]
+        foreach name $row {
+            lassign [row_group $name] group nets
+            incr x [expr {[place_mos $group $nets $x $row_bottom] + $gap}]
+        }
+    }
+
+    # the channel: a track a net, in order of first use from the left
+    set nets {}
+    foreach item [lrange $items $first end] {
+        foreach terminal [lindex $item 3] {
+            lappend nets [lindex $terminal 0]
+        }
+    }
+    set order {}
+    foreach net $nets {
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    set tracks {}
+    set y [expr {$row_bottom - [u 0.8]}]
+    foreach net $order {
+        dict set tracks $net $y
+        incr y [expr {-$track_pitch}]
+    }
+    lappend channels [list $first [llength $items] $tracks]
+    set row_top [expr {$y + $track_pitch - [u 0.8]}]
+}
+
+# ---------------------------------------------------------------------------------------
+# drawing
+
+set top_text "magic\ntech ihp-sg13g2\nmagscale 1 2\ntimestamp 0\n"
+set index 0
+foreach item $items {
+    lassign $item info ox oy
+    set name [dict get $info name]
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    append top_text "use $name I$index\ntimestamp 0\ntransform 1 0 $ox 0 1 $oy\nbox $x1 $y1 $x2 $y2\n"
+    incr index
+}
+append top_text "<< end >>\n"
+set channel [open negres.mag w]
+puts -nonewline $channel $top_text
+close $channel
+load negres
+select top cell
+
+set h [u 0.1]
+set v [u 0.1]
+set e [u 0.145]
+
+# drain and source buses of multi-finger devices
+foreach item $items {
+    lassign $item info ox oy
+    if {![dict exists $info columns] || [dict get $info bus] == 0} {
+        continue
+    }
+    set bus [dict get $info bus]
+    set columns [dict get $info columns]
+    foreach parity {0 1} y [list $bus [expr {-$bus}]] {
+        set xs {}
+        set i 0
+        foreach column $columns {
+            if {$i % 2 == $parity} {
+                set cx [expr {$ox + $column}]
+                set cy [expr {$oy + $y}]
+                rect metal1 [expr {$cx - [u 0.105]}] [expr {$cy - [u 0.15]}] [expr {$cx + [u 0.105]}] [expr {$cy + [u 0.15]}]
+                rect via1 [expr {$cx - $v}] [expr {$cy - $v}] [expr {$cx + $v}] [expr {$cy + $v}]
+                lappend xs $cx
+            }
+            incr i
+        }
+        set cy [expr {$oy + $y}]
+        set reach [expr {max([u 0.16], ([u 0.72] - ([lindex $xs end] - [lindex $xs 0])) / 2)}]
+        rect metal2 [expr {[lindex $xs 0] - $reach}] [expr {$cy - $h}] [expr {[lindex $xs end] + $reach}] [expr {$cy + $h}]
+    }
+}
+
+# resistor links on metal2
+foreach link $links {
+    lassign $link a side b
+    lassign $a ax ay
+    lassign $b bx by
+    rect metal2 [expr {$ax - $e}] [expr {$ay - $h}] [expr {$bx + $e}] [expr {$ay + $h}]
+}
+
+# capacitor tabs and via stacks down to metal3
+foreach cap $caps {
+    lassign $cap info ox oy bx tx ty
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    set plate_bottom [expr {$oy + $y1}]
+    set by [expr {$plate_bottom - [u 1.0]}]
+    rect metal5 [expr {$bx - [u 0.5]}] [expr {$by - [u 0.5]}] [expr {$bx + [u 0.5]}] [expr {$plate_bottom + [u 0.5]}]
+    rect via4 [expr {$bx - $v}] [expr {$by - $v}] [expr {$bx + $v}] [expr {$by + $v}]
+    rect metal4 [expr {$bx - $e}] [expr {$by - [u 0.26]}] [expr {$bx + $e}] [expr {$by + [u 0.26]}]
+    rect via3 [expr {$bx - $v}] [expr {$by - $v}] [expr {$bx + $v}] [expr {$by + $v}]
+    rect metal3 [expr {$bx - $h}] [expr {$by - $e}] [expr {$bx + $h}] [expr {$by + $e}]
+    set contact [lindex [dict get $info rects mimcapcontact] 0]
+    set cbottom [expr {$oy + [lindex $contact 1]}]
+    rect metal6 [expr {$tx - [u 0.82]}] [expr {$ty - [u 0.82]}] [expr {$tx + [u 0.82]}] [expr {$cbottom + [u 1.0]}]
+    rect via5 [expr {$tx - [u 0.31]}] [expr {$ty - [u 0.31]}] [expr {$tx + [u 0.31]}] [expr {$ty + [u 0.31]}]
+    rect metal5 [expr {$tx - [u 0.41]}] [expr {$ty - [u 0.41]}] [expr {$tx + [u 0.41]}] [expr {$ty + [u 0.41]}]
+    rect via4 [expr {$tx - $v}] [expr {$ty - $v}] [expr {$tx + $v}] [expr {$ty + $v}]
+    rect metal4 [expr {$tx - $e}] [expr {$ty - [u 0.26]}] [expr {$tx + $e}] [expr {$ty + [u 0.26]}]
+    rect via3 [expr {$tx - $v}] [expr {$ty - $v}] [expr {$tx + $v}] [expr {$ty + $v}]
+    rect metal3 [expr {$tx - $h}] [expr {$ty - $e}] [expr {$tx + $h}] [expr {$ty + $e}]
+}
+
+# stubs and tracks
+set spans {}
+set uses {}
+foreach channel_info $channels {
+    lassign $channel_info first last tracks
+    foreach item [lrange $items $first [expr {$last - 1}]] {
+        foreach terminal [lindex $item 3] {
+            lassign $terminal net x y from
+            switch -- $from {
+                metal2 { via_up $x $y metal2 vertical }
+                D - S {
+                    if {[dict get [lindex $item 0] bus] == 0} {
+                        via_up $x $y metal1 vertical
+                    } else {
+                        via_up $x $y metal2 none
+                    }
+                }
+                G - B { via_up $x $y metal1 horizontal }
+            }
+            set ty [dict get $tracks $net]
+            rect metal3 [expr {$x - $h}] [expr {$ty - $e}] [expr {$x + $h}] [expr {$y + $e}]
+            rect via2 [expr {$x - $v}] [expr {$ty - $v}] [expr {$x + $v}] [expr {$ty + $v}]
+            dict lappend spans "$net $ty" $x
+        }
+    }
+    foreach net [dict keys $tracks] {
+        dict lappend uses $net [dict get $tracks $net]
+    }
+}
+
+# spines for nets on more than one channel, left of everything
+set spine_x [expr {-[u 1.5]}]
+set spines {}
+foreach net [lsort [dict keys $uses]] {
+    if {[llength [dict get $uses $net]] > 1 || $net in {LA LB IT0 IT1 IT2 VDD VSS}} {
+        dict set spines $net $spine_x
+        incr spine_x [expr {-$spine_pitch}]
+    }
+}
+dict for {key xs} $spans {
+    lassign $key net ty
+    set xs [lsort -integer $xs]
+    set xl [lindex $xs 0]
+    if {[dict exists $spines $net]} {
+        set xl [dict get $spines $net]
+    }
+    rect metal2 [expr {$xl - $e}] [expr {$ty - $h}] [expr {[lindex $xs end] + $e}] [expr {$ty + $h}]
+}
+dict for {net sx} $spines {
+    set ys [lsort -integer [dict get $uses $net]]
+    rect metal3 [expr {$sx - $h}] [expr {[lindex $ys 0] - $e}] [expr {$sx + $h}] [expr {max([lindex $ys end] + $e, [lindex $ys 0] + [u 0.8])}]
+    foreach ty $ys {
+        rect via2 [expr {$sx - $v}] [expr {$ty - $v}] [expr {$sx + $v}] [expr {$ty + $v}]
+    }
+}
+
+# pins, labelled on their spines
+set number 1
+foreach pin {LA LB IT0 IT1 IT2 VDD VSS} {
+    if {![dict exists $spines $pin]} {
+        fail "pin $pin is on no track"
+    }
+    set sx [dict get $spines $pin]
+    set ty [lindex [lsort -integer [dict get $uses $pin]] end]
+    box [expr {$sx - $h}]i [expr {$ty - $h}]i [expr {$sx + $h}]i [expr {$ty + $h}]i
+    label $pin c metal3
+    port make $number
+    incr number
+}
+
+select top cell
+drc catchup
+set errors [drc list count total]
+puts "negres: magic drc count $errors"
+save negres
+gds write negres.gds
+quit -noprompt
