@@ -240,9 +240,10 @@ foreach start {A B} {
     lappend row DUMMY
     lappend rows $row
 }
+# the clamp and follower sit just above their coupling capacitors, to keep XA and XB short
 lappend rows {MW0 MS0 MW1 MS1} {MW2 MS2 MPD MN1 MN2} {MV MR1 MR2 MR3} {MB4 MB1 MB2 MB3} \
-    {MCA MCB MFA MFB MRS MSU1 MSU2 MSU3} {MIN0 MIP0 MIN1 MIP1 MIN2 MIP2 MBLA1 MBLA2} \
-    {MBLB1 MBLB2 MPU1 MPU2} RESISTORS CAPACITORS
+    {MIN0 MIP0 MIN1 MIP1 MIN2 MIP2 MRS MSU1 MSU2 MSU3} RESISTORS \
+    {MBLA1 MBLA2 MBLB1 MBLB2 MPU1 MPU2} {MCA MFA MCB MFB} CAPACITORS
 
 # ---------------------------------------------------------------------------------------
 # placement, rows top-down, each followed by its channel

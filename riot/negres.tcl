@@ -82,20 +82,27 @@ proc riot::negres::sweep {first last points} {
     return $values
 }
 
-# Smallest and largest |Rin| over the amplitudes, with the amplitude of each.
-proc riot::negres::extremes {model amplitudes} {
-    set least {Inf 0}
-    set most {0 0}
-    foreach vdiff $amplitudes {
-        set value [rin $model $vdiff]
-        if {$value < [lindex $least 0]} {
-            set least [list $value $vdiff]
+# Smallest and largest of a list of {value amplitude} pairs.
+proc riot::negres::least_and_most {pairs} {
+    if {[llength $pairs] == 0} {
+        riot::fail "no amplitudes to judge"
+    }
+    set least [lindex $pairs 0]
+    set most [lindex $pairs 0]
+    foreach pair $pairs {
+        if {[lindex $pair 0] < [lindex $least 0]} {
+            set least $pair
         }
-        if {$value > [lindex $most 0]} {
-            set most [list $value $vdiff]
+        if {[lindex $pair 0] > [lindex $most 0]} {
+            set most $pair
         }
     }
     return [list $least $most]
+}
+
+# Smallest and largest |Rin| over the amplitudes, with the amplitude of each.
+proc riot::negres::extremes {model amplitudes} {
+    return [least_and_most [lmap vdiff $amplitudes {list [rin $model $vdiff] $vdiff}]]
 }
 
 proc riot::negres::worst_ratio {model amplitudes} {

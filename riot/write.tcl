@@ -20,7 +20,7 @@ proc riot::write::instances {sizes} {
         set node $first
         for {set i 1} {$i <= $count} {incr i} {
             set next [expr {$i == $count ? $last : "${name}_$i"}]
-            lappend result [list ${name}_$i rppd [list $node $next] [format "w=%gu l=%gu b=0" $width $segment] VSS]
+            lappend result [list ${name}_$i rppd [list $node $next] [format "w=%gu l=%gu m=1 b=0" $width $segment] VSS]
             set node $next
         }
     }
@@ -38,7 +38,7 @@ proc riot::write::netlist {sizes} {
     foreach instance [instances $sizes] {
         lassign $instance name model nets params body
         if {$model eq "rppd"} {
-            append text "X$name [join $nets] $body rppd $params m=1\n"
+            append text "X$name [join $nets] $body rppd $params\n"
         } elseif {$model eq "cap_cmim"} {
             append text "X$name [join $nets] cap_cmim $params m=1\n"
         } else {
@@ -86,7 +86,7 @@ proc riot::write::schematic {sizes} {
                 }
             }
             rppd {
-                regexp {w=(\S+) l=(\S+) b=(\S+)} $params -> w l bends
+                regexp {w=(\S+) l=(\S+) m=1 b=(\S+)} $params -> w l bends
                 append text "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name w=$w l=$l model=rppd body=$body spiceprefix=X b=$bends m=1}\n"
                 set pins [list [lindex $nets 0] 0 -30 [lindex $nets 1] 0 30]
             }
@@ -124,12 +124,14 @@ proc riot::write::symbol {} {
 }
 
 # Row 1 bench: every I_T switch on, a forced differential sine around VDC, |Rin| from the
-# in-phase fundamental of the last of $cycles cycles.
+# in-phase fundamental of the last of four cycles. From rest the detector settles in three
+# cycles (|Rin| moved under 0.1 % between cycles 3 and 12 at tt), and 80 ns steps moved it
+# under 0.03 % against 20 ns.
 proc riot::write::bench {spec} {
     variable banner
     set frequency [dict get $spec frequency]
     set vdc [dict get $spec vdc]
-    set cycles 12
+    set cycles 4
     set period [expr {1.0 / $frequency}]
     set stop [expr {$cycles * $period}]
     set from [expr {($cycles - 1) * $period}]
@@ -147,7 +149,7 @@ VLB lb 0 dc $vdc sin($vdc {-vdiff/2} [riot::eng $frequency])
 Xdut la lb vdd vdd vdd vdd vss negres
 Binphase inphase 0 V = (i(VLB) - i(VLA)) / 2 * sin(2 * pi * [riot::eng $frequency] * time)
 
-.tran 20n [riot::eng $stop] 0
+.tran 80n [riot::eng $stop] 0
 .meas tran fundamental integ v(inphase) from=[riot::eng $from] to=[riot::eng $stop]
 .meas tran rin_kohm param='-1e-3 * vdiff * [format %g $period] / (2 * fundamental)'
 .end

@@ -7,7 +7,7 @@ set spec {
     tables {corner tt temp 27}
 
     rin {
-        centre 245e3
+        centre 237e3
         min 200e3
         max 320e3
         floor 100e3
@@ -26,9 +26,9 @@ set spec {
         unit {1 2}
         bleed {1 10 2}
         pullup {1 10 2}
-        coupling {20 20}
+        coupling {25 25}
         hold {20 20}
-        stray_ff 3
+        stray_ff 50
     }
 
     bias {

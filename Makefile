@@ -1,0 +1,43 @@
+# Riot: tables, sizing, views and layout of the 125 kHz tuner (negres so far)
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON_EXE ?= /opt/eda/bin/python3
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+RIOT = tclsh riot/riot
+TABLES = build/tables/sg13_hv_pmos_tt_27.csv
+SIZES = build/riot/sizes.tcl
+VIEWS = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp
+
+.PHONY: all tables sizes views layout signoff test clean
+
+all: layout
+
+tables: $(TABLES)
+$(TABLES): riot/tables.tcl riot/util.tcl
+	$(RIOT) tables
+
+sizes: $(SIZES)
+$(SIZES): $(TABLES) specs/tuner.tcl riot/*.tcl
+	$(RIOT) size specs/tuner.tcl
+
+views: $(VIEWS)
+$(VIEWS) &: $(SIZES) riot/write.tcl
+	$(RIOT) write $(SIZES)
+
+layout: build/gds/negres.gds
+build/gds/negres.gds: $(SIZES) $(VIEWS) layout/negres.tcl layout/gds_fix.py
+	rm -rf build/layout
+	$(MAGIC) layout/negres.tcl > build/magic-negres.out 2>&1 || { tail -20 build/magic-negres.out; exit 1; }
+	grep -q "magic drc count 0" build/magic-negres.out || { grep "drc count" build/magic-negres.out; exit 1; }
+	mkdir -p build/gds
+	$(PYTHON_EXE) layout/gds_fix.py build/layout/negres.gds $@
+
+signoff: layout
+	signoff run signoff/tuner.toml
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build

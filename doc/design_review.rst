@@ -1,0 +1,71 @@
+Design review
+=============
+
+The review of the tuner plan found the cases below before any design work. Each row gives
+the failing case, how serious it is, what the design does about it, and the test or run
+that covers it today. "Not built yet" means the block or bench that would show the case
+does not exist in this repository yet; those items also stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - With a 3-bit bank a 1.8 V target is reachable only within about 0.24 LSB of a code,
+       so a first-trip sweep ends far off at tt, lfactor 1.15 and at ss_hot, lfactor 1.0.
+     - high
+     - The sweep keeps the code of the largest held peak; dC comes from the half-LSB margin
+       rule.
+     - Not built yet (controller, bank and tuning bench).
+   * - R2
+     - An I_T law fed from the LA peak against ground sets 5.8 uA at rest and the tank
+       oscillates; one fed from the dwell-end sample lags a code.
+     - high
+     - negres detects LA-LB itself, every half cycle: each side is AC-coupled, clamped at its
+       top and followed at its bottom, so the held node moves with the peak-to-peak swing and
+       not with the common mode.
+     - Row rin at vdiff 0.02 V at every corner after extraction (``signoff run``).
+       ``riot size`` fails when the law's smallest |Rin| over 1 mV to 2.2 V is under
+       100 kOhm. The no-drive tuning bench is not built yet.
+   * - R3
+     - The additive law I0 + k Vd dips to 171 kOhm near 0.1 V and fails row rin at ff_cold.
+     - high
+     - Riot fits the detector's own soft knee (its offset Q0 and the V-to-I resistor) for the
+       flattest |Rin| from 20 mV to 2.0 V and prints the worst ratio and the margins at corner
+       factors 0.89 and 1.11.
+     - Row rin at 0.02, 0.1, 0.5 and 2.0 V, every corner and supply, after extraction;
+       tests/riot.test checks the describing function, the detector drop and both limits of
+       |Rin|.
+   * - R4
+     - Row rin on a pair without its own bias and detector prints the deck's law, and the
+       prediction check on it is circular.
+     - medium
+     - negres holds the pair, the tail weights, the detector, the V-to-I and the constant-gm
+       bias with rppd; the bench takes |Rin| from the in-phase fundamental.
+     - tests/hand.test compares Riot's describing-function |Rin| with the bench at 0.02 and
+       2.0 V, within 20 %.
+   * - R5
+     - Halving the pair's W raises |Rin| by about 16 % at 20 mV and not at all above 0.5 V,
+       so row rin does not catch it.
+     - medium
+     - None: the pair is not pushed into strong inversion to catch it. The planted fault
+       stays in and is listed as a miss.
+     - ``[[fault]] pair_w_halved`` in signoff/tuner.toml; the shifts it showed are in
+       signoff/pending.
+   * - R6
+     - At the best code the tank sits up to half a step off resonance, so boost reads 17 to
+       47 % at the cap corners.
+     - high
+     - The boost bench trims the tank to 125 kHz with a bench capacitor.
+     - Not built yet (boost bench).
+   * - R7
+     - With two guard rings drawn, deleting either leaves the other, so a check of "a closed
+       ring separates them" lets the fault through.
+     - medium
+     - ``make check-layout`` checks each ring on its own.
+     - Not built yet (controller layout and the layout check).

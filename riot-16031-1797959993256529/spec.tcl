@@ -1,0 +1,1 @@
+set spec {kit ihp-sg13g2

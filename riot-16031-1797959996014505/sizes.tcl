@@ -1,0 +1,1 @@
+set sizes {devices

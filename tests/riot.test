@@ -1,0 +1,225 @@
+# Unit tests of Riot's tables, lookup, design equations and emitters, on the committed slice.
+source [file join [file dirname [info script]] common.tcl]
+
+set pmos [riot::lookup::load [file join $slice sg13_hv_pmos_tt_27.csv]]
+
+proc write_table {dir name text} {
+    set channel [open [file join $dir $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# lookup
+
+test lookup-inside {a gm/ID inside the curve gives its VGS and density} -body {
+    set point [riot::lookup::by_gm_id $pmos 1 0.9 15.0]
+    expr {[dict get $point vgs] > 0.3 && [dict get $point vgs] < 1.5 && [dict get $point id_w] > 0}
+} -result 1
+
+test lookup-past-gm-id {gm/ID just above the curve's peak fails} -body {
+    set peak [lindex [riot::lookup::falling_branch [lindex [riot::lookup::curves $pmos 1 0.9] 0]] 0 2]
+    riot::lookup::by_gm_id $pmos 1 0.9 [expr {$peak * 1.01}]
+} -returnCodes error -match glob -result {*past the table's edge*}
+
+test lookup-past-vds {VDS just past the slice's last VDS fails} -body {
+    riot::lookup::by_gm_id $pmos 1 1.31 15.0
+} -returnCodes error -match glob -result {VDS = 1.31 V is past the table's edge*}
+
+test lookup-below-vds {VDS just under the slice's first VDS fails} -body {
+    riot::lookup::by_gm_id $pmos 1 0.49 15.0
+} -returnCodes error -match glob -result {VDS = 0.49 V is past the table's edge*}
+
+test lookup-length {an L that is not in the table fails} -body {
+    riot::lookup::by_gm_id $pmos 3 0.9 15.0
+} -returnCodes error -match glob -result {L = 3.0 um is not in the table*}
+
+test lookup-density-past {a density above the strongest point fails} -body {
+    riot::lookup::by_density $pmos 1 0.9 1.0
+} -returnCodes error -match glob -result {*past the table's edge*}
+
+test lookup-vds-interpolates {a VDS between two curves lies between their VGS} -body {
+    set low [dict get [riot::lookup::by_density $pmos 2 0.5 1e-7] vgs]
+    set high [dict get [riot::lookup::by_density $pmos 2 0.9 1e-7] vgs]
+    set middle [dict get [riot::lookup::by_density $pmos 2 0.7 1e-7] vgs]
+    expr {$middle >= min($low, $high) && $middle <= max($low, $high)}
+} -result 1
+
+# bad tables
+
+test table-missing {a missing table fails and names it} -body {
+    riot::lookup::load [file join [scratch] sg13_hv_pmos_tt_27.csv]
+} -returnCodes error -match glob -result {missing table *sg13_hv_pmos_tt_27.csv*}
+
+test table-empty {a table with only its comment line fails} -body {
+    set dir [scratch]
+    write_table $dir empty.csv "# nothing\n"
+    riot::lookup::load [file join $dir empty.csv]
+} -returnCodes error -match glob -result {empty table *}
+
+test table-header {a table with a wrong header fails} -body {
+    set dir [scratch]
+    write_table $dir header.csv "l_um,vds,vgs,id,gm_id,gds_id,cgg_w\n1,0.5,0.5,1e-9,20,1,1e-15\n"
+    riot::lookup::load [file join $dir header.csv]
+} -returnCodes error -match glob -result {garbled table *header*}
+
+test table-garbled {a table with a word in a number's place fails and gives the line} -body {
+    set dir [scratch]
+    write_table $dir word.csv "l_um,vds,vgs,id_w,gm_id,gds_id,cgg_w\n1,0.5,0.5,1e-9,20,1,1e-15\n1,0.5,0.52,oops,20,1,1e-15\n"
+    riot::lookup::load [file join $dir word.csv]
+} -returnCodes error -match glob -result {garbled table *line 3 has 'oops'}
+
+test table-short-row {a row with a field missing fails} -body {
+    set dir [scratch]
+    write_table $dir short.csv "l_um,vds,vgs,id_w,gm_id,gds_id,cgg_w\n1,0.5,0.5,1e-9,20,1\n"
+    riot::lookup::load [file join $dir short.csv]
+} -returnCodes error -match glob -result {garbled table *line 2 has 6 fields}
+
+test size-missing-table {riot size without tables fails and writes nothing} -body {
+    set dir [scratch]
+    set out [file join $dir sizes.tcl]
+    lassign [riot_run size [file join $root specs tuner.tcl] --tables $dir --out $out] code output
+    list $code [file exists $out] [string match "*missing table*" $output]
+} -result {1 0 1}
+
+test size-garbled-table {riot size on a garbled table fails and writes nothing} -body {
+    set dir [scratch]
+    file copy [file join $slice sg13_hv_nmos_tt_27.csv] $dir
+    write_table $dir sg13_hv_pmos_tt_27.csv "l_um,vds,vgs,id_w,gm_id,gds_id,cgg_w\n1,0.5,x,1e-9,20,1,1e-15\n"
+    set out [file join $dir sizes.tcl]
+    lassign [riot_run size [file join $root specs tuner.tcl] --tables $dir --out $out] code output
+    list $code [file exists $out] [string match "*garbled table*" $output]
+} -result {1 0 1}
+
+# kit
+
+test kit-unknown {the made-up kit nokit fails before any run} -body {
+    set dir [scratch]
+    lassign [riot_run tables --kit nokit --out $dir] code output
+    list $code [string match "*unknown kit 'nokit'*" $output] [glob -nocomplain -directory $dir *]
+} -result {1 1 {}}
+
+test spec-unknown-kit {a specification naming nokit fails} -body {
+    set dir [scratch]
+    set text [string map {ihp-sg13g2 nokit} [riot::read_file [file join $root specs tuner.tcl]]]
+    write_table $dir spec.tcl $text
+    lassign [riot_run size [file join $dir spec.tcl] --tables $slice --out [file join $dir s.tcl]] code output
+    list $code [string match "*unknown kit 'nokit'*" $output] [file exists [file join $dir s.tcl]]
+} -result {1 1 0}
+
+test spec-garbled {a specification that is not Tcl fails} -body {
+    set dir [scratch]
+    write_table $dir spec.tcl "set spec \{kit ihp-sg13g2\n"
+    lindex [riot_run size [file join $dir spec.tcl] --tables $slice --out [file join $dir s.tcl]] 0
+} -result 1
+
+test spec-impossible {a centre |Rin| outside the window is an impossible target} -body {
+    set dir [scratch]
+    set text [string map {{centre 245e3} {centre 330e3}} [riot::read_file [file join $root specs tuner.tcl]]]
+    write_table $dir spec.tcl $text
+    lassign [riot_run size [file join $dir spec.tcl] --tables $slice --out [file join $dir s.tcl]] code output
+    list $code [string match "*impossible target*" $output] [file exists [file join $dir s.tcl]]
+} -result {1 1 0}
+
+# worst, least and greatest
+
+test extremes-order {least and most of unequal values, in both orders} -body {
+    set pairs {{310 0.1} {240 2.0} {275 0.5}}
+    list [riot::negres::least_and_most $pairs] [riot::negres::least_and_most [lreverse $pairs]]
+} -result {{{240 2.0} {310 0.1}} {{240 2.0} {310 0.1}}}
+
+test extremes-empty {no amplitudes is an error, not a pass} -body {
+    riot::negres::least_and_most {}
+} -returnCodes error -result {no amplitudes to judge}
+
+test falling-branch-order {the gm/ID peak is found wherever it sits} -body {
+    set rising {{0.1 1 10 0 0} {0.2 2 30 0 0} {0.3 3 20 0 0} {0.4 4 5 0 0}}
+    set falling {{0.1 1 30 0 0} {0.2 2 20 0 0} {0.3 3 10 0 0}}
+    list [lindex [riot::negres::least_and_most {{1 a}}] 0 1] \
+        [lindex [riot::lookup::falling_branch $rising] 0 0] [lindex [riot::lookup::falling_branch $falling] 0 0]
+} -result {a 0.2 0.1}
+
+# design equations
+
+test a1-small {the fundamental of tanh(x cos t) is x at small x} -body {
+    expr {abs([riot::negres::a1 1e-4] / 1e-4 - 1) < 1e-3}
+} -result 1
+
+test a1-large {the fundamental of tanh(x cos t) is 4/pi at large x} -body {
+    expr {abs([riot::negres::a1 200.0] / (4 / acos(-1)) - 1) < 0.01}
+} -result 1
+
+test bessel {ln I0(z) is z^2/4 at small z and z - ln(2 pi z)/2 at large z} -body {
+    set small [expr {[riot::negres::ln_bessel0 0.01] / (0.01 * 0.01 / 4)}]
+    set large [expr {[riot::negres::ln_bessel0 50.0] - (50 - 0.5 * log(2 * acos(-1) * 50))}]
+    list [expr {abs($small - 1) < 0.01}] [expr {abs($large) < 0.01}]
+} -result {1 1}
+
+test detector-drop {at 2 V the held node drops by the peak-to-peak swing less n UT ln(2 pi a / n UT)} -body {
+    set drop [riot::negres::detector_drop 2.0 1.0 0.04]
+    expr {abs($drop - (2.0 - 0.04 * log(2 * acos(-1) * 1.0 / 0.04))) < 0.005}
+} -result 1
+
+test vtoi-rest {with no swing the V-to-I carries Q0/Rv} -body {
+    set current [riot::negres::vtoi 0.0 0.1 500e3 0.04]
+    expr {abs($current / 200e-9 - 1) < 1e-6}
+} -result 1
+
+test large-signal-rin {at 2 V |Rin| is near pi Vd / (2 I_T)} -body {
+    set model {attenuation 1.0 nut_detector 0.04 nut_vtoi 0.04 nut_pair 0.04 gds_id_pair 0.0 gain 4 weight 1.0 q0 0.1 rv 500e3}
+    set tail [riot::negres::tail $model 2.0]
+    set expected [expr {acos(-1) * 2.0 / (2 * $tail)}]
+    expr {abs([riot::negres::rin $model 2.0] / $expected - 1) < 0.02}
+} -result 1
+
+test small-signal-rin {at 1 mV |Rin| is 2/gm with gm = I_T / (2 n UT)} -body {
+    set model {attenuation 1.0 nut_detector 0.04 nut_vtoi 0.04 nut_pair 0.04 gds_id_pair 0.0 gain 4 weight 1.0 q0 0.1 rv 500e3}
+    set tail [riot::negres::tail $model 0.001]
+    set expected [expr {2.0 / ($tail / (2 * 0.04))}]
+    expr {abs([riot::negres::rin $model 0.001] / $expected - 1) < 0.01}
+} -result 1
+
+# emitters: the committed views are what riot write makes from the slice
+
+test views-current {the committed netlist, schematic, symbol and bench are rebuilt unchanged} -body {
+    set dir [scratch]
+    lassign [riot_run size [file join $root specs tuner.tcl] --tables $slice --out [file join $dir sizes.tcl]] code output
+    if {$code} {
+        error $output
+    }
+    lassign [riot_run write [file join $dir sizes.tcl] --root $dir] code output
+    if {$code} {
+        error $output
+    }
+    set differ {}
+    foreach view {spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp} {
+        if {[riot::read_file [file join $dir $view]] ne [riot::read_file [file join $root $view]]} {
+            lappend differ $view
+        }
+    }
+    set differ
+} -result {}
+
+test schematic-netlist {xschem netlists the schematic to the devices of the SPICE netlist} -body {
+    set dir [scratch]
+    file mkdir [file join $dir home .xschem]
+    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
+    exec env HOME=[file join $dir home] PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $rc \
+        --tcl {set undo_type memory} -o $dir [file join $root xschem negres.sch] 2>@1
+    set lines {}
+    foreach file [list [file join $dir negres.spice] [file join $root spice negres.spice]] {
+        lappend lines [lsort [lsearch -all -inline -regexp [split [riot::read_file $file] \n] {^[Xx]}]]
+    }
+    expr {[llength [lindex $lines 0]] > 0 && [lindex $lines 0] eq [lindex $lines 1]}
+} -result 1
+
+test sizes-garbled {riot write on garbled sizes fails and writes nothing} -body {
+    set dir [scratch]
+    write_table $dir sizes.tcl "set sizes \{devices\n"
+    lassign [riot_run write [file join $dir sizes.tcl] --root $dir] code output
+    list $code [file exists [file join $dir spice negres.spice]]
+} -result {1 0}
+
+foreach dir $scratches {
+    file delete -force $dir
+}
+cleanupTests

@@ -1,0 +1,52 @@
+# Riot
+
+Riot is a Tcl sizing tool for the IHP SG13G2 process. It builds gm/ID tables of the 3.3 V
+devices (sg13_hv_nmos, sg13_hv_pmos) from ngspice sweeps, solves the design equations of the
+negative-resistance LC tuner of a 125 kHz tag, and writes the tuner's SPICE netlist, xschem
+schematic and symbol and ngspice benches. A Magic script draws the layout from the same
+sizes, and `signoff` judges the result.
+
+So far one block is built: `negres`, the cross-coupled pMOS pair with its envelope detector,
+V-to-I, switched tail weights and constant-gm bias (doc/negres.md).
+
+## Commands
+
+    make          # tables, sizes, views and the negres layout, on defaults
+    make test     # Riot's unit tests and the hand checks against ngspice
+
+`make signoff` runs `signoff run signoff/tuner.toml` on what `make` built. Only a last line
+of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
+signoff/pending, which lists what is not built or not met yet.
+
+Riot's own commands, from the project's root:
+
+    tclsh riot/riot tables [--device D] [--corner C] [--temp T] [--jobs N]   # build/tables/
+    tclsh riot/riot size specs/tuner.tcl [--tables DIR]                      # build/riot/sizes.tcl
+    tclsh riot/riot write build/riot/sizes.tcl                               # spice/, xschem/, benches/
+
+## What it needs
+
+| tool | used for |
+| --- | --- |
+| ngspice 45 | tables and benches |
+| IHP SG13G2 kit under `$PDK_ROOT` (`ihp-sg13g2`) | models, Magic and xschem set-up |
+| Tcl 8.6 with tcllib | Riot |
+| Magic 8.3 | layout |
+| KLayout's Python module (`$PYTHON_EXE`) | the GDS post-processing step |
+| xschem | netlisting the schematic in the tests |
+| signoff | DRC, LVS, extraction and the specification's rows |
+
+`signoff` is the project's sign-off tool and is not part of this repository. The CACE
+datasheet that the plan names is not written yet (signoff/pending).
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| riot/ | Riot's Tcl sources |
+| specs/tuner.tcl | Riot's targets and topology constants |
+| spice/, xschem/, benches/ | views written by `riot write` (do not edit) |
+| layout/ | Magic generator and GDS post-processing |
+| signoff/ | configuration, the locked specification and the pending list |
+| tests/ | tcltest files, the table slice in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design notes and the design review |

@@ -1,0 +1,85 @@
+# negres
+
+negres is the tuner's negative resistance: a cross-coupled pair of sg13_hv_pmos devices
+across LA-LB whose tail current follows the differential peak of the tank, so that |Rin|
+stays near 240 kOhm from 20 mV to 2 V. The cell holds everything that sets Rin, so row rin
+measured on it is the tuner's own Rin.
+
+## How it works
+
+The pair (M1, M2) pushes its tail current I_T into whichever of LA and LB is higher. Its
+port current has an in-phase fundamental of a1 I_T / 2, where a1 grows from
+Vd / (2 n UT) at small swing to 4/pi once the pair switches fully (appendix B of
+"Contributions on the automatic tuning of LC networks using on-chip circuits"). A fixed tail
+would give |Rin| = 2/gm at small signal and pi Vd / (2 I_T) at large signal, a factor of
+about 30 apart over the swing, so I_T must grow with Vd.
+
+The envelope detector works on each side of the tank in the same way. A 25 x 25 um cap_cmim
+couples LA into node XA, a pMOS clamp (MCA) pulls XA down whenever it rises above a
+reference, and a long pMOS (MBLA) bleeds it back up, so XA carries LA's swing with its top
+pinned. A pMOS follower (MFA) then holds the bottom of XA on node P. Since the clamp fixes
+the top and the follower reads the bottom, P falls by the peak-to-peak swing of LA, which is
+Vd, and the tank's common mode does not enter. Both sides feed the same P, so it is
+refreshed every half cycle. A 20 x 20 um capacitor holds P against a pull-up of about 9 nA.
+
+The V-to-I (MV, 16 fingers) has its gate on P and its source on Q, with the rppd resistor
+Rv from Q to VDD, so its current is (VDD - Q) / Rv. A three-device replica stack (MR1 to
+MR3) sets the clamp's reference so that at rest Q sits Q0 below VDD. The V-to-I current is
+mirrored four times into three equal tail weights, each switched by its IT input.
+
+The constant-gm bias (MB1 to MB4, rppd Rb) sets every small current in the cell. Its pMOS
+pair has its degenerated device in its own well, so there is no body effect, and
+Ib = n UT ln 8 / Rb. Q0 is a sum of VGS differences at fixed current ratios, so it goes with
+n UT, and I0 = 4 Q0 / Rv goes with n UT / R. The pair's gm then depends on the rppd sheet
+resistance only.
+
+| pin | direction | function |
+| --- | --- | --- |
+| LA, LB | inout | tank terminals |
+| IT0, IT1, IT2 | in | tail weights, high turns a third of I_T on |
+| VDD, VSS | supply | 3.0 to 3.6 V |
+
+## The law Riot fits
+
+Riot models the detector's drop as 2 n UT ln I0(a / n UT), with a the swing on XA after the
+capacitive division, and solves the V-to-I for Ik Rv = Q0 + drop - n UT ln(Ik / Ik0). This
+gives a soft knee of its own, so Riot fits Q0 for the flattest |Rin| and then Rv for the
+centre. `riot size specs/tuner.tcl` printed at tt on 2026-12-22:
+
+| vdiff (V) | 0.02 | 0.1 | 0.5 | 2.0 |
+| --- | --- | --- | --- | --- |
+| predicted |Rin| (kOhm) | 220.8 | 232.3 | 249.7 | 224.9 |
+
+The worst ratio over 20 mV to 2 V is 1.142. Q0 is 110 mV, Rv 497 kOhm (24 segments of
+40 um) and I_T at 2 V is 14.3 uA. The stray capacitance on XA and XB in the specification
+(50 fF) is taken from the extracted layout, whose wiring put 39 to 48 fF on them.
+
+## Results
+
+`signoff run signoff/tuner.toml` on 2026-12-22 extracted the layout with parasitics "rc"
+and ran the negres bench at the five corners and three supplies:
+
+| corner | smallest |Rin| (kOhm) | largest |Rin| (kOhm) |
+| --- | --- | --- | --- |
+| tt | 238.8 (3.6 V, 2.0 V) | 275.5 (3.0 V, 0.5 V) |
+| ss_hot | 261.0 (3.6 V, 0.02 V) | 302.4 (3.0 V, 0.5 V) |
+| ff_cold | 210.4 (3.6 V, 2.0 V) | 255.6 (3.0 V, 0.1 V) |
+| sf | 238.5 (3.6 V, 2.0 V) | 274.8 (3.0 V, 0.5 V) |
+| fs | 239.0 (3.6 V, 2.0 V) | 276.0 (3.0 V, 0.5 V) |
+
+Row rin (200 to 320 kOhm) is met at all 60 points. Over 30 mismatch samples at tt and
+2.0 V, sigma/mean of |Rin| was 2.2 % (stretch row, at most 5 %). The layout is 14,600 um2.
+The describing function and the bench agree within 20 % at 20 mV and 2 V (tests/hand.test).
+
+Halving the pair's width (the planted fault pair_w_halved) raised |Rin| by 13 to 14 % at
+20 mV and by at most 1.1 % from 0.5 V up. Row rin does not catch it, as the design review
+expected (R5), and the fault stands in signoff/pending.
+
+## Layout
+
+layout/negres.tcl places one Magic-generated device cell per device group in rows, each
+with its own guard ring, so every body is a routed terminal. Each row has a channel below it
+with a metal2 track per net, metal3 stubs drop from the terminals to the tracks, and metal3
+spines on the left join the channels. The pair is common-centroid: ABBA over BAAB in single
+1 um fingers with a shorted dummy at each end of each row. The capacitors and the rppd
+segments take rows of their own, which is why the cell is large.
