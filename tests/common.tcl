@@ -12,8 +12,8 @@ if {![info exists ::env(PDK_ROOT)]} {
 
 set scratches {}
 set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-file mkdir [file join $temporary riot-tests]
-::tcltest::configure -tmpdir [file join $temporary riot-tests]
+file mkdir [file join $temporary riot-tests-[pid]]
+::tcltest::configure -tmpdir [file join $temporary riot-tests-[pid]]
 proc scratch {} {
     global scratches
     set dir [file join [::tcltest::temporaryDirectory] riot-[pid]-[clock clicks]]

@@ -75,3 +75,4 @@ foreach dir $scratches {
     file delete -force $dir
 }
 cleanupTests
+file delete -force [::tcltest::temporaryDirectory]

@@ -114,7 +114,7 @@ test spec-garbled {a specification that is not Tcl fails} -body {
 
 test spec-impossible {a centre |Rin| outside the window is an impossible target} -body {
     set dir [scratch]
-    set text [string map {{centre 245e3} {centre 330e3}} [riot::read_file [file join $root specs tuner.tcl]]]
+    regsub {centre \S+} [riot::read_file [file join $root specs tuner.tcl]] {centre 330e3} text
     write_table $dir spec.tcl $text
     lassign [riot_run size [file join $dir spec.tcl] --tables $slice --out [file join $dir s.tcl]] code output
     list $code [string match "*impossible target*" $output] [file exists [file join $dir s.tcl]]
@@ -223,3 +223,4 @@ foreach dir $scratches {
     file delete -force $dir
 }
 cleanupTests
+file delete -force [::tcltest::temporaryDirectory]
