@@ -55,7 +55,7 @@ proc riot::report::negres {sizes} {
     set rin [dict get $spec rin]
     set lines [list "negres: predicted at [dict get $spec tables corner], [dict get $spec tables temp] C, every I_T switch on"]
     lappend lines {*}[rin_summary $model [dict get $sizes amplitudes] [dict get $rin bench] [dict get $rin factors] \
-        [list [dict get $rin min] [dict get $rin max]]]
+        [dict get $rin margins]]
 
     # no oscillation without drive: |Rin| stays above the tank's own resistance
     set least Inf

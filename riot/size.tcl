@@ -50,7 +50,7 @@ proc riot::size::negres {spec tabledir} {
     set nmos [riot::lookup::load [riot::lookup::table_path $tabledir sg13_hv_nmos $corner $temp]]
     set pmos [riot::lookup::load [riot::lookup::table_path $tabledir sg13_hv_pmos $corner $temp]]
     set rsh [kit_parameter $kitdir cornerRES.lib res_typ rsh_rppd]
-    set carea [expr {[kit_parameter $kitdir cornerCAP.lib cap_typ cap_carea] * 1e12}]
+    set carea [kit_parameter $kitdir cornerCAP.lib cap_typ cap_carea]
 
     set rin [dict get $spec rin]
     set centre [dict get $rin centre]

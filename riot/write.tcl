@@ -111,6 +111,7 @@ proc riot::write::symbol {} {
     set text "v {xschem version=3.4.7 file_version=1.2}\n"
     append text "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
     append text "T {negres} -30 -20 0 0 0.3 0.3 {}\n"
+    append text "T {$banner} -40 -40 0 0 0.1 0.1 {}\n"
     append text "T {@name} -30 [expr {$height + 5}] 0 0 0.2 0.2 {}\n"
     append text "B 4 -40 -10 40 $height {}\n"
     set y 10

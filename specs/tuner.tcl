@@ -7,13 +7,14 @@ set spec {
     tables {corner tt temp 27}
 
     rin {
-        centre 237e3
+        centre 245e3
         min 200e3
         max 320e3
         floor 100e3
         bench {0.02 0.1 0.5 2.0}
         sweep {0.02 2.0 25}
         factors {0.89 1.11}
+        margins {200e3 300e3}
     }
 
     pair {length 1 unit_width 1 rows 2 gm_id_share 0.85}

@@ -71,6 +71,63 @@ test rin-small {Riot's |Rin| at vdiff 0.02 V is within 20 % of the bench at tt} 
     expr {abs($riot / $bench - 1) < 0.2 ? "agree" : "riot $riot, bench $bench"}
 } -result agree
 
+# The bench's measurement on ideal loads: a negative conductance with a capacitor beside it,
+# whose quadrature current must not count, and a plain resistor, which must print negative.
+proc bench_on {load vdiff} {
+    global root
+    set deck [riot::read_file [file join $root benches negres.sp]]
+    set deck [string map [list ".include ../spice/negres.spice" "" vdiff=2.0 vdiff=$vdiff] $deck]
+    set deck [string map [list "Xdut la lb vdd vdd vdd vdd vss negres" $load] $deck]
+    return [value [ngspice_in [scratch] $deck] rin_kohm]
+}
+
+test measure-negative {an ideal -205 kOhm with 10 pF beside it reads 205 kOhm at 2.0 and 0.02 V} -body {
+    set load "Gneg lb la la lb 4.878e-6\nCq la lb 10p"
+    list [expr {abs([bench_on $load 2.0] / 205.0 - 1) < 0.005}] [expr {abs([bench_on $load 0.02] / 205.0 - 1) < 0.005}]
+} -result {1 1}
+
+test measure-sign {a plain 250 kOhm resistor reads -250 kOhm, so a positive resistance fails the row} -body {
+    expr {abs([bench_on "Rpos la lb 250k" 0.5] / -250.0 - 1) < 0.005}
+} -result 1
+
+test measure-limits {loads just outside 200 and 320 kOhm read just outside} -body {
+    set low [bench_on "Gneg lb la la lb [expr {1.0 / 199e3}]" 0.5]
+    set high [bench_on "Gneg lb la la lb [expr {1.0 / 321e3}]" 0.5]
+    list [expr {$low < 200 && $low > 198}] [expr {$high > 320 && $high < 322}]
+} -result {1 1}
+
+# Riot's bias currents against an operating point of the netlist at tt. The bound of 40 %
+# catches a factor of 2; the hold pull-up of two series devices read 1.33 times Riot's.
+test bias-currents {Ib, the stack current and the hold pull-up are within 40 % of Riot's} -body {
+    global root slice
+    set sizes [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+    set output [ngspice_in [scratch] "* bias operating point
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include [file join $root spice negres.spice]
+VDD vdd 0 3.3
+VLA la 0 0.8
+VLB lb 0 0.8
+Xdut la lb vdd vdd vdd vdd 0 negres
+.control
+op
+let ib = 2 * @n.xdut.xmb1_1.nsg13_hv_nmos\[ids\]
+let ist = @n.xdut.xmrs.nsg13_hv_nmos\[ids\]
+let idis = abs(@n.xdut.xmpu2.nsg13_hv_pmos\[ids\])
+print ib ist idis
+.endc
+.end"]
+    set misses {}
+    foreach name {ib ist idis} {
+        set ratio [expr {[value $output $name] / [dict get $sizes $name]}]
+        if {abs($ratio - 1) > 0.4} {
+            lappend misses "$name ratio [format %.2f $ratio]"
+        }
+    }
+    set misses
+} -result {}
+
 foreach dir $scratches {
     file delete -force $dir
 }

@@ -98,6 +98,12 @@ test kit-unknown {the made-up kit nokit fails before any run} -body {
     list $code [string match "*unknown kit 'nokit'*" $output] [glob -nocomplain -directory $dir *]
 } -result {1 1 {}}
 
+test tables-ngspice-fails {a corner the kit does not have stops riot tables, naming the run, with no table written} -body {
+    set dir [scratch]
+    lassign [riot_run tables --device sg13_hv_pmos --corner xx --temp 27 --out $dir --jobs 1] code output
+    list $code [string match "*ngspice failed in*sg13_hv_pmos_xx_27*" $output] [glob -nocomplain -directory $dir *.csv]
+} -result {1 1 {}}
+
 test spec-unknown-kit {a specification naming nokit fails} -body {
     set dir [scratch]
     set text [string map {ihp-sg13g2 nokit} [riot::read_file [file join $root specs tuner.tcl]]]

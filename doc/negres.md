@@ -2,7 +2,7 @@
 
 negres is the tuner's negative resistance: a cross-coupled pair of sg13_hv_pmos devices
 across LA-LB whose tail current follows the differential peak of the tank, so that |Rin|
-stays near 240 kOhm from 20 mV to 2 V. The cell holds everything that sets Rin, so row rin
+stays between about 230 and 300 kOhm from 20 mV to 2 V. The cell holds everything that sets Rin, so row rin
 measured on it is the tuner's own Rin.
 
 ## How it works
@@ -44,36 +44,42 @@ resistance only.
 Riot models the detector's drop as 2 n UT ln I0(a / n UT), with a the swing on XA after the
 capacitive division, and solves the V-to-I for Ik Rv = Q0 + drop - n UT ln(Ik / Ik0). This
 gives a soft knee of its own, so Riot fits Q0 for the flattest |Rin| and then Rv for the
-centre. `riot size specs/tuner.tcl` printed at tt on 2026-12-22:
+centre (245 kOhm, which leaves room under 300 kOhm for the boost row at ss_hot).
+`riot size specs/tuner.tcl` printed at tt on 2026-12-22:
 
 | vdiff (V) | 0.02 | 0.1 | 0.5 | 2.0 |
 | --- | --- | --- | --- | --- |
-| predicted |Rin| (kOhm) | 220.8 | 232.3 | 249.7 | 224.9 |
+| predicted \|Rin\| (kOhm) | 227.4 | 241.2 | 260.1 | 230.3 |
+| extracted layout, tt, 3.3 V (kOhm) | 251.7 | 264.9 | 269.9 | 231.7 |
 
-The worst ratio over 20 mV to 2 V is 1.142. Q0 is 110 mV, Rv 497 kOhm (24 segments of
-40 um) and I_T at 2 V is 14.3 uA. The stray capacitance on XA and XB in the specification
-(50 fF) is taken from the extracted layout, whose wiring put 39 to 48 fF on them.
+The worst predicted ratio over 20 mV to 2 V is 1.160. Q0 is 102 mV, Rv 476 kOhm (23
+segments of 40 um) and I_T at 2 V is 13.9 uA. The stray capacitance on XA and XB in the
+specification (50 fF) is taken from the extracted layout, whose wiring put 39 to 48 fF on
+them. Riot's Q0 is high against the circuit: an operating point at tt gave 86 mV and a rest
+tail current of 0.76 uA against Riot's 0.86 uA, which is why the bench reads about 10 % higher
+than the prediction at 20 mV. The prediction check of the plan (within 20 %) is not built yet.
 
 ## Results
 
 `signoff run signoff/tuner.toml` on 2026-12-22 extracted the layout with parasitics "rc"
 and ran the negres bench at the five corners and three supplies:
 
-| corner | smallest |Rin| (kOhm) | largest |Rin| (kOhm) |
-| --- | --- | --- | --- |
-| tt | 238.8 (3.6 V, 2.0 V) | 275.5 (3.0 V, 0.5 V) |
-| ss_hot | 261.0 (3.6 V, 0.02 V) | 302.4 (3.0 V, 0.5 V) |
-| ff_cold | 210.4 (3.6 V, 2.0 V) | 255.6 (3.0 V, 0.1 V) |
-| sf | 238.5 (3.6 V, 2.0 V) | 274.8 (3.0 V, 0.5 V) |
-| fs | 239.0 (3.6 V, 2.0 V) | 276.0 (3.0 V, 0.5 V) |
+| corner | smallest \|Rin\| (kOhm) | largest \|Rin\| (kOhm) |
+| --- | --- | --- |
+| tt | 230.8 (3.6 V, 2.0 V) | 271.6 (3.0 V, 0.5 V) |
+| ss_hot | 259.2 (3.6 V, 2.0 V) | 298.8 (3.0 V, 0.5 V) |
+| ff_cold | 203.2 (3.6 V, 2.0 V) | 264.4 (3.0 V, 0.1 V) |
+| sf | 230.4 (3.6 V, 2.0 V) | 270.9 (3.0 V, 0.5 V) |
+| fs | 231.0 (3.6 V, 2.0 V) | 272.3 (3.0 V, 0.5 V) |
 
-Row rin (200 to 320 kOhm) is met at all 60 points. Over 30 mismatch samples at tt and
-2.0 V, sigma/mean of |Rin| was 2.2 % (stretch row, at most 5 %). The layout is 14,600 um2.
-The describing function and the bench agree within 20 % at 20 mV and 2 V (tests/hand.test).
+Row rin (200 to 320 kOhm) is met at all 60 points, with 3.2 kOhm to spare at ff_cold and
+2.0 V. Over 30 mismatch samples at tt and 2.0 V, sigma/mean of |Rin| was 1.9 % (stretch row,
+at most 5 %). The layout is 14,634 um2. Riot's describing function and the bench agree within
+20 % at 20 mV and 2 V (tests/hand.test).
 
 Halving the pair's width (the planted fault pair_w_halved) raised |Rin| by 13 to 14 % at
-20 mV and by at most 1.1 % from 0.5 V up. Row rin does not catch it, as the design review
-expected (R5), and the fault stands in signoff/pending.
+20 mV, 7 to 10 % at 0.1 V and at most 1.2 % from 0.5 V up, to at most 310.7 kOhm. Row rin does
+not catch it, as the design review expected (R5), and the fault stands in signoff/pending.
 
 ## Layout
 
