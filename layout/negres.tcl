@@ -203,7 +203,7 @@ foreach row [dict get $sizes devices] {
 set items {}
 
 proc place_mos {group nets x y} {
-    global items placed_cells
+    global items
     lassign $group model width length fingers
     set info [mos_cell $model $width $length $fingers]
     lassign [dict get $info bbox] x1 y1 x2 y2
@@ -226,12 +226,12 @@ proc group_of {name} {
 
 set pair_units [dict get $sizes pair_units]
 set per_row [expr {$pair_units / 2}]
-set pattern_a {A B B A}
+set pattern {A B B A}
 set rows {}
 foreach start {A B} {
     set row [list DUMMY]
     for {set i 0} {$i < $per_row * 2} {incr i} {
-        set letter [lindex $pattern_a [expr {$i % 4}]]
+        set letter [lindex $pattern [expr {$i % 4}]]
         if {$start eq "B"} {
             set letter [expr {$letter eq "A" ? "B" : "A"}]
         }

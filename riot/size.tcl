@@ -205,10 +205,11 @@ proc riot::size::devices {spec sizes} {
     set n sg13_hv_nmos
     set pl [dict get $pair length]
     set pw [dict get $pair unit_width]
-    set half [expr {[dict get $sizes pair_units]}]
+    set half [dict get $sizes pair_units]
     set tw [dict get $tail unit_width]
     set tl [dict get $tail length]
-    set per_weight [expr {[dict get $tail gain] * [dict get $tail weights] / [dict get $tail weights]}]
+    # the diode has one unit a weight and each weight has gain units, so the tail is gain times Ik
+    set per_weight [dict get $tail gain]
     lassign [dict get $tail switch] sw sl
     lassign [dict get $tail inverter] iw il
     lassign [dict get $detector unit] dw dl
