@@ -190,6 +190,16 @@ proc via_up {x y from shape} {
     rect metal3 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
 }
 
+# via stack from metal5 down to a metal3 pad
+proc via_down {x y} {
+    set h [u 0.1]
+    set e [u 0.145]
+    rect via4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect metal4 [expr {$x - $e}] [expr {$y - [u 0.26]}] [expr {$x + $e}] [expr {$y + [u 0.26]}]
+    rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect metal3 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+}
+
 # ---------------------------------------------------------------------------------------
 # the cell's devices, by group name
 
@@ -423,19 +433,13 @@ foreach cap $caps {
     set plate_bottom [expr {$oy + $y1}]
     set by [expr {$plate_bottom - [u 1.0]}]
     rect metal5 [expr {$bx - [u 0.5]}] [expr {$by - [u 0.5]}] [expr {$bx + [u 0.5]}] [expr {$plate_bottom + [u 0.5]}]
-    rect via4 [expr {$bx - $v}] [expr {$by - $v}] [expr {$bx + $v}] [expr {$by + $v}]
-    rect metal4 [expr {$bx - $e}] [expr {$by - [u 0.26]}] [expr {$bx + $e}] [expr {$by + [u 0.26]}]
-    rect via3 [expr {$bx - $v}] [expr {$by - $v}] [expr {$bx + $v}] [expr {$by + $v}]
-    rect metal3 [expr {$bx - $h}] [expr {$by - $e}] [expr {$bx + $h}] [expr {$by + $e}]
+    via_down $bx $by
     set contact [lindex [dict get $info rects mimcapcontact] 0]
     set cbottom [expr {$oy + [lindex $contact 1]}]
     rect metal6 [expr {$tx - [u 0.82]}] [expr {$ty - [u 0.82]}] [expr {$tx + [u 0.82]}] [expr {$cbottom + [u 1.0]}]
     rect via5 [expr {$tx - [u 0.31]}] [expr {$ty - [u 0.31]}] [expr {$tx + [u 0.31]}] [expr {$ty + [u 0.31]}]
     rect metal5 [expr {$tx - [u 0.41]}] [expr {$ty - [u 0.41]}] [expr {$tx + [u 0.41]}] [expr {$ty + [u 0.41]}]
-    rect via4 [expr {$tx - $v}] [expr {$ty - $v}] [expr {$tx + $v}] [expr {$ty + $v}]
-    rect metal4 [expr {$tx - $e}] [expr {$ty - [u 0.26]}] [expr {$tx + $e}] [expr {$ty + [u 0.26]}]
-    rect via3 [expr {$tx - $v}] [expr {$ty - $v}] [expr {$tx + $v}] [expr {$ty + $v}]
-    rect metal3 [expr {$tx - $h}] [expr {$ty - $e}] [expr {$tx + $h}] [expr {$ty + $e}]
+    via_down $tx $ty
 }
 
 # stubs and tracks

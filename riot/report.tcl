@@ -10,22 +10,7 @@ proc riot::cores {} {
 }
 
 proc riot::report::read_sizes {path} {
-    set text [riot::read_file $path]
-    set child [interp create -safe]
-    try {
-        $child eval $text
-        set sizes [$child eval {set sizes}]
-    } on error {message} {
-        riot::fail "garbled sizes $path: $message"
-    } finally {
-        interp delete $child
-    }
-    foreach key {devices rv_segments rb_segments rwidth segment caps spec} {
-        if {![dict exists $sizes $key]} {
-            riot::fail "sizes $path have no '$key'"
-        }
-    }
-    return $sizes
+    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps spec}]
 }
 
 # The law's |Rin| over the swing, its extremes, and the margins at the corner factors.

@@ -3,22 +3,7 @@
 namespace eval riot::size {}
 
 proc riot::size::read_spec {path} {
-    set text [riot::read_file $path]
-    set child [interp create -safe]
-    try {
-        $child eval $text
-        set spec [$child eval {set spec}]
-    } on error {message} {
-        riot::fail "garbled specification $path: $message"
-    } finally {
-        interp delete $child
-    }
-    foreach key {kit frequency vdc tables rin pair tail vtoi detector bias resistor} {
-        if {![dict exists $spec $key]} {
-            riot::fail "specification $path has no '$key'"
-        }
-    }
-    return $spec
+    return [riot::read_dict $path spec specification {kit frequency vdc tables rin pair tail vtoi detector bias resistor}]
 }
 
 # A parameter of one section of the kit's corner library, such as rsh_rppd in res_typ.
@@ -68,9 +53,9 @@ proc riot::size::negres {spec tabledir} {
     set unit [dict get $bias unit_width]
     set blength [dict get $bias length]
     set ratio [dict get $bias ratio]
-    set vgs_one [dict get [riot::lookup::by_density $pmos $blength 0.5 [expr {$ib / (2 * $unit)}]] vgs]
-    set vgs_many [dict get [riot::lookup::by_density $pmos $blength 0.5 [expr {$ib / (2 * $unit * $ratio)}]] vgs]
-    set rb_target [expr {($vgs_one - $vgs_many) / $ib}]
+    set vsg_pb [dict get [riot::lookup::by_density $pmos $blength 0.5 [expr {$ib / (2 * $unit)}]] vgs]
+    set vsg_many [dict get [riot::lookup::by_density $pmos $blength 0.5 [expr {$ib / (2 * $unit * $ratio)}]] vgs]
+    set rb_target [expr {($vsg_pb - $vsg_many) / $ib}]
     set resistor [dict get $spec resistor]
     set rwidth [dict get $resistor width]
     set segment [dict get $resistor segment]
@@ -78,9 +63,8 @@ proc riot::size::negres {spec tabledir} {
     set rb_segments [expr {max(1, round($rb_target / $rsegment))}]
     set rb [expr {$rb_segments * $rsegment}]
 
-    # mirror gate voltages at Ib: nMOS and pMOS diodes of 2 units
+    # nMOS mirror gate at Ib; the pMOS one is the bias diode's own VSG above
     set vgs_nb [dict get [riot::lookup::by_density $nmos $blength 0.5 [expr {$ib / (2 * $unit)}]] vgs]
-    set vsg_pb [dict get [riot::lookup::by_density $pmos $blength 0.5 [expr {$ib / (2 * $unit)}]] vgs]
     set detector [dict get $spec detector]
     # series devices in weak inversion act as one of their summed length
     lassign [dict get $detector pullup] pullup_w pullup_l pullup_n

@@ -57,6 +57,26 @@ proc riot::write_files {files} {
     }
 }
 
+# A Tcl file that sets one variable, read in a safe interpreter; the dict must have the keys.
+proc riot::read_dict {path variable what keys} {
+    set text [read_file $path]
+    set child [interp create -safe]
+    try {
+        $child eval $text
+        set value [$child eval [list set $variable]]
+    } on error {message} {
+        fail "garbled $what $path: $message"
+    } finally {
+        interp delete $child
+    }
+    foreach key $keys {
+        if {[catch {dict exists $value $key} present] || !$present} {
+            fail "$what $path has no '$key'"
+        }
+    }
+    return $value
+}
+
 proc riot::number {value what} {
     if {![string is double -strict $value]} {
         fail "$what is not a number: '$value'"

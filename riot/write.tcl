@@ -65,7 +65,7 @@ proc riot::write::schematic {sizes} {
     set row 0
     set label 0
     foreach pin $riot::negres::pins {
-        append text "C {iopin.sym} [expr {-200}] [expr {$label * 40}] 0 0 {name=p$label lab=$pin}\n"
+        append text "C {iopin.sym} -200 [expr {$label * 40}] 0 0 {name=p$label lab=$pin}\n"
         incr label
     }
     set index 0

@@ -55,7 +55,7 @@ centre (245 kOhm, which leaves room under 300 kOhm for the boost row at ss_hot).
 The worst predicted ratio over 20 mV to 2 V is 1.160. Q0 is 102 mV, Rv 476 kOhm (23
 segments of 40 um) and I_T at 2 V is 13.9 uA. The stray capacitance on XA and XB in the
 specification (50 fF) is taken from the extracted layout, whose wiring put 39 to 48 fF on
-them. Riot's Q0 is high against the circuit: an operating point at tt gave 86 mV and a rest
+them. Riot's Q0 is high against the circuit: an ngspice operating point of spice/negres.spice at tt, 3.3 V, with LA and LB at 0.8 V (2026-12-22) gave 86 mV and a rest
 tail current of 0.76 uA against Riot's 0.86 uA, which is why the bench reads about 10 % higher
 than the prediction at 20 mV. The prediction check of the plan (within 20 %) is not built yet.
 
