@@ -7,11 +7,12 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 RIOT = tclsh riot/riot
 TABLES = build/tables/sg13_hv_pmos_tt_27.csv
 SIZES = build/riot/sizes.tcl
-VIEWS = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp
+COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp
+VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views layout signoff test clean
+.PHONY: all tables sizes views update-views layout signoff rc-point test clean
 
-all: layout
+all: views layout
 
 tables: $(TABLES)
 $(TABLES): riot/tables.tcl riot/util.tcl
@@ -23,10 +24,15 @@ $(SIZES): $(TABLES) specs/tuner.tcl riot/*.tcl
 
 views: $(VIEWS)
 $(VIEWS) &: $(SIZES) riot/write.tcl
-	$(RIOT) write $(SIZES)
+	$(RIOT) write $(SIZES) --root build/views
+
+# signoff's rebuilt check compares the committed views with build/views; copy them over
+# after a change to Riot or the specification
+update-views: $(VIEWS)
+	for view in $(COMMITTED); do cp build/views/$$view $$view; done
 
 layout: build/gds/negres.gds
-build/gds/negres.gds: $(SIZES) $(VIEWS) layout/negres.tcl layout/gds_fix.py
+build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/gds_fix.py
 	rm -rf build/layout
 	$(MAGIC) layout/negres.tcl > build/magic-negres.out 2>&1 || { tail -20 build/magic-negres.out; exit 1; }
 	grep -q "magic drc count 0" build/magic-negres.out || { grep "drc count" build/magic-negres.out; exit 1; }
@@ -35,6 +41,10 @@ build/gds/negres.gds: $(SIZES) $(VIEWS) layout/negres.tcl layout/gds_fix.py
 
 signoff: layout
 	signoff run signoff/tuner.toml
+
+# negres at one point extracted with "c" and "rc", outside CI
+rc-point: layout
+	bash benches/rc_point.sh
 
 test:
 	tclsh tests/all.tcl

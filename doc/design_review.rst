@@ -69,3 +69,78 @@ does not exist in this repository yet; those items also stand in signoff/pending
      - medium
      - ``make check-layout`` checks each ring on its own.
      - Not built yet (controller layout and the layout check).
+
+Review of the first landing
+---------------------------
+
+negres was run again from a clean clone at amplitudes and seeds that its rows did not use,
+and its schematic and layout were opened. These are the cases that came back.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - V1
+     - sigma/mean of |Rin| was judged only at 2.0 V, where I_T alone sets Rin. At 20 mV
+       and 0.1 V the rest current's spread shows, and one sample came within 0.2 kOhm of
+       320 kOhm.
+     - high
+     - The stretch row rin_sigma now runs at every amplitude of row rin. Sizing the rest
+       current's devices from the kit's mismatch models is not done yet.
+     - ``signoff run`` prints rin_sigma at 0.02, 0.1, 0.5 and 2.0 V. On 2026-12-22 it read
+       7.9, 7.7, 4.2 and 1.9 %, so the row stands in signoff/pending.
+   * - V2
+     - Four pending keys named no check of signoff, and the project blamed the tool.
+     - medium
+     - The keys are layout:tuner, check-layout:tuner, lvs-klayout:tuner and cace:tuner,
+       each with its plain reason and no 'tool:' prefix.
+     - ``signoff lock`` in every ``signoff run``.
+   * - V3
+     - The pending list did not name three planted faults that are not built, the long
+       Monte Carlo or the unmet stretch row.
+     - medium
+     - Rows fault:riot-rin-factor, fault:tank-short, fault:metal-spacing, riot:mc-long and
+       stretch:rin_sigma.
+     - .ci/run prints signoff/pending.
+   * - V4
+     - Scratch folders of the tests had been committed at the repository's root.
+     - low
+     - The folders are gone. Tests write under TMPDIR only.
+     - .ci/run fails when ``make test`` or ``make`` changes the work tree.
+   * - V5
+     - .ci/run compared the rebuilt views with ``git diff``, repeating what signoff does.
+     - low
+     - ``make`` writes the views under build/views, and four [[rebuilt]] entries compare
+       them with the committed netlist, schematic, symbol and bench. ``make update-views``
+       copies them over after a change. Riot's own emitter test stays.
+     - signoff's rebuilt check; tests/riot.test (views-current).
+   * - V6
+     - Extraction "rc" made a negres tank cycle several times slower while moving |Rin| by
+       0.2 %.
+     - high
+     - negres is extracted with "c".
+     - ``make rc-point`` (doc/negres.md has its figures); the time of .ci/run.
+   * - V7
+     - negres takes 14,634 um2, so tuner_core cannot fit 150 x 150 um with the decision
+       cell and the controller.
+     - high
+     - None yet: the compact redraw with the capacitors above the device rows is not built.
+     - Not built yet. signoff prints negres.area_um2; tuner:spec:area stays pending.
+   * - V8
+     - The written schematic is 109 single devices joined by labels and cannot be read.
+     - medium
+     - None yet: grouped, wired schematics are not built.
+     - Not built yet. tests/riot.test checks only that xschem netlists the schematic to the
+       same devices.
+   * - V9
+     - The cell meets row rin at ff_cold, 3.6 V, 2.0 V only through the 39 to 48 fF that its
+       wiring puts on XA and XB; the schematic reads 191.9 kOhm.
+     - medium
+     - None yet: the divider capacitor on XA and XB is not drawn.
+     - Not built yet. Row rin after extraction passes with 2.7 kOhm to spare (signoff run of
+       2026-12-22).

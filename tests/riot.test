@@ -44,6 +44,25 @@ test lookup-vds-interpolates {a VDS between two curves lies between their VGS} -
     expr {$middle >= min($low, $high) && $middle <= max($low, $high)}
 } -result 1
 
+test lookup-fine {ID/W at gm/ID 15, L 1 um, VDS 0.9 V from 20 mV steps is within 0.1 % of a 1 mV sweep} -body {
+    set fine [riot::lookup::load [file join $root tests cases fine sg13_hv_pmos_tt_27.csv]]
+    set coarse [dict get [riot::lookup::by_gm_id $pmos 1 0.9 15.0] id_w]
+    set reference [dict get [riot::lookup::by_gm_id $fine 1 0.9 15.0] id_w]
+    set error [expr {100 * ($coarse / $reference - 1)}]
+    expr {abs($error) < 0.1 ? "agree" : [format "%+.3f %%" $error]}
+} -result agree
+
+test pchip-monotone {the cubic through a monotone step stays between its neighbours} -body {
+    set xs {0 1 2 3 4}
+    set ys {0 0 1 1 1}
+    set slopes [riot::lookup::pchip_slopes $xs $ys]
+    set values {}
+    for {set i 0} {$i <= 10} {incr i} {
+        lappend values [riot::lookup::hermite $xs $ys $slopes 1 [expr {1 + $i / 10.0}]]
+    }
+    list [expr {[tcl::mathfunc::min {*}$values] >= 0}] [expr {[tcl::mathfunc::max {*}$values] <= 1}] [lindex $values 0] [lindex $values end]
+} -result {1 1 0.0 1.0}
+
 # bad tables
 
 test table-missing {a missing table fails and names it} -body {

@@ -1,1 +1,0 @@
-set spec {kit ihp-sg13g2

@@ -18,6 +18,11 @@ V-to-I, switched tail weights and constant-gm bias (doc/negres.md).
 of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 signoff/pending, which lists what is not built or not met yet.
 
+`make` writes Riot's views under build/views, and signoff's rebuilt check compares them with
+the committed ones in spice/, xschem/ and benches/. After a change to Riot or to
+specs/tuner.tcl, `make update-views` copies the new views over, to be committed with the
+change. `make rc-point` runs one negres point extracted with "c" and with "rc" (doc/negres.md).
+
 Riot's own commands, from the project's root:
 
     tclsh riot/riot tables [--device D] [--corner C] [--temp T] [--jobs N]   # build/tables/

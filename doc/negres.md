@@ -49,37 +49,66 @@ centre (245 kOhm, which leaves room under 300 kOhm for the boost row at ss_hot).
 
 | vdiff (V) | 0.02 | 0.1 | 0.5 | 2.0 |
 | --- | --- | --- | --- | --- |
-| predicted \|Rin\| (kOhm) | 227.4 | 241.2 | 260.1 | 230.3 |
-| extracted layout, tt, 3.3 V (kOhm) | 251.7 | 264.9 | 269.9 | 231.7 |
+| predicted \|Rin\| (kOhm) | 227.0 | 240.9 | 259.9 | 230.3 |
+| extracted layout, tt, 3.3 V (kOhm) | 251.4 | 264.5 | 269.4 | 231.3 |
 
-The worst predicted ratio over 20 mV to 2 V is 1.160. Q0 is 102 mV, Rv 476 kOhm (23
+The worst predicted ratio over 20 mV to 2 V is 1.161. Q0 is 102 mV, Rv 476 kOhm (23
 segments of 40 um) and I_T at 2 V is 13.9 uA. The stray capacitance on XA and XB in the
 specification (50 fF) is taken from the extracted layout, whose wiring put 39 to 48 fF on
 them. Riot's Q0 is high against the circuit: an ngspice operating point of spice/negres.spice at tt, 3.3 V, with LA and LB at 0.8 V (2026-12-22) gave 86 mV and a rest
 tail current of 0.76 uA against Riot's 0.86 uA, which is why the bench reads about 10 % higher
 than the prediction at 20 mV. The prediction check of the plan (within 20 %) is not built yet.
 
+Riot reads its tables through monotone cubics in VGS, with ID/W on a log scale. The tables
+step VGS by 20 mV, and a straight line across a step read ID/W up to 1.3 % high in weak
+inversion (1.1 % at gm/ID 15, L 1 um, VDS 0.9 V). Against a 1 mV sweep of the same device
+(tests/cases/fine, made by tests/cases/make_fine.tcl) the cubic reads 0.006 % high at that
+point, and tests/riot.test holds it within 0.1 %. The change moved no size of negres, so its
+views and layout stayed the same.
+
 ## Results
 
-`signoff run signoff/tuner.toml` on 2026-12-22 extracted the layout with parasitics "rc"
+`signoff run signoff/tuner.toml` on 2026-12-22 extracted the layout with parasitics "c"
 and ran the negres bench at the five corners and three supplies:
 
 | corner | smallest \|Rin\| (kOhm) | largest \|Rin\| (kOhm) |
 | --- | --- | --- |
-| tt | 230.8 (3.6 V, 2.0 V) | 271.6 (3.0 V, 0.5 V) |
-| ss_hot | 259.2 (3.6 V, 2.0 V) | 298.8 (3.0 V, 0.5 V) |
-| ff_cold | 203.2 (3.6 V, 2.0 V) | 264.4 (3.0 V, 0.1 V) |
-| sf | 230.4 (3.6 V, 2.0 V) | 270.9 (3.0 V, 0.5 V) |
-| fs | 231.0 (3.6 V, 2.0 V) | 272.3 (3.0 V, 0.5 V) |
+| tt | 230.3 (3.6 V, 2.0 V) | 271.2 (3.0 V, 0.5 V) |
+| ss_hot | 258.7 (3.6 V, 2.0 V) | 298.4 (3.0 V, 0.5 V) |
+| ff_cold | 202.7 (3.6 V, 2.0 V) | 264.0 (3.0 V, 0.1 V) |
+| sf | 230.0 (3.6 V, 2.0 V) | 270.4 (3.0 V, 0.5 V) |
+| fs | 230.6 (3.6 V, 2.0 V) | 271.8 (3.0 V, 0.5 V) |
 
-Row rin (200 to 320 kOhm) is met at all 60 points, with 3.2 kOhm to spare at ff_cold and
-2.0 V. Over 30 mismatch samples at tt and 2.0 V, sigma/mean of |Rin| was 1.9 % (stretch row,
-at most 5 %). The layout is 14,634 um2. Riot's describing function and the bench agree within
+Row rin (200 to 320 kOhm) is met at all 60 points, with 2.7 kOhm to spare at ff_cold and
+2.0 V. The layout is 14,634 um2. Riot's describing function and the bench agree within
 20 % at 20 mV and 2 V (tests/hand.test).
 
-Halving the pair's width (the planted fault pair_w_halved) raised |Rin| by 13 to 14 % at
-20 mV, 7 to 10 % at 0.1 V and at most 1.2 % from 0.5 V up, to at most 310.7 kOhm. Row rin does
-not catch it, as the design review expected (R5), and the fault stands in signoff/pending.
+The same run took 30 mismatch samples at tt for each amplitude of row rin. The spread is
+largest where the rest current sets Rin, and the stretch row (at most 5 %) is missed below
+0.5 V:
+
+| vdiff (V) | 0.02 | 0.1 | 0.5 | 2.0 |
+| --- | --- | --- | --- | --- |
+| sigma/mean of \|Rin\| | 7.9 % | 7.7 % | 4.2 % | 1.9 % |
+
+Halving the pair's width (the planted fault pair_w_halved) raised |Rin| by 12.8 to 13.9 % at
+20 mV, 6.5 to 10.4 % at 0.1 V and at most 1.2 % from 0.5 V up, to at most 310.3 kOhm. Row
+rin does not catch it, as the design review expected (R5), and the fault stands in
+signoff/pending.
+
+### Extraction with "c" and with "rc"
+
+negres is extracted with parasitics "c". At 125 kHz a wire's resistance is a few ohms in
+series with nodes of tens of kOhm, while "rc" splits every net into pieces that ngspice must
+solve. `make rc-point` ran one point both ways on 2026-12-22 (tt, 3.0 V, vdiff 1.5 V, one
+ngspice thread, the time of a tank cycle taken as a 12-cycle run less a 4-cycle run):
+
+| parasitics | \|Rin\| (kOhm) | elements beside the 113 MOS devices | time of one tank cycle |
+| --- | --- | --- | --- |
+| c | 238.81 | 628 C, 38 rppd | 0.26 s |
+| rc | 239.26 | 1,548 C, 1,395 R | 1.19 s |
+
+The two differ by 0.2 % in |Rin|, and "rc" costs 4.6 times as much a cycle.
 
 ## Layout
 
