@@ -10,7 +10,7 @@ SIZES = build/riot/sizes.tcl
 COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views layout signoff rc-point test clean
+.PHONY: all tables sizes views update-views predict layout signoff rc-point test clean
 
 all: views layout
 
@@ -30,6 +30,10 @@ $(VIEWS) &: $(SIZES) riot/write.tcl
 # after a change to Riot or the specification
 update-views: $(VIEWS)
 	for view in $(COMMITTED); do cp build/views/$$view $$view; done
+
+# Riot's |Rin| and supply current against ngspice on the netlist it wrote, at tt
+predict: $(SIZES) $(VIEWS)
+	$(RIOT) predict $(SIZES) --netlist build/views/spice/negres.spice
 
 layout: build/gds/negres.gds
 build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/gds_fix.py

@@ -74,6 +74,20 @@ proc riot::negres::rin {model vdiff} {
     return [expr {1.0 / $conductance}]
 }
 
+# Supply current of the cell at one differential peak, by branch: the tail, the V-to-I with
+# its mirror diode (each carries I_T / gain), and the bias with its detector currents.
+proc riot::negres::branches {sizes vdiff} {
+    set model [dict get $sizes model]
+    set tail [tail $model $vdiff]
+    set vtoi [expr {2 * $tail / [dict get $model gain]}]
+    set bias [expr {2 * [dict get $sizes ib] + [dict get $sizes ist] + [dict get $sizes idis] + 2 * [dict get $sizes ibleed]}]
+    return [dict create tail $tail vtoi $vtoi bias $bias]
+}
+
+proc riot::negres::supply {sizes vdiff} {
+    return [tcl::mathop::+ {*}[dict values [branches $sizes $vdiff]]]
+}
+
 proc riot::negres::sweep {first last points} {
     set values {}
     for {set i 0} {$i < $points} {incr i} {

@@ -10,7 +10,7 @@ proc riot::cores {} {
 }
 
 proc riot::report::read_sizes {path} {
-    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps spec}]
+    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps spec model ib ist idis ibleed}]
 }
 
 # The law's |Rin| over the swing, its extremes, and the margins at the corner factors.
@@ -63,10 +63,9 @@ proc riot::report::negres {sizes} {
         [expr {[dict get $sizes ibleed] * 1e9}]]
 
     # supply at a 1.8 V LA peak (vdiff 2.0 V), per branch
-    set tail [riot::negres::tail $model 2.0]
-    set vtoi [expr {$tail / [dict get $model gain]}]
-    set bias [expr {2 * [dict get $sizes ib] + [dict get $sizes ist] + [dict get $sizes idis] + 2 * [dict get $sizes ibleed]}]
+    set branches [riot::negres::branches $sizes 2.0]
     lappend lines [format "  supply at a 1.8 V LA peak: tail %.2f uA, V-to-I and mirror %.2f uA, bias and detector %.2f uA, total %.2f uA" \
-        [expr {$tail * 1e6}] [expr {2 * $vtoi * 1e6}] [expr {$bias * 1e6}] [expr {($tail + 2 * $vtoi + $bias) * 1e6}]]
+        {*}[lmap key {tail vtoi bias} {expr {[dict get $branches $key] * 1e6}}] \
+        [expr {[riot::negres::supply $sizes 2.0] * 1e6}]]
     return [join $lines \n]
 }

@@ -50,43 +50,6 @@ proc riot::tables::deck {device corner temp} {
     return [join $lines \n]\n
 }
 
-# One run folder a deck, one ngspice thread a run, at most $jobs runs at a time.
-proc riot::tables::run_all {runs jobs} {
-    variable pending $runs
-    variable running 0
-    variable failures {}
-    variable done 0
-    while {[llength $pending] > 0 || $running > 0} {
-        while {$running < $jobs && [llength $pending] > 0} {
-            set folder [lindex $pending 0]
-            set pending [lrange $pending 1 end]
-            set command [list sh -c {cd "$1" && exec ngspice -b deck.sp > run.out 2>&1} riot $folder]
-            set channel [open |$command r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list riot::tables::finished $channel $folder]
-            incr running
-        }
-        vwait riot::tables::done
-    }
-    return $failures
-}
-
-proc riot::tables::finished {channel folder} {
-    variable running
-    variable failures
-    variable done
-    read $channel
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    if {[catch {close $channel}]} {
-        lappend failures $folder
-    }
-    incr running -1
-    incr done
-}
-
 # Reads the wrdata files of one run into rows of the table.
 proc riot::tables::collect {folder} {
     variable lengths
@@ -130,7 +93,6 @@ proc riot::tables::collect {folder} {
 
 proc riot::tables::build {kit out devices corners temps jobs} {
     set kitdir [riot::kit_dir $kit]
-    set spiceinit [file join $kitdir libs.tech ngspice .spiceinit]
     set work [file join $out runs]
     file delete -force $work
     set folders {}
@@ -138,19 +100,12 @@ proc riot::tables::build {kit out devices corners temps jobs} {
         foreach corner $corners {
             foreach temp $temps {
                 set folder [file join $work [name $device $corner $temp]]
-                file mkdir $folder
-                file copy -force $spiceinit [file join $folder .spiceinit]
-                set channel [open [file join $folder .spiceinit] a]
-                puts $channel "set num_threads=1"
-                close $channel
-                riot::write_files [dict create [file join $folder deck.sp] [deck $device $corner $temp]]
+                riot::prepare_run $kitdir $folder [deck $device $corner $temp]
                 lappend folders $folder
             }
         }
     }
-    set ::env(PDK) $kit
-    set ::env(OMP_NUM_THREADS) 1
-    set failures [run_all $folders $jobs]
+    set failures [riot::run_all $kit $folders $jobs]
     if {[llength $failures] > 0} {
         riot::fail "ngspice failed in [join $failures {, }] (see run.out there)"
     }

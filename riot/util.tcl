@@ -77,6 +77,56 @@ proc riot::read_dict {path variable what keys} {
     return $value
 }
 
+# A run folder with the kit's .spiceinit, held to one ngspice thread, and its deck.
+proc riot::prepare_run {kitdir folder deck} {
+    file mkdir $folder
+    set spiceinit [file join $kitdir libs.tech ngspice .spiceinit]
+    file copy -force $spiceinit [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    write_files [dict create [file join $folder deck.sp] $deck]
+}
+
+# One run folder a deck, one ngspice thread a run, at most $jobs runs at a time.
+proc riot::run_all {kit runs jobs} {
+    set ::env(PDK) $kit
+    set ::env(OMP_NUM_THREADS) 1
+    variable pending $runs
+    variable running 0
+    variable failures {}
+    variable done 0
+    while {[llength $pending] > 0 || $running > 0} {
+        while {$running < $jobs && [llength $pending] > 0} {
+            set folder [lindex $pending 0]
+            set pending [lrange $pending 1 end]
+            set command [list sh -c {cd "$1" && exec ngspice -b deck.sp > run.out 2>&1} riot $folder]
+            set channel [open |$command r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list riot::finished $channel $folder]
+            incr running
+        }
+        vwait riot::done
+    }
+    return $failures
+}
+
+proc riot::finished {channel folder} {
+    variable running
+    variable failures
+    variable done
+    read $channel
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        lappend failures $folder
+    }
+    incr running -1
+    incr done
+}
+
 proc riot::number {value what} {
     if {![string is double -strict $value]} {
         fail "$what is not a number: '$value'"

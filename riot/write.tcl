@@ -52,7 +52,7 @@ proc riot::write::netlist {sizes} {
 proc riot::write::sizes_file {sizes} {
     variable banner
     set text "# $banner\n"
-    append text "set sizes [list [dict remove $sizes model amplitudes]]\n"
+    append text "set sizes [list [dict remove $sizes amplitudes]]\n"
     return $text
 }
 
@@ -125,7 +125,7 @@ proc riot::write::symbol {} {
 }
 
 # Row 1 bench: every I_T switch on, a forced differential sine around VDC, |Rin| from the
-# in-phase fundamental of the last of four cycles. From rest the detector settles in three
+# in-phase fundamental of the last of four cycles, and the cell's average supply current. From rest the detector settles in three
 # cycles (|Rin| moved under 0.1 % between cycles 3 and 12 at tt), and 80 ns steps moved it
 # under 0.03 % against 20 ns.
 proc riot::write::bench {spec} {
@@ -153,6 +153,8 @@ Binphase inphase 0 V = (i(VLB) - i(VLA)) / 2 * sin(2 * pi * [riot::eng $frequenc
 .tran 80n [riot::eng $stop] 0
 .meas tran fundamental integ v(inphase) from=[riot::eng $from] to=[riot::eng $stop]
 .meas tran rin_kohm param='-1e-3 * vdiff * [format %g $period] / (2 * fundamental)'
+.meas tran idd avg i(VDD) from=[riot::eng $from] to=[riot::eng $stop]
+.meas tran idd_ua param='-1e6 * idd'
 .end
 "
     return $text

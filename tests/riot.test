@@ -203,6 +203,77 @@ test small-signal-rin {at 1 mV |Rin| is 2/gm with gm = I_T / (2 n UT)} -body {
     expr {abs([riot::negres::rin $model 0.001] / $expected - 1) < 0.01}
 } -result 1
 
+# prediction check
+
+test predict-high {a prediction just over 20 % high is a miss, just under is not} -body {
+    list [lindex [riot::predict::judge {{a kOhm 120.1 100.0}} 20.0] 1] [lindex [riot::predict::judge {{a kOhm 119.9 100.0}} 20.0] 1]
+} -result {a {}}
+
+test predict-low {a prediction just over 20 % low is a miss, just under is not} -body {
+    list [lindex [riot::predict::judge {{a kOhm 79.9 100.0}} 20.0] 1] [lindex [riot::predict::judge {{a kOhm 80.1 100.0}} 20.0] 1]
+} -result {a {}}
+
+test predict-order {of two rows the one off is named, in either order} -body {
+    set rows {{good kOhm 101.0 100.0} {bad uA 30.0 20.0}}
+    list [lindex [riot::predict::judge $rows 20.0] 1] [lindex [riot::predict::judge [lreverse $rows] 20.0] 1]
+} -result {bad bad}
+
+test predict-negative {a measured figure that is not positive cannot be judged} -body {
+    riot::predict::judge {{rin kOhm 245.0 -250.0}} 20.0
+} -returnCodes error -match glob -result {ngspice gave rin as -250 kOhm*}
+
+test predict-figure {a figure is read from ngspice's measure line} -body {
+    riot::predict::figure "rin_kohm            =  2.519000e+02\nidd_ua = 2.2e+01\n" rin_kohm here
+} -result 2.519000e+02
+
+test predict-missing {a figure missing from the output fails} -body {
+    riot::predict::figure "idd_ua = 2.2e+01\n" rin_kohm here
+} -returnCodes error -result {no rin_kohm in the ngspice output of here}
+
+test predict-garbled {a garbled or nan figure fails} -body {
+    list [catch {riot::predict::figure "rin_kohm = 2.5.1e+02\n" rin_kohm here} one] $one \
+        [catch {riot::predict::figure "rin_kohm = nan\n" rin_kohm here} two] $two
+} -result {1 {garbled rin_kohm in the ngspice output of here: '2.5.1e+02'} 1 {garbled rin_kohm in the ngspice output of here: 'nan'}}
+
+# riot predict with a stand-in ngspice that prints what it is given
+proc predict_with {script} {
+    global root slice
+    set dir [scratch]
+    lassign [riot_run size [file join $root specs tuner.tcl] --tables $slice --out [file join $dir sizes.tcl]] code output
+    if {$code} {
+        error $output
+    }
+    file mkdir [file join $dir bin]
+    set channel [open [file join $dir bin ngspice] w]
+    puts $channel "#!/bin/sh\n$script"
+    close $channel
+    file attributes [file join $dir bin ngspice] -permissions 0755
+    set code [catch {exec env PATH=[file join $dir bin]:$::env(PATH) tclsh [file join $root riot riot] predict \
+        [file join $dir sizes.tcl] --out [file join $dir predict] --jobs 1 2>@1} output]
+    return [list $code $output]
+}
+
+test predict-run-garbled {riot predict on a garbled ngspice figure exits 1 and says so} -body {
+    lassign [predict_with {echo "rin_kohm = 2.x5e+02"; echo "idd_ua = 21.0"}] code output
+    list $code [string match "*garbled rin_kohm*" $output]
+} -result {1 1}
+
+test predict-run-missing {riot predict on an ngspice run without the figure exits 1} -body {
+    lassign [predict_with {echo "idd_ua = 21.0"}] code output
+    list $code [string match "*no rin_kohm*" $output]
+} -result {1 1}
+
+test predict-run-failed {riot predict on an ngspice that fails exits 1 and names the run} -body {
+    lassign [predict_with {echo "error"; exit 1}] code output
+    list $code [string match "*ngspice failed in*negres_vdiff_*" $output]
+} -result {1 1}
+
+test predict-run-miss {riot predict on figures far from Riot's exits 1 and names the rows} -body {
+    lassign [predict_with {echo "rin_kohm = 500.0"; echo "idd_ua = 21.7"}] code output
+    list $code [string match "*prediction off by more than 20.0 %: negres |Rin| at vdiff 0.02 V;*" $output] \
+        [string match "*negres supply*MISS*" $output]
+} -result {1 1 0}
+
 # emitters: the committed views are what riot write makes from the slice
 
 test views-current {the committed netlist, schematic, symbol and bench are rebuilt unchanged} -body {
