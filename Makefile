@@ -7,10 +7,10 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/i
 RIOT = tclsh riot/riot
 TABLES = build/tables/sg13_hv_pmos_tt_27.csv
 SIZES = build/riot/sizes.tcl
-COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp
+COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views predict layout signoff rc-point test clean
+.PHONY: all tables sizes views update-views predict study crossings layout signoff rc-point test clean
 
 all: views layout
 
@@ -45,6 +45,18 @@ build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/gds_fix.py
 
 signoff: layout
 	signoff run signoff/tuner.toml
+
+# |Rin| over the swing at tt, ss_hot and ff_cold, Riot beside ngspice, outside CI
+build/plotenv/bin/python:
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install -q matplotlib
+
+study: $(SIZES) build/plotenv/bin/python
+	build/plotenv/bin/python benches/rin_study.py $(SIZES) doc/negres_rin
+
+# each block's benches at the corner crossings of signoff/crossing_corners.toml, outside CI
+crossings: layout
+	bash benches/crossings.sh
 
 # negres at one point extracted with "c" and "rc", outside CI
 rc-point: layout

@@ -31,7 +31,9 @@ does not exist in this repository yet; those items also stand in signoff/pending
        not with the common mode.
      - Row rin at vdiff 0.02 V at every corner after extraction (``signoff run``).
        ``riot size`` fails when the law's smallest |Rin| over 1 mV to 2.2 V is under
-       100 kOhm. The no-drive tuning bench is not built yet.
+       100 kOhm. The row still runs negres on the test tank with no drive at every corner;
+       the ring died away to 0.24 to 0.27 of its height in 28 cycles (signoff run of
+       2026-12-22). The no-drive tuning bench is not built yet.
    * - R3
      - The additive law I0 + k Vd dips to 171 kOhm near 0.1 V and fails row rin at ff_cold.
      - high
@@ -40,15 +42,20 @@ does not exist in this repository yet; those items also stand in signoff/pending
        factors 0.89 and 1.11.
      - Row rin at 0.02, 0.1, 0.5 and 2.0 V, every corner and supply, after extraction;
        tests/riot.test checks the describing function, the detector drop and both limits of
-       |Rin|.
+       |Rin|. ``make study`` plots |Rin| from 10 mV to 2.2 V at tt, ss_hot and ff_cold beside
+       Riot's law (doc/negres.md). ``make crossings`` found row rin missed at ss, -40 C, res
+       wcs (332.8 kOhm at 0.1 V); that case stands in signoff/pending.
    * - R4
      - Row rin on a pair without its own bias and detector prints the deck's law, and the
        prediction check on it is circular.
      - medium
      - negres holds the pair, the tail weights, the detector, the V-to-I and the constant-gm
        bias with rppd; the bench takes |Rin| from the in-phase fundamental.
-     - tests/hand.test compares Riot's describing-function |Rin| with the bench at 0.02 and
-       2.0 V, within 20 %.
+     - ``make predict`` (in CI and as the command of the fault riot_rin_factor) compares
+       Riot's |Rin| at 0.02, 0.1, 0.5 and 2.0 V and the negres supply current with ngspice
+       on the written netlist at tt and fails outside 20 %; on 2026-12-22 the errors were
+       -9.9 to +4.7 %. The still bench reads |Rin| a second way, from the decay of the
+       tank's ring.
    * - R5
      - Halving the pair's W raises |Rin| by about 16 % at 20 mV and not at all above 0.5 V,
        so row rin does not catch it.

@@ -88,6 +88,18 @@ proc riot::negres::supply {sizes vdiff} {
     return [tcl::mathop::+ {*}[dict values [branches $sizes $vdiff]]]
 }
 
+# The law at another temperature and rppd corner, sizes unchanged: Rv follows the resistor's
+# sheet resistance and temperature coefficients, and Q0 and every n UT follow absolute
+# temperature, since Q0 is a sum of VGS differences at fixed current ratios.
+proc riot::negres::at_corner {model rv_factor temp} {
+    set scale [expr {($temp + 273.15) / 300.15}]
+    dict set model rv [expr {[dict get $model rv] * $rv_factor}]
+    foreach key {q0 nut_detector nut_vtoi nut_pair} {
+        dict set model $key [expr {[dict get $model $key] * $scale}]
+    }
+    return $model
+}
+
 proc riot::negres::sweep {first last points} {
     set values {}
     for {set i 0} {$i < $points} {incr i} {

@@ -22,6 +22,31 @@ proc riot::size::kit_parameter {kitdir file section name} {
     riot::fail "no $name in section $section of $file"
 }
 
+# Temperature coefficients of the rppd model, from the kit's resistor models.
+proc riot::size::rppd_tempco {kitdir} {
+    set text [riot::read_file [file join $kitdir libs.tech ngspice models resistors_mod.lib]]
+    if {![regexp {\.model\s+res_rppd\s+r3_cmc((?:\s*\n\+[^\n]*)+)} $text -> body]} {
+        riot::fail "no model res_rppd in resistors_mod.lib"
+    }
+    set coefficients {}
+    foreach name {tc1 tc2} {
+        if {![regexp "\\+\\s*$name\\s*=\\s*(\\S+)" $body -> value]} {
+            riot::fail "no $name in the model res_rppd"
+        }
+        lappend coefficients [riot::number $value "$name of res_rppd"]
+    }
+    return $coefficients
+}
+
+# rppd's resistance at a corner and temperature over its typical value at 27 C.
+proc riot::size::rppd_factor {kitdir res temp} {
+    set typical [kit_parameter $kitdir cornerRES.lib res_typ rsh_rppd]
+    set corner [kit_parameter $kitdir cornerRES.lib res_$res rsh_rppd]
+    lassign [rppd_tempco $kitdir] tc1 tc2
+    set rise [expr {$temp - 27.0}]
+    return [expr {$corner / $typical * (1.0 + $tc1 * $rise + $tc2 * $rise * $rise)}]
+}
+
 proc riot::size::check_range {what value low high} {
     if {$value < $low || $value > $high} {
         riot::fail "impossible target: $what = [riot::eng $value] is outside [riot::eng $low] .. [riot::eng $high]"

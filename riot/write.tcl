@@ -159,3 +159,48 @@ Binphase inphase 0 V = (i(VLB) - i(VLA)) / 2 * sin(2 * pi * [riot::eng $frequenc
 "
     return $text
 }
+
+# No drive: negres on the test tank (3.3 mH in two halves centre-tapped at VDC, 100 kOhm, C0
+# for 125 kHz), rung by a short current kick of about 20 mV. With |Rin| above the tank's own
+# 100 kOhm the ring must die away. ring_ratio is the last cycle's peak over the second's, and
+# rin_ring_kohm the |Rin| that its decay implies with C0 alone.
+proc riot::write::still_bench {spec} {
+    variable banner
+    set frequency [dict get $spec frequency]
+    set vdc [dict get $spec vdc]
+    set inductance 3.3e-3
+    set rp 100e3
+    set capacitance [expr {1.0 / (pow(2 * acos(-1) * $frequency, 2) * $inductance)}]
+    set cycles 30
+    set period [expr {1.0 / $frequency}]
+    set first_from $period
+    set first_to [expr {2 * $period}]
+    set last_from [expr {($cycles - 1) * $period}]
+    set last_to [expr {$cycles * $period}]
+    set span [expr {$last_from - $first_from}]
+    return "* negres with no drive on the test tank, rung by a kick: $banner
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/negres.spice
+.param vdd=3.3
+
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VCT ct 0 $vdc
+LA la ct [riot::eng [expr {$inductance / 2}]]
+LB ct lb [riot::eng [expr {$inductance / 2}]]
+RP la lb [riot::eng $rp]
+C0 la lb [format %.4gp [expr {$capacitance * 1e12}]]
+IKICK lb la pulse(0 10u 100n 10n 10n 1u 1)
+Xdut la lb vdd vdd vdd vdd vss negres
+Bdiff diff 0 V = v(la) - v(lb)
+
+.tran 80n [riot::eng $last_to] 0
+.meas tran first max v(diff) from=[riot::eng $first_from] to=[riot::eng $first_to]
+.meas tran last max v(diff) from=[riot::eng $last_from] to=[riot::eng $last_to]
+.meas tran ring_ratio param='last / first'
+.meas tran rin_ring_kohm param='1e-3 / ([format %g [expr {1.0 / $rp}]] - 2 * [format %.4g $capacitance] * ln(first / last) / [format %g $span])'
+.end
+"
+}

@@ -203,6 +203,34 @@ test small-signal-rin {at 1 mV |Rin| is 2/gm with gm = I_T / (2 n UT)} -body {
     expr {abs([riot::negres::rin $model 0.001] / $expected - 1) < 0.01}
 } -result 1
 
+# the law at other corners
+
+test rppd-factor {rppd at res_wcs and 85 C is 286/260 times its temperature rise} -body {
+    set kitdir [riot::kit_dir ihp-sg13g2]
+    set expected [expr {286.0 / 260.0 * (1 + 170e-6 * 58 + 0.4e-6 * 58 * 58)}]
+    list [expr {abs([riot::size::rppd_factor $kitdir wcs 85] / $expected - 1) < 1e-6}] \
+        [expr {abs([riot::size::rppd_factor $kitdir typ 27] - 1) < 1e-9}]
+} -result {1 1}
+
+test rppd-factor-section {a resistor corner the kit does not have fails} -body {
+    riot::size::rppd_factor [riot::kit_dir ihp-sg13g2] xyz 27
+} -returnCodes error -result {no rsh_rppd in section res_xyz of cornerRES.lib}
+
+test rppd-tempco-garbled {a resistor model without tc1 fails} -body {
+    set dir [scratch]
+    set models [file join $dir ihp-sg13g2 libs.tech ngspice models]
+    file mkdir $models
+    write_table $models resistors_mod.lib ".model res_rppd r3_cmc\n+rsh=rsh_rppd\n+tc2=0.4e-6\n"
+    riot::size::rppd_tempco [file join $dir ihp-sg13g2]
+} -returnCodes error -result {no tc1 in the model res_rppd}
+
+test at-corner {at a corner Rv takes the resistor's factor and Q0 and n UT absolute temperature} -body {
+    set model {q0 0.1 rv 500e3 nut_detector 0.04 nut_vtoi 0.04 nut_pair 0.04 gain 4}
+    set hot [riot::negres::at_corner $model 1.1 85]
+    list [format %.1f [dict get $hot rv]] [format %.4f [expr {[dict get $hot q0] / 0.1}]] \
+        [format %.4f [expr {[dict get $hot nut_pair] / 0.04}]] [dict get $hot gain]
+} -result {550000.0 1.1932 1.1932 4}
+
 # prediction check
 
 test predict-high {a prediction just over 20 % high is a miss, just under is not} -body {

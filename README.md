@@ -21,13 +21,21 @@ signoff/pending, which lists what is not built or not met yet.
 `make` writes Riot's views under build/views, and signoff's rebuilt check compares them with
 the committed ones in spice/, xschem/ and benches/. After a change to Riot or to
 specs/tuner.tcl, `make update-views` copies the new views over, to be committed with the
-change. `make rc-point` runs one negres point extracted with "c" and with "rc" (doc/negres.md).
+change.
+
+`make predict` compares Riot's |Rin| and supply current with ngspice on Riot's netlist at tt
+and fails outside 20 %; CI runs it. Three longer runs stay outside CI and are recorded in
+doc/negres.md: `make study` (|Rin| over the swing at tt, ss_hot and ff_cold, plotted),
+`make crossings` (negres's benches at the corner crossings of signoff/crossing_corners.toml)
+and `make rc-point` (one point extracted with "c" and with "rc").
 
 Riot's own commands, from the project's root:
 
     tclsh riot/riot tables [--device D] [--corner C] [--temp T] [--jobs N]   # build/tables/
     tclsh riot/riot size specs/tuner.tcl [--tables DIR]                      # build/riot/sizes.tcl
-    tclsh riot/riot write build/riot/sizes.tcl                               # spice/, xschem/, benches/
+    tclsh riot/riot write build/riot/sizes.tcl [--root DIR]                  # spice/, xschem/, benches/
+    tclsh riot/riot predict build/riot/sizes.tcl [--netlist FILE]            # build/predict/report.txt
+    tclsh riot/riot curve build/riot/sizes.tcl [--res wcs] [--temp 85]       # the law at a corner, as CSV
 
 ## What it needs
 
@@ -40,6 +48,7 @@ Riot's own commands, from the project's root:
 | KLayout's Python module (`$PYTHON_EXE`) | the GDS post-processing step |
 | xschem | netlisting the schematic in the tests |
 | signoff | DRC, LVS, extraction and the specification's rows |
+| matplotlib (PyPI, installed into build/plotenv by `make study`) | the plot of the amplitude study |
 
 `signoff` is the project's sign-off tool and is not part of this repository. The CACE
 datasheet that the plan names is not written yet (signoff/pending).

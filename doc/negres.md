@@ -57,7 +57,7 @@ segments of 40 um) and I_T at 2 V is 13.9 uA. The stray capacitance on XA and XB
 specification (50 fF) is taken from the extracted layout, whose wiring put 39 to 48 fF on
 them. Riot's Q0 is high against the circuit: an ngspice operating point of spice/negres.spice at tt, 3.3 V, with LA and LB at 0.8 V (2026-12-22) gave 86 mV and a rest
 tail current of 0.76 uA against Riot's 0.86 uA, which is why the bench reads about 10 % higher
-than the prediction at 20 mV. The prediction check of the plan (within 20 %) is not built yet.
+than the prediction at 20 mV.
 
 Riot reads its tables through monotone cubics in VGS, with ID/W on a log scale. The tables
 step VGS by 20 mV, and a straight line across a step read ID/W up to 1.3 % high in weak
@@ -65,6 +65,87 @@ inversion (1.1 % at gm/ID 15, L 1 um, VDS 0.9 V). Against a 1 mV sweep of the sa
 (tests/cases/fine, made by tests/cases/make_fine.tcl) the cubic reads 0.006 % high at that
 point, and tests/riot.test holds it within 0.1 %. The change moved no size of negres, so its
 views and layout stayed the same.
+
+## The amplitude study
+
+We chose the detector's own soft knee over the two laws that the thesis work suggests. A
+fixed tail gives 2/gm at small signal and pi Vd / (2 I_T) at large signal, so |Rin| would move
+by a factor of about 30 over the swing. The additive law I0 + k Vd, closest to the tail that
+follows the peak in figure 3.8 of "Contributions on the automatic tuning of LC networks using
+on-chip circuits", overshoots in the transition and dips to about 171 kOhm near 0.1 V
+(design review R3). In our law the detector's drop is close to zero until the swing on XA
+passes a few n UT, and then grows as Vd, so I_T stays at I0 while the pair is still linear and
+follows Vd once it switches. Then 2/gm at rest and pi Vd / (2 I_T) at large swing both come
+out near Rv times a constant, and the log term of the V-to-I rounds the knee.
+
+`make study` ran negres on its schematic (spice/negres.spice, no wiring capacitance) from
+10 mV to 2.2 V at tt, ss_hot and ff_cold, each at its own supply, beside Riot's law at each
+corner's rppd factor and temperature (`riot curve`). It writes doc/negres_rin.png and the
+data in doc/negres_rin.csv. The run of 2026-12-22:
+
+![|Rin| against vdiff, ngspice and Riot](negres_rin.png)
+
+| corner | ngspice \|Rin\| (kOhm) | ngspice worst ratio | Riot \|Rin\| (kOhm) | Riot over ngspice |
+| --- | --- | --- | --- | --- |
+| tt, 3.3 V | 218.3 to 269.5 | 1.235 | 226.4 to 263.4 | 0.900 to 1.048 |
+| ss_hot, 3.0 V | 247.5 to 291.0 | 1.176 | 251.8 to 293.2 | 0.923 to 1.044 |
+| ff_cold, 3.6 V | 190.5 to 256.1 | 1.345 | 199.9 to 234.8 | 0.852 to 1.050 |
+
+Riot's law is flatter than the circuit (worst ratio 1.16 over the same span at tt). It reads
+low at small swing, where its Q0 is 16 mV high, and at ff_cold it reads 15 % low at 10 mV,
+because there only Rv is scaled while the circuit's Q0 does not follow n UT exactly. On the
+schematic ff_cold falls under 200 kOhm above 1 V. The extracted cell meets row rin there only
+through the 39 to 48 fF of its wiring on XA and XB (design review V9), which is why the row is
+judged on the extracted layout.
+
+The smallest |Rin| anywhere in the study is 190.5 kOhm, well above the tank's own 100 kOhm,
+so the tank cannot oscillate without drive. The still bench checks this directly: negres on
+the test tank with no drive, rung by a 10 uA, 1 us kick to about 19 mV. `signoff sim
+signoff/tuner.toml still` on the extracted cell (2026-12-22) saw the ring die away at every
+corner, the 30th cycle's peak being 0.237 (ss_hot) to 0.268 (ff_cold) of the 2nd. Without
+negres the same bench gives 0.102. The decay also measures |Rin|: at tt the ring implies
+250.6 kOhm against the negres bench's 251.4 kOhm at 20 mV, a second simulation of the same
+figure by another method. The bench is the project's row still (ring ratio at most 1).
+
+### Prediction check
+
+`make predict` runs the negres bench at tt, 3.3 V on the netlist that Riot wrote and compares
+it with Riot's figures. The check fails outside 20 %. Its run of 2026-12-22:
+
+| row | Riot | ngspice | error |
+| --- | --- | --- | --- |
+| \|Rin\| at vdiff 0.02 V (kOhm) | 227.00 | 251.90 | -9.9 % |
+| \|Rin\| at vdiff 0.1 V (kOhm) | 240.91 | 261.90 | -8.0 % |
+| \|Rin\| at vdiff 0.5 V (kOhm) | 259.89 | 257.29 | +1.0 % |
+| \|Rin\| at vdiff 2.0 V (kOhm) | 230.28 | 220.04 | +4.7 % |
+| supply at a 1.8 V LA peak (uA) | 21.71 | 22.43 | -3.2 % |
+
+The supply row is the negres branch alone: tail, V-to-I with its mirror diode, and the bias
+and detector currents. The planted fault riot_rin_factor drops the factor 2 from the pair's
+port conductance in Riot. Riot then sizes a cell of about twice the |Rin| it predicts, and
+`make predict` fails with errors of -47 to -58 % on every |Rin| row.
+
+### Corner crossings
+
+`make crossings` runs negres's benches on the extracted cell at the corners of
+signoff/crossing_corners.toml, which cross the ranges that the specification's five corners
+do not reach. The run of 2026-12-22:
+
+| corner | process, temperature, res, cap | \|Rin\| (kOhm) | still ring ratio |
+| --- | --- | --- | --- |
+| ss_cold | ss, -40 C, wcs, wcs | 244.3 to 332.8, missed | 0.210 |
+| ff_hot | ff, 85 C, bcs, bcs | 213.2 to 247.8 | 0.293 |
+| ss_cold_rbcs | ss, -40 C, bcs, bcs | 205.9 to 283.7 | 0.243 |
+| ff_hot_rwcs | ff, 85 C, wcs, wcs | 254.9 to 290.1 | 0.250 |
+| tt_rbcs_cwcs | tt, 27 C, bcs, wcs | 208.1 to 245.9 | 0.278 |
+| tt_rwcs_cbcs | tt, 27 C, wcs, bcs | 253.0 to 297.0 | 0.236 |
+
+ss at -40 C with res wcs misses row rin at small swing: 332.8 kOhm at 3.0 V and 0.1 V, 326.0
+at 3.3 V and 321.4 at 3.6 V. An operating point of the schematic at ss, res wcs and 3.0 V with
+LA and LB at 0.8 V (2026-12-22) gave Q0 of 56.3, 84.9 and 110.9 mV at -40, 27 and 85 C, that
+is 0.66 and 1.31 times its value at 27 C where absolute temperature gives 0.78 and 1.19. Q0
+falls faster than n UT in the cold, so I0 drops against the pair's slope. The case stands in
+signoff/pending until the law is reshaped.
 
 ## Results
 
