@@ -77,6 +77,66 @@ does not exist in this repository yet; those items also stand in signoff/pending
      - ``make check-layout`` checks each ring on its own.
      - Not built yet (controller layout and the layout check).
 
+Second reading of the plan
+--------------------------
+
+A second reading of the plan against the specification found five more cases. S1 and S2
+were checked with short ngspice AC runs of the test tank with negres as an ideal -245 kOhm
+(benches/review, run on 2026-12-22); S3 to S5 were followed by reasoning, since the blocks
+they concern are not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - S1
+     - A switch bound of 1 % of the LSB's reactance allows 448 Ohm in every bank switch. At
+       lfactor 0.85 the best code is 6, and its two upper bits load the tank more than
+       negres supplies. benches/review/s1_bank_loading.sp gave a boost of 37 % at 16 uA and
+       a 1.50 V differential peak, so LA never reaches 1.8 V.
+     - high
+     - Each switch is held to 0.3 % of its own bit's reactance (134, 67 and 34 Ohm); the
+       same run then gave 56 %. The boost row runs at lfactor 0.85 as well as 1.0.
+     - Not built yet (bank and boost bench); tuner:spec:boost stands in signoff/pending.
+   * - S2
+     - The dwell counts only CLKX edges. At lfactor 0.85 and 0.5 uA code 0 leaves the tank
+       at 3.8 mV (benches/review/s2_weak_field.sp: 3.81 mV, and 76.8 mV at code 6), under
+       any hysteresis, so the sequence hangs at code 0 without DONE or MISS.
+     - high
+     - A time-out clock steps the dwell counter when CLKX has been silent for about four
+       tank periods, so every sequence ends with DONE.
+     - Not built yet (controller). Rows idle_done, idle_miss and idle_clkx of
+       signoff/tuner.toml stand in signoff/pending; the weak-field run belongs to
+       ``make tuning-long``.
+   * - S3
+     - 1 MHz is exactly eight times 125 kHz, so every hold and decision in the ripple bench
+       meets the same phase of the ripple, while a real supply's phase is arbitrary.
+     - medium
+     - The ripple bench sweeps the ripple's delay in at least 16 steps over 1 us and in
+       0.25 ns steps from 2 ns before to 2 ns after the hold and decision instants, and
+       prints the largest shift.
+     - Not built yet (decision cell); tuner:spec:ripple stands in signoff/pending.
+   * - S4
+     - With no power-on reset, run, DONE, MISS, code and IT come up at random on silicon,
+       while ngspice settles every latch the same way and every bench passes.
+     - high
+     - An asynchronous power-on reset clears every register and the stored peak and code.
+       The power-up bench presets them high before the VDD ramp.
+     - Not built yet (controller). Row por (por.bits_set at most 0) of signoff/tuner.toml
+       stands in signoff/pending.
+   * - S5
+     - Counting CLKX edges minus tank cycles lets edges lost to a beat after a code step
+       cancel false edges from ground bounce.
+     - medium
+     - Each edge is assigned to its tank cycle, the edges beyond one a cycle are summed,
+       and cycles without an edge are printed apart as missed cycles.
+     - Not built yet (tuning bench); tuner:spec:spurious stands in signoff/pending.
+
 Review of the first landing
 ---------------------------
 
