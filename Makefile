@@ -10,7 +10,7 @@ SIZES = build/riot/sizes.tcl
 COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views predict study crossings layout signoff rc-point test clean
+.PHONY: all tables sizes views update-views pictures predict study crossings layout signoff rc-point test clean
 
 all: views layout
 
@@ -30,6 +30,16 @@ $(VIEWS) &: $(SIZES) riot/write.tcl
 # after a change to Riot or the specification
 update-views: $(VIEWS)
 	for view in $(COMMITTED); do cp build/views/$$view $$view; done
+
+# the committed schematic drawn as SVG for doc/negres.md
+XSCHEM = HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem -q -x \
+	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
+pictures: doc/negres_schematic.svg
+doc/negres_schematic.svg: xschem/negres.sch xschem/negres.sym
+	mkdir -p build/xschem-home/.xschem
+	$(XSCHEM) --svg --plotfile $(CURDIR)/build/negres_schematic.svg xschem/negres.sch
+	sed '1s|^<svg |<!-- drawn by make pictures, the svg export of xschem, from xschem/negres.sch -->\n<svg viewBox="0 0 1000 700" |' \
+		build/negres_schematic.svg > $@
 
 # Riot's |Rin| and supply current against ngspice on the netlist it wrote, at tt
 predict: $(SIZES) $(VIEWS)

@@ -201,9 +201,14 @@ and its schematic and layout were opened. These are the cases that came back.
    * - V8
      - The written schematic is 109 single devices joined by labels and cannot be read.
      - medium
-     - None yet: grouped, wired schematics are not built.
-     - Not built yet. tests/riot.test checks only that xschem netlists the schematic to the
-       same devices.
+     - ``riot write`` draws one instance a device group, with m for parallel devices, in
+       five groups by function, joined by wires within a group and by labels between
+       groups. The symbol has its supplies on top and bottom and LA and LB facing each
+       other.
+     - tests/riot.test: xschem's netlist of the schematic equals spice/negres.spice after
+       merging parallel devices and series segments; the placement tests (no two groups
+       overlap, every wire ends on its own net, groups of 1 and 28 devices); the symbol's
+       pin order. doc/negres_schematic.svg (``make pictures``).
    * - V9
      - The cell meets row rin at ff_cold, 3.6 V, 2.0 V only through the 39 to 48 fF that its
        wiring puts on XA and XB; the schematic reads 191.9 kOhm.

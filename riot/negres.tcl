@@ -3,6 +3,14 @@
 namespace eval riot::negres {
     variable pi [expr {acos(-1)}]
     variable pins {LA LB IT0 IT1 IT2 VDD VSS}
+    # schematic groups by function, each a list of patterns on the device names
+    variable groups {
+        "bias" {{^MB[0-9]+$} {^RB} {^MSU}}
+        "replica stack and envelope detector" {{^MR} {^MC[AB]$} {^MF[AB]$} {^MBL} {^MPU} {^C1[AB]$} {^CH$}}
+        "V-to-I and mirror" {{^MV$} {^RV} {^MN[0-9]$} {^MPD$}}
+        "tail weights" {{^MW} {^MS[0-9]} {^MIN} {^MIP}}
+        "pair" {{^M[12]$}}
+    }
 }
 
 # Fundamental of tanh(x cos t) against cos t, over one period.

@@ -56,70 +56,106 @@ proc riot::write::sizes_file {sizes} {
     return $text
 }
 
-# Schematic: every device with a net label on each pin, in columns.
-proc riot::write::schematic {sizes} {
-    variable banner
-    set text "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-    append text "T {negres: $banner} 0 -160 0 0 0.3 0.3 {}\n"
-    set column 0
-    set row 0
-    set label 0
-    foreach pin $riot::negres::pins {
-        append text "C {iopin.sym} -200 [expr {$label * 40}] 0 0 {name=p$label lab=$pin}\n"
-        incr label
+# One schematic part a device group, with parallel devices as m, and one a resistor segment.
+proc riot::write::parts {sizes} {
+    set parts {}
+    foreach row [dict get $sizes devices] {
+        lassign $row name model nets width length count
+        lappend parts [riot::schematic::part $name $model $nets \
+            [format "l=%gu w=%gu ng=1 m=%d model=%s spiceprefix=X" $length $width $count $model]]
     }
-    set index 0
     foreach instance [instances $sizes] {
         lassign $instance name model nets params body
-        set x [expr {($index % 12) * 200}]
-        set y [expr {($index / 12) * 200}]
-        incr index
-        switch -- $model {
-            sg13_hv_pmos - sg13_hv_nmos {
-                lassign $nets d g s b
-                regexp {w=(\S+) l=(\S+) ng=(\S+)} $params -> w l ng
-                append text "C {sg13g2_pr/$model.sym} $x $y 0 0 {name=$name l=$l w=$w ng=$ng m=1 model=$model spiceprefix=X}\n"
-                if {$model eq "sg13_hv_pmos"} {
-                    set pins [list $d 20 30 $g -20 0 $s 20 -30 $b 20 0]
-                } else {
-                    set pins [list $d 20 -30 $g -20 0 $s 20 30 $b 20 0]
-                }
-            }
-            rppd {
-                regexp {w=(\S+) l=(\S+) m=1 b=(\S+)} $params -> w l bends
-                append text "C {sg13g2_pr/rppd.sym} $x $y 0 0 {name=$name w=$w l=$l model=rppd body=$body spiceprefix=X b=$bends m=1}\n"
-                set pins [list [lindex $nets 0] 0 -30 [lindex $nets 1] 0 30]
-            }
-            cap_cmim {
-                regexp {w=(\S+) l=(\S+)} $params -> w l
-                append text "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=$name model=cap_cmim w=$w l=$l m=1 spiceprefix=X}\n"
-                set pins [list [lindex $nets 0] 0 -30 [lindex $nets 1] 0 30]
-            }
-        }
-        foreach {net dx dy} $pins {
-            append text "C {lab_pin.sym} [expr {$x + $dx}] [expr {$y + $dy}] 0 0 {name=l$label sig_type=std_logic lab=$net}\n"
-            incr label
+        if {$model eq "rppd"} {
+            lappend parts [riot::schematic::part $name rppd $nets "$params model=rppd body=$body spiceprefix=X"]
         }
     }
-    return $text
+    foreach {name top bottom size} [list C1A XA LA coupling C1B XB LB coupling CH P VSS hold] {
+        lassign [dict get $sizes caps $size] w l
+        lappend parts [riot::schematic::part $name cap_cmim [list $top $bottom] \
+            [format "model=cap_cmim w=%gu l=%gu m=1 spiceprefix=X" $w $l]]
+    }
+    return $parts
 }
 
+# Parts sorted into the groups of the cell, in the order the groups are drawn.
+proc riot::write::grouped {parts groups} {
+    set result {}
+    set taken {}
+    foreach {title patterns} $groups {
+        set members {}
+        foreach part $parts {
+            set name [dict get $part name]
+            foreach pattern $patterns {
+                if {[regexp $pattern $name]} {
+                    if {[dict exists $taken $name]} {
+                        riot::fail "internal: $name falls in groups '[dict get $taken $name]' and '$title'"
+                    }
+                    dict set taken $name $title
+                    lappend members $part
+                    break
+                }
+            }
+        }
+        if {[llength $members] > 0} {
+            lappend result $title $members
+        }
+    }
+    foreach part $parts {
+        if {![dict exists $taken [dict get $part name]]} {
+            riot::fail "internal: [dict get $part name] falls in no schematic group"
+        }
+    }
+    return $result
+}
+
+proc riot::write::schematic {sizes} {
+    variable banner
+    set groups [grouped [parts $sizes] $riot::negres::groups]
+    set placed [riot::schematic::place $groups $riot::negres::pins]
+    return [riot::schematic::text $placed $riot::negres::pins "negres: $banner"]
+}
+
+# Symbol: supplies on top and bottom, LA and LB facing each other, the weights on the left.
 proc riot::write::symbol {} {
     variable banner
-    set pins $riot::negres::pins
-    set height [expr {([llength $pins] + 1) * 20}]
+    set sides [dict create LA {left 0} IT0 {left 1} IT1 {left 2} IT2 {left 3} LB {right 0} VDD {top 0} VSS {bottom 0}]
     set text "v {xschem version=3.4.7 file_version=1.2}\n"
     append text "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
-    append text "T {negres} -30 -20 0 0 0.3 0.3 {}\n"
-    append text "T {$banner} -40 -40 0 0 0.1 0.1 {}\n"
-    append text "T {@name} -30 [expr {$height + 5}] 0 0 0.2 0.2 {}\n"
-    append text "B 4 -40 -10 40 $height {}\n"
-    set y 10
-    foreach pin $pins {
-        append text "B 5 -62.5 [expr {$y - 2.5}] -57.5 [expr {$y + 2.5}] {name=$pin dir=inout}\n"
-        append text "L 4 -60 $y -40 $y {}\n"
-        append text "T {$pin} -35 [expr {$y - 6}] 0 0 0.15 0.15 {}\n"
-        incr y 20
+    append text "B 4 -60 -60 60 60 {}\n"
+    append text "T {negres} -25 -15 0 0 0.3 0.3 {}\n"
+    append text "T {@name} 65 -75 0 0 0.2 0.2 {}\n"
+    append text "T {$banner} -60 75 0 0 0.1 0.1 {}\n"
+    # the pins in the subcircuit's order, which is the order xschem netlists them in
+    foreach pin $riot::negres::pins {
+        lassign [dict get $sides $pin] side slot
+        switch -- $side {
+            left {
+                set y [expr {-40 + $slot * 20}]
+                set line [list -80 $y -60 $y]
+                set label [list [expr {-55}] [expr {$y - 6}] 0 0]
+            }
+            right {
+                set y [expr {-40 + $slot * 20}]
+                set line [list 60 $y 80 $y]
+                set label [list 55 [expr {$y - 6}] 0 1]
+            }
+            top {
+                set line [list 0 -80 0 -60]
+                set label [list 5 -58 0 0]
+            }
+            bottom {
+                set line [list 0 60 0 80]
+                set label [list 5 42 0 0]
+            }
+        }
+        lassign $line x1 y1 x2 y2
+        set px [expr {$side eq "left" ? $x1 : ($side eq "right" ? $x2 : $x1)}]
+        set py [expr {$side eq "top" ? $y1 : ($side eq "bottom" ? $y2 : $y1)}]
+        append text [format "B 5 %g %g %g %g {name=%s dir=inout}\n" [expr {$px - 2.5}] [expr {$py - 2.5}] \
+            [expr {$px + 2.5}] [expr {$py + 2.5}] $pin]
+        append text "L 4 $x1 $y1 $x2 $y2 {}\n"
+        append text "T {$pin} [lindex $label 0] [lindex $label 1] [lindex $label 2] [lindex $label 3] 0.15 0.15 {}\n"
     }
     return $text
 }

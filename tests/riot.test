@@ -323,18 +323,213 @@ test views-current {the committed netlist, schematic, symbol and bench are rebui
     set differ
 } -result {}
 
-test schematic-netlist {xschem netlists the schematic to the devices of the SPICE netlist} -body {
-    set dir [scratch]
+# Devices of a netlist after merging parallel devices (m) and series rppd segments, as LVS
+# does, so that the schematic's groups and the netlist's single devices compare.
+proc merged_devices {text ports} {
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp {^[Xx]} $line]} {
+            continue
+        }
+        set tokens [lrange $line 1 end]
+        set at [lsearch -regexp $tokens {^(sg13_hv_[np]mos|rppd|cap_cmim)$}]
+        if {$at < 0} {
+            error "unparsed device line: $line"
+        }
+        set params {}
+        foreach token [lrange $tokens $at+1 end] {
+            if {![regexp {^(\w+)=(\S+)$} $token -> key value]} {
+                error "unparsed parameter '$token' in: $line"
+            }
+            dict set params $key $value
+        }
+        lappend devices [list [lindex $tokens $at] [lrange $tokens 0 $at-1] $params]
+    }
+
+    # series rppd: a node that only two equal segments touch, and no port, goes
+    set merged 1
+    while {$merged} {
+        set merged 0
+        set touches {}
+        foreach device $devices {
+            foreach net [lindex $device 1] {
+                dict incr touches $net
+            }
+        }
+        for {set i 0} {$i < [llength $devices] && !$merged} {incr i} {
+            lassign [lindex $devices $i] model nets params
+            if {$model ne "rppd"} {
+                continue
+            }
+            for {set j 0} {$j < [llength $devices] && !$merged} {incr j} {
+                lassign [lindex $devices $j] other others oparams
+                if {$j == $i || $other ne "rppd" || [lindex $nets 1] ne [lindex $others 0]} {
+                    continue
+                }
+                set node [lindex $nets 1]
+                if {$node in $ports || [dict get $touches $node] != 2 || [lindex $nets 2] ne [lindex $others 2]
+                        || [dict get $params w] ne [dict get $oparams w]} {
+                    continue
+                }
+                set length [expr {[string trimright [dict get $params l] u] + [string trimright [dict get $oparams l] u]}]
+                dict set params l [format %gu $length]
+                set joined [list rppd [list [lindex $nets 0] [lindex $others 1] [lindex $nets 2]] $params]
+                set devices [lreplace $devices [expr {max($i, $j)}] [expr {max($i, $j)}]]
+                set devices [lreplace $devices [expr {min($i, $j)}] [expr {min($i, $j)}] $joined]
+                set merged 1
+            }
+        }
+    }
+
+    set counts {}
+    foreach device $devices {
+        lassign $device model nets params
+        set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
+        set params [dict remove $params m]
+        if {$model in {sg13_hv_pmos sg13_hv_nmos}} {
+            lassign $nets d g s b
+            set nets [list [lsort [list $d $s]] $g $b]
+        }
+        dict incr counts [list $model $nets [lsort -stride 2 -index 0 $params]] $m
+    }
+    return [lsort [lmap {key count} $counts {list $key $count}]]
+}
+
+proc xschem_netlist {schematic dir} {
     file mkdir [file join $dir home .xschem]
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
     exec env HOME=[file join $dir home] PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $rc \
-        --tcl {set undo_type memory} -o $dir [file join $root xschem negres.sch] 2>@1
-    set lines {}
-    foreach file [list [file join $dir negres.spice] [file join $root spice negres.spice]] {
-        lappend lines [lsort [lsearch -all -inline -regexp [split [riot::read_file $file] \n] {^[Xx]}]]
+        --tcl {set undo_type memory} -o $dir $schematic 2>@1
+    return [riot::read_file [file join $dir [file rootname [file tail $schematic]].spice]]
+}
+
+test schematic-netlist {xschem netlists the schematic to the devices of the SPICE netlist, once merged} -body {
+    set ports $riot::negres::pins
+    set drawn [merged_devices [xschem_netlist [file join $root xschem negres.sch] [scratch]] $ports]
+    set written [merged_devices [riot::read_file [file join $root spice negres.spice]] $ports]
+    list [expr {[llength $drawn] > 30}] [expr {$drawn eq $written}]
+} -result {1 1}
+
+test merged-devices {parallel devices and series segments merge, in either order; a port stops the merge} -body {
+    set one "XA d g s b sg13_hv_pmos w=1u l=1u ng=1 m=1\nXB s g d b sg13_hv_pmos w=1u l=1u ng=1 m=2\n"
+    set two "XR2 n1 y VSS rppd w=0.5u l=40u m=1 b=0\nXR1 x n1 VSS rppd w=0.5u l=40u m=1 b=0\n"
+    list [merged_devices $one {}] [merged_devices $two {}] [llength [merged_devices $two {n1}]]
+} -result {{{{sg13_hv_pmos {{d s} g b} {l 1u ng 1 w 1u}} 3}} {{{rppd {x y VSS} {b 0 l 80u w 0.5u}} 1}} 2}
+
+test merged-garbled {a device line with no known model fails} -body {
+    merged_devices "XQ a b c nokit_model w=1u\n" {}
+} -returnCodes error -match glob -result {unparsed device line*}
+
+test symbol-pins {the symbol's pins netlist in the subcircuit's order, each where its label is} -body {
+    set dir [scratch]
+    file mkdir [file join $dir xschem]
+    file copy [file join $root xschem negres.sym] [file join $dir xschem negres.sym]
+    set text "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+    append text "C {[file join $dir xschem negres.sym]} 0 0 0 0 {name=x1}\n"
+    foreach {pin x y} {LA -80 -40 IT0 -80 -20 IT1 -80 0 IT2 -80 20 LB 80 -40 VDD 0 -80 VSS 0 80} {
+        append text "C {lab_pin.sym} $x $y 0 0 {name=l$pin sig_type=std_logic lab=n$pin}\n"
     }
-    expr {[llength [lindex $lines 0]] > 0 && [lindex $lines 0] eq [lindex $lines 1]}
-} -result 1
+    write_table [file join $dir xschem] top.sch $text
+    set netlist [xschem_netlist [file join $dir xschem top.sch] $dir]
+    regexp -line {^x1 .*$} $netlist line
+    set line
+} -result {x1 nLA nLB nIT0 nIT1 nIT2 nVDD nVSS negres}
+
+# placement
+
+proc wire_faults {group} {
+    set faults {}
+    set wires [dict get $group wires]
+    foreach wire $wires {
+        lassign $wire x1 y1 x2 y2 net
+        foreach {x y} [list $x1 $y1 $x2 $y2] {
+            set found 0
+            foreach pin [dict get $group pins] {
+                lassign $pin px py pnet
+                if {$px == $x && $py == $y} {
+                    if {$pnet ne $net} {
+                        lappend faults "$net ends on a pin of $pnet at $x $y"
+                    }
+                    set found 1
+                }
+            }
+            foreach other $wires {
+                if {$other eq $wire} {
+                    continue
+                }
+                lassign $other ox1 oy1 ox2 oy2 onet
+                if {$x >= min($ox1, $ox2) && $x <= max($ox1, $ox2) && $y >= min($oy1, $oy2) && $y <= max($oy1, $oy2)} {
+                    if {$onet ne $net} {
+                        lappend faults "$net ends on a wire of $onet at $x $y"
+                    }
+                    set found 1
+                }
+            }
+            foreach label [dict get $group labels] {
+                if {[lindex $label 0] == $x && [lindex $label 1] == $y} {
+                    set found 1
+                }
+            }
+            if {!$found} {
+                lappend faults "$net has a loose end at $x $y"
+            }
+        }
+    }
+    return $faults
+}
+
+proc negres_placed {} {
+    global root slice
+    set sizes [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+    set groups [riot::write::grouped [riot::write::parts $sizes] $riot::negres::groups]
+    return [riot::schematic::place $groups $riot::negres::pins]
+}
+
+test place-no-overlap {no two groups of negres overlap, in either order} -body {
+    set placed [negres_placed]
+    set overlaps {}
+    foreach first $placed {
+        foreach second $placed {
+            if {$first ne $second && ([riot::schematic::overlap [dict get $first box] [dict get $second box]]
+                    || [riot::schematic::overlap [dict get $second box] [dict get $first box]])} {
+                lappend overlaps "[dict get $first title] / [dict get $second title]"
+            }
+        }
+    }
+    list [llength $placed] $overlaps
+} -result {5 {}}
+
+test overlap-cases {boxes that touch do not overlap; boxes that share area do, in either order} -body {
+    list [riot::schematic::overlap {0 0 10 10} {10 0 20 10}] [riot::schematic::overlap {0 0 10 10} {9 9 20 20}] \
+        [riot::schematic::overlap {9 9 20 20} {0 0 10 10}]
+} -result {0 1 1}
+
+test place-wires {every wire of negres ends on a pin, a wire or a label of its own net} -body {
+    set faults {}
+    foreach group [negres_placed] {
+        lappend faults {*}[wire_faults $group]
+    }
+    set faults
+} -result {}
+
+test place-loose-end {a wire that ends in the open is found} -body {
+    wire_faults {wires {{0 0 0 50 A}} pins {{0 0 A}} labels {}}
+} -result {{A has a loose end at 0 50}}
+
+test place-sizes {a group of one device and a group of 28 both place with their wires closed} -body {
+    set one [list [riot::schematic::part M1 sg13_hv_pmos {D G S B} "l=1u w=1u ng=1 m=1"]]
+    set many {}
+    for {set i 0} {$i < 28} {incr i} {
+        lappend many [riot::schematic::part M$i sg13_hv_nmos [list D$i G VSS VSS] "l=1u w=1u ng=1 m=1"]
+    }
+    set placed [riot::schematic::place [list one $one many $many] {VSS}]
+    list [llength $placed] [wire_faults [lindex $placed 0]] [wire_faults [lindex $placed 1]] \
+        [riot::schematic::overlap [dict get [lindex $placed 0] box] [dict get [lindex $placed 1] box]]
+} -result {2 {} {} 0}
+
+test place-empty {an empty group is an error} -body {
+    riot::schematic::place_group {} {}
+} -returnCodes error -result {internal: an empty schematic group}
 
 test sizes-garbled {riot write on garbled sizes fails and writes nothing} -body {
     set dir [scratch]

@@ -27,7 +27,8 @@ change.
 and fails outside 20 %; CI runs it. Three longer runs stay outside CI and are recorded in
 doc/negres.md: `make study` (|Rin| over the swing at tt, ss_hot and ff_cold, plotted),
 `make crossings` (negres's benches at the corner crossings of signoff/crossing_corners.toml)
-and `make rc-point` (one point extracted with "c" and with "rc").
+and `make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws the
+committed schematic as doc/negres_schematic.svg.
 
 Riot's own commands, from the project's root:
 

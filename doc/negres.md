@@ -39,6 +39,31 @@ resistance only.
 | IT0, IT1, IT2 | in | tail weights, high turns a third of I_T on |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
+## Schematic
+
+`riot write` draws xschem/negres.sch with one instance a device group, parallel devices as
+m, placed by function in five groups. Each group is a row of instances between two wiring
+channels. A net with two or more pins in a group runs on its own labelled track, a resistor
+string is drawn segment by segment with a wire between neighbours, and a net that reaches
+another group is joined by its label. `make pictures` drew the view below from the committed
+schematic.
+
+![negres schematic](negres_schematic.svg)
+
+| group | instances | what it does |
+| --- | --- | --- |
+| bias | MB1 to MB4, RB (15 segments), MSU1 to MSU3 | constant-gm reference, Ib on NB and PB, with its start-up |
+| replica stack and envelope detector | MR1 to MR3, MRS, MCA, MCB, MFA, MFB, MBLA, MBLB, MPU, C1A, C1B, CH | clamp reference NR, the two clamps and followers, the held node P |
+| V-to-I and mirror | MPD, MN2, MN1, MV, RV (23 segments) | Ik = (VDD - Q) / Rv, mirrored to PK |
+| tail weights | MW, MS, MIN and MIP for each of IT0 to IT2 | three switched copies of gain times Ik into T |
+| pair | M1, M2 | the cross-coupled pair on LA and LB |
+
+The symbol has VDD on top, VSS below, LA and LB facing each other on the left and right, and
+IT0 to IT2 on the left under LA. signoff's LVS reads spice/negres.spice, which lists every
+finger and segment as its own device, as the layout draws them. tests/riot.test netlists the
+schematic with xschem and compares its devices with that netlist after merging parallel
+devices and series segments.
+
 ## The law Riot fits
 
 Riot models the detector's drop as 2 n UT ln I0(a / n UT), with a the swing on XA after the
