@@ -3,14 +3,18 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RIOT = tclsh riot/riot
+JOBS ?= $(shell nproc)
 TABLES = build/tables/sg13_hv_pmos_tt_27.csv
 SIZES = build/riot/sizes.tcl
-COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp
+COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp \
+	cace/negres.yaml cace/templates/negres_rin.sch cace/templates/negres_still.sch \
+	$(addprefix cace/templates/corners/,tt.spice ss_hot.spice ff_cold.spice)
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views pictures predict study crossings layout signoff rc-point test clean
+.PHONY: all tables sizes views update-views pictures predict cace datasheet study crossings layout signoff rc-point test clean
 
 all: views layout
 
@@ -23,13 +27,13 @@ $(SIZES): $(TABLES) specs/tuner.tcl riot/*.tcl
 	$(RIOT) size specs/tuner.tcl
 
 views: $(VIEWS)
-$(VIEWS) &: $(SIZES) riot/write.tcl
+$(VIEWS) &: $(SIZES) riot/*.tcl signoff/tuner.limits.toml signoff/tuner.toml
 	$(RIOT) write $(SIZES) --root build/views
 
 # signoff's rebuilt check compares the committed views with build/views; copy them over
 # after a change to Riot or the specification
 update-views: $(VIEWS)
-	for view in $(COMMITTED); do cp build/views/$$view $$view; done
+	for view in $(COMMITTED); do mkdir -p $$(dirname $$view); cp build/views/$$view $$view; done
 
 # the committed schematic drawn as SVG for doc/negres.md
 XSCHEM = HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem -q -x \
@@ -44,6 +48,25 @@ doc/negres_schematic.svg: xschem/negres.sch xschem/negres.sym
 # Riot's |Rin| and supply current against ngspice on the netlist it wrote, at tt
 predict: $(SIZES) $(VIEWS)
 	$(RIOT) predict $(SIZES) --netlist build/views/spice/negres.spice
+
+# The CACE datasheet on CACE's own extraction of the layout. CACE 2.13 goes into a virtual
+# environment under build/ and its runs into build/cace; doc/datasheet.md is copied from a run
+# by make datasheet.
+CACE_VENV = build/cace-venv
+$(CACE_VENV)/bin/cace:
+	python3 -m venv $(CACE_VENV)
+	$(CACE_VENV)/bin/pip install -q cace==2.13.0
+
+cace: layout $(VIEWS) $(CACE_VENV)/bin/cace
+	$(RIOT) cace-check cace/negres.yaml
+	rm -rf build/cace
+	# CACE exits with 2 when a row misses its limits, which riot datasheet then judges
+	PDK_ROOT=$(PDK_ROOT) $(CACE_VENV)/bin/cace cace/negres.yaml -s pex --no-plot -j $(JOBS) > build/cace.out 2>&1; \
+		status=$$?; [ $$status -eq 0 ] || [ $$status -eq 2 ] || { tail -30 build/cace.out; echo "make cace: CACE exited with $$status"; exit 1; }
+	PYTHON_EXE=$(CACE_VENV)/bin/python $(RIOT) datasheet cace/negres.yaml --out build/cace/datasheet.md
+
+datasheet: cace
+	cp build/cace/datasheet.md doc/datasheet.md
 
 layout: build/gds/negres.gds
 build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/gds_fix.py

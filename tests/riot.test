@@ -304,7 +304,7 @@ test predict-run-miss {riot predict on figures far from Riot's exits 1 and names
 
 # emitters: the committed views are what riot write makes from the slice
 
-test views-current {the committed netlist, schematic, symbol and bench are rebuilt unchanged} -body {
+test views-current {the committed netlist, schematic, symbol, benches and datasheet are rebuilt unchanged} -body {
     set dir [scratch]
     lassign [riot_run size [file join $root specs tuner.tcl] --tables $slice --out [file join $dir sizes.tcl]] code output
     if {$code} {
@@ -315,7 +315,10 @@ test views-current {the committed netlist, schematic, symbol and bench are rebui
         error $output
     }
     set differ {}
-    foreach view {spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp} {
+    set views {spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp
+        cace/negres.yaml cace/templates/negres_rin.sch cace/templates/negres_still.sch
+        cace/templates/corners/tt.spice cace/templates/corners/ss_hot.spice cace/templates/corners/ff_cold.spice}
+    foreach view $views {
         if {[riot::read_file [file join $dir $view]] ne [riot::read_file [file join $root $view]]} {
             lappend differ $view
         }

@@ -23,6 +23,15 @@ the committed ones in spice/, xschem/ and benches/. After a change to Riot or to
 specs/tuner.tcl, `make update-views` copies the new views over, to be committed with the
 change.
 
+`make cace` runs the CACE datasheet that `riot write` emits (cace/negres.yaml, its
+templates in cace/templates and one include file a corner). It installs CACE 2.13 from PyPI
+into build/cace-venv if it is missing, checks the datasheet against the specification
+(`riot cace-check`), lets CACE extract the layout and run every row of negres at tt, ss_hot and
+ff_cold, and writes build/cace/datasheet.md from the newest run in build/cace/runs. It fails
+when CACE cannot complete, when a row that CACE fails is not in signoff/pending, or when CACE's
+|Rin| and the negres bench disagree by more than 2 % on the same netlist. `make datasheet`
+copies the result to doc/datasheet.md, which names the run it came from. CI runs `make cace`.
+
 `make predict` compares Riot's |Rin| and supply current with ngspice on Riot's netlist at tt
 and fails outside 20 %; CI runs it. Three longer runs stay outside CI and are recorded in
 doc/negres.md: `make study` (|Rin| over the swing at tt, ss_hot and ff_cold, plotted),
@@ -49,10 +58,10 @@ Riot's own commands, from the project's root:
 | KLayout's Python module (`$PYTHON_EXE`) | the GDS post-processing step |
 | xschem | netlisting the schematic in the tests |
 | signoff | DRC, LVS, extraction and the specification's rows |
+| CACE 2.13 (PyPI, installed into build/cace-venv by `make cace`) | the datasheet |
 | matplotlib (PyPI, installed into build/plotenv by `make study`) | the plot of the amplitude study |
 
-`signoff` is the project's sign-off tool and is not part of this repository. The CACE
-datasheet that the plan names is not written yet (signoff/pending).
+`signoff` is the project's sign-off tool and is not part of this repository.
 
 ## Layout of the repository
 
@@ -60,7 +69,7 @@ datasheet that the plan names is not written yet (signoff/pending).
 | --- | --- |
 | riot/ | Riot's Tcl sources |
 | specs/tuner.tcl | Riot's targets and topology constants |
-| spice/, xschem/, benches/ | views written by `riot write` (do not edit) |
+| spice/, xschem/, benches/, cace/ | views written by `riot write` (do not edit) |
 | layout/ | Magic generator and GDS post-processing |
 | signoff/ | configuration, the locked specification and the pending list |
 | tests/ | tcltest files, the table slice in tests/cases/, planted faults in tests/faults/ |
