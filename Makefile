@@ -14,7 +14,7 @@ COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negre
 	$(addprefix cace/templates/corners/,tt.spice ss_hot.spice ff_cold.spice)
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views pictures predict cace datasheet study crossings layout signoff rc-point test clean
+.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings layout signoff rc-point test clean
 
 all: views layout
 
@@ -86,6 +86,10 @@ build/plotenv/bin/python:
 
 study: $(SIZES) build/plotenv/bin/python
 	build/plotenv/bin/python benches/rin_study.py $(SIZES) doc/negres_rin
+
+# sigma/mean of |Rin| with mismatch in one device group at a time, outside CI
+mismatch-study: $(VIEWS)
+	tclsh benches/mismatch_study.tcl --out doc/negres_mismatch.csv
 
 # each block's benches at the corner crossings of signoff/crossing_corners.toml, outside CI
 crossings: layout
