@@ -157,10 +157,14 @@ and its schematic and layout were opened. These are the cases that came back.
        and 0.1 V the rest current's spread shows, and one sample came within 0.2 kOhm of
        320 kOhm.
      - high
-     - The stretch row rin_sigma now runs at every amplitude of row rin. Sizing the rest
-       current's devices from the kit's mismatch models is not done yet.
+     - The stretch row rin_sigma now runs at every amplitude of row rin. ``riot size``
+       predicts the spread by device group from the kit's Pelgrom coefficients; sizing it
+       down is not done yet, because the three larger sizings tried broke row rin or grew
+       the layout (doc/negres.md).
      - ``signoff run`` prints rin_sigma at 0.02, 0.1, 0.5 and 2.0 V. On 2026-12-22 it read
-       7.9, 7.7, 4.2 and 1.9 %, so the row stands in signoff/pending.
+       7.9, 7.7, 4.2 and 1.9 %, so the row stands in signoff/pending. ``make
+       mismatch-study`` splits the spread by device group; tests/mismatch.test holds Riot's
+       prediction within a factor of 2 of it.
    * - V2
      - Four pending keys named no check of signoff, and the project blamed the tool.
      - medium

@@ -62,6 +62,13 @@ proc riot::report::negres {sizes} {
         [expr {[dict get $sizes ist] * 1e9}] [dict get $sizes stack_width] [expr {[dict get $sizes idis] * 1e9}] \
         [expr {[dict get $sizes ibleed] * 1e9}]]
 
+    # mismatch, by device group
+    dict for {vdiff terms} [dict get $sizes spread] {
+        set parts [lmap {name value} [dict remove $terms total] {format "%s %.1f" $name [expr {100 * $value}]}]
+        lappend lines [format "  sigma/mean of |Rin| at vdiff %5.3f V: %.1f %% (%s)" $vdiff \
+            [expr {100 * [dict get $terms total]}] [join $parts {, }]]
+    }
+
     # supply at a 1.8 V LA peak (vdiff 2.0 V), per branch
     set branches [riot::negres::branches $sizes 2.0]
     lappend lines [format "  supply at a 1.8 V LA peak: tail %.2f uA, V-to-I and mirror %.2f uA, bias and detector %.2f uA, total %.2f uA" \

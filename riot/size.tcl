@@ -188,6 +188,15 @@ proc riot::size::negres {spec tabledir} {
         caps [dict create coupling [dict get $detector coupling] hold [dict get $detector hold]] \
         spec $spec]
     dict set sizes devices [devices $spec $sizes]
+
+    # spread of |Rin| under mismatch at each amplitude of the bench
+    set pelgrom [riot::mismatch::pelgrom $kitdir]
+    set tables [dict create nmos $nmos pmos $pmos]
+    set spread {}
+    foreach vdiff [dict get $rin bench] {
+        dict set spread $vdiff [riot::mismatch::spread $sizes $tables $pelgrom $vdiff]
+    }
+    dict set sizes spread $spread
     return $sizes
 }
 

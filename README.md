@@ -33,10 +33,11 @@ when CACE cannot complete, when a row that CACE fails is not in signoff/pending,
 copies the result to doc/datasheet.md, which names the run it came from. CI runs `make cace`.
 
 `make predict` compares Riot's |Rin| and supply current with ngspice on Riot's netlist at tt
-and fails outside 20 %; CI runs it. Three longer runs stay outside CI and are recorded in
+and fails outside 20 %; CI runs it. Four longer runs stay outside CI and are recorded in
 doc/negres.md: `make study` (|Rin| over the swing at tt, ss_hot and ff_cold, plotted),
-`make crossings` (negres's benches at the corner crossings of signoff/crossing_corners.toml)
-and `make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws the
+`make crossings` (negres's benches at the corner crossings of signoff/crossing_corners.toml),
+`make mismatch-study` (the spread of |Rin| with mismatch in one device group at a time) and
+`make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws the
 committed schematic as doc/negres_schematic.svg.
 
 Riot's own commands, from the project's root:

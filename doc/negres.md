@@ -202,6 +202,62 @@ Halving the pair's width (the planted fault pair_w_halved) raised |Rin| by 12.8 
 rin does not catch it, as the design review expected (R5), and the fault stands in
 signoff/pending.
 
+### Mismatch
+
+`make mismatch-study` runs the negres bench at tt and 3.3 V on the schematic with mismatch in
+one device group at a time, every other instance given mm_ok=0, over the same 30 seeds (1 to
+30) as signoff's stretch row. Its run of 2026-12-22 (doc/negres_mismatch.csv):
+
+| group | devices | 0.02 V | 0.1 V | 0.5 V | 2.0 V |
+| --- | --- | --- | --- | --- | --- |
+| all | every device | 5.18 % | 4.90 % | 2.54 % | 1.16 % |
+| replica | MR1 to MR3, MRS | 4.41 % | 4.15 % | 1.60 % | 0.38 % |
+| mirrors | MN1, MN2, MPD, MW0 to MW2 | 4.20 % | 4.23 % | 2.91 % | 1.56 % |
+| bias | MB1 to MB4, MSU1 to MSU3 | 2.41 % | 2.18 % | 1.00 % | 0.30 % |
+| followers | MFA, MFB | 1.48 % | 1.39 % | 0.54 % | 0.13 % |
+| clamps | MCA, MCB | 1.11 % | 1.04 % | 0.40 % | 0.09 % |
+| V-to-I | MV | 0.56 % | 0.53 % | 0.20 % | 0.05 % |
+| bleed and pull-up | MBLA, MBLB, MPU | 0.43 % | 0.45 % | 0.22 % | 0.06 % |
+| pair | M1, M2 | 0.09 % | 0.05 % | 0.00 % | 0.00 % |
+| resistors, capacitors, switches | | under 0.1 % | | | |
+
+The spread comes from the rest current. The replica stack and the clamp and follower set Q0,
+so a VT error there moves I0 by dQ0 / (Q0 + n UT), about 1 % for every 1.3 mV. The tail mirrors
+copy the V-to-I current in weak inversion at rest, where gm/ID is high, and still carry 1.6 %
+at 2.0 V. The pair itself hardly counts. Thirty samples are few: the same bench over seeds 101
+to 130 gave 8.07, 7.60, 3.71 and 1.78 % with all devices, and the extracted cell gave 7.86,
+7.69, 4.18 and 1.93 % over seeds 1 to 30 (signoff's run) and 7.11, 7.04, 3.92 and 1.83 % over
+seeds 101 to 130.
+
+`riot size` now predicts the spread from the kit's Pelgrom coefficients, read from the mismatch
+parameters of the hv devices (4.5 mV um for pMOS and 7 mV um for nMOS VT). Each group's VT error
+passes through the law: the Q0 loop through 1 / (Ik Rv + n UT), the mirrors through the output
+device's gm/ID from the tables, and the stack current (MRS against MB1, and Ib) through the
+three VSG of the stack. It printed on 2026-12-22:
+
+| vdiff (V) | 0.02 | 0.1 | 0.5 | 2.0 |
+| --- | --- | --- | --- | --- |
+| Riot's sigma/mean | 8.9 % | 8.2 % | 4.2 % | 1.9 % |
+| extracted, seeds 1 to 30 | 7.86 % | 7.69 % | 4.18 % | 1.93 % |
+| Riot over the extracted run | 1.13 | 1.07 | 1.00 | 0.98 |
+
+Riot's groups are the study's with MRS counted under the stack current (its "bias") instead of
+the replica. tests/mismatch.test holds the prediction within a factor of 2 of the study.
+
+The stretch row (5 %) is not met below 0.5 V. Three sizings were tried on 2026-12-22 and none
+is kept:
+
+| sizing | Riot's sigma/mean at 0.02 V | result |
+| --- | --- | --- |
+| replica 2 x 4 um, tail unit 1 x 10 um, bias unit 4 x 4 um, MRS four in series | 4.4 % | signoff run: rin_sigma 3.2 % at worst, but row rin fell to 188.0 kOhm at ff_cold, 3.6 V, 0.02 V, and the layout grew from 14,634 to 25,939 um2 |
+| replica 4 x 2 um, tail unit 1 x 10 um, bias unit 8 x 2 um, MRS four in series | 4.5 % | schematic at tt read 204.6 kOhm at 0.02 V and 169.4 kOhm at ff_cold |
+| bias unit 4 x 4 um alone | 8.1 % | spread too large |
+
+A replica unit longer than the detector's own devices no longer cancels their VT over the
+corners, and a larger stack current moves the rest current far from Riot's law, whose Q0 already
+reads 16 mV high against the circuit. The spread can only be sized down once Riot's Q0 follows
+the circuit and the layout is compact enough to take larger devices.
+
 ### Extraction with "c" and with "rc"
 
 negres is extracted with parasitics "c". At 125 kHz a wire's resistance is a few ohms in
