@@ -89,7 +89,7 @@ study: $(SIZES) build/plotenv/bin/python
 
 # sigma/mean of |Rin| with mismatch in one device group at a time, outside CI
 mismatch-study: $(VIEWS)
-	tclsh benches/mismatch_study.tcl --out doc/negres_mismatch.csv
+	tclsh benches/mismatch_study.tcl --samples 60 --out doc/negres_mismatch.csv
 
 # each block's benches at the corner crossings of signoff/crossing_corners.toml, outside CI
 crossings: layout

@@ -32,7 +32,7 @@ does not exist in this repository yet; those items also stand in signoff/pending
      - Row rin at vdiff 0.02 V at every corner after extraction (``signoff run``).
        ``riot size`` fails when the law's smallest |Rin| over 1 mV to 2.2 V is under
        100 kOhm. The row still runs negres on the test tank with no drive at every corner;
-       the ring died away to 0.24 to 0.27 of its height in 28 cycles (signoff run of
+       the ring died away to 0.25 to 0.29 of its height in 28 cycles (signoff run of
        2026-12-22). The no-drive tuning bench is not built yet.
    * - R3
      - The additive law I0 + k Vd dips to 171 kOhm near 0.1 V and fails row rin at ff_cold.
@@ -43,8 +43,9 @@ does not exist in this repository yet; those items also stand in signoff/pending
      - Row rin at 0.02, 0.1, 0.5 and 2.0 V, every corner and supply, after extraction;
        tests/riot.test checks the describing function, the detector drop and both limits of
        |Rin|. ``make study`` plots |Rin| from 10 mV to 2.2 V at tt, ss_hot and ff_cold beside
-       Riot's law (doc/negres.md). ``make crossings`` found row rin missed at ss, -40 C, res
-       wcs (332.8 kOhm at 0.1 V); that case stands in signoff/pending.
+       Riot's law (doc/negres.md). ``make crossings`` runs the corner crossings; it first found
+       row rin missed at ss, -40 C, res wcs (332.8 kOhm at 0.1 V), and met it at every
+       crossing once Riot set Q0 by simulating its netlist (2026-12-22).
    * - R4
      - Row rin on a pair without its own bias and detector prints the deck's law, and the
        prediction check on it is circular.
@@ -54,7 +55,7 @@ does not exist in this repository yet; those items also stand in signoff/pending
      - ``make predict`` (in CI and as the command of the fault riot_rin_factor) compares
        Riot's |Rin| at 0.02, 0.1, 0.5 and 2.0 V and the negres supply current with ngspice
        on the written netlist at tt and fails outside 20 %; on 2026-12-22 the errors were
-       -9.9 to +4.7 %. The still bench reads |Rin| a second way, from the decay of the
+       +5.0 to +7.0 % on |Rin| and -4.7 % on the supply current. The still bench reads |Rin| a second way, from the decay of the
        tank's ring.
    * - R5
      - Halving the pair's W raises |Rin| by about 16 % at 20 mV and not at all above 0.5 V,
@@ -217,6 +218,9 @@ and its schematic and layout were opened. These are the cases that came back.
      - The cell meets row rin at ff_cold, 3.6 V, 2.0 V only through the 39 to 48 fF that its
        wiring puts on XA and XB; the schematic reads 191.9 kOhm.
      - medium
-     - None yet: the divider capacitor on XA and XB is not drawn.
-     - Not built yet. Row rin after extraction passes with 2.7 kOhm to spare (signoff run of
-       2026-12-22).
+     - Riot now sets Q0 and the centre by simulating its own netlist, which moved the
+       schematic's |Rin| at ff_cold, 3.6 V, 2.0 V to 205.5 kOhm. The divider capacitor on XA
+       and XB that would make the wiring's share small is not drawn yet.
+     - ``signoff sim signoff/tuner.toml negres --schematic`` met row rin at every corner
+       (205.5 to 292.6 kOhm), and ``signoff run`` after extraction with 16.0 kOhm to spare
+       (216.8 to 304.0 kOhm), both on 2026-12-22.

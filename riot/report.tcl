@@ -57,6 +57,17 @@ proc riot::report::negres {sizes} {
         [expr {[dict get $model q0] * 1e3}] [expr {[dict get $model rv] / 1e3}] [dict get $sizes rv_segments] \
         [expr {[dict get $sizes ik0] * 1e9}] [expr {[riot::negres::tail $model 0.0] * 1e6}] \
         [expr {[riot::negres::tail $model 2.0] * 1e6}]]
+    lappend lines [format "  Q0 of the netlist at rest, tt: %.1f mV (law %.1f mV); its |Rin| at tt, 3.3 V: %s kOhm" \
+        [expr {[dict get $sizes q0_rest] * 1e3}] [expr {[dict get $sizes q0] * 1e3}] \
+        [join [lmap value [dict get $sizes rin_rest] {format %.1f $value}] {, }]]
+    lassign [dict get $rin margins] low high
+    set least [expr {[tcl::mathfunc::min {*}[dict get $sizes rin_rest]] * 1e3}]
+    set most [expr {[tcl::mathfunc::max {*}[dict get $sizes rin_rest]] * 1e3}]
+    foreach factor [dict get $rin factors] {
+        lappend lines [format "  netlist at corner factor %.2f: %.1f..%.1f kOhm, margin %+.1f kOhm to %g and %+.1f kOhm to %g" \
+            $factor [expr {$least * $factor / 1e3}] [expr {$most * $factor / 1e3}] [expr {($least * $factor - $low) / 1e3}] \
+            [expr {$low / 1e3}] [expr {($high - $most * $factor) / 1e3}] [expr {$high / 1e3}]]
+    }
     lappend lines [format "  bias: Ib %.0f nA, Rb %.1f kOhm (%d segments), stack %.1f nA (MRS W %.2f um), hold pull-up %.1f nA, bleed %.1f nA" \
         [expr {[dict get $sizes ib] * 1e9}] [expr {[dict get $sizes rb] / 1e3}] [dict get $sizes rb_segments] \
         [expr {[dict get $sizes ist] * 1e9}] [dict get $sizes stack_width] [expr {[dict get $sizes idis] * 1e9}] \

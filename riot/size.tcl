@@ -188,6 +188,8 @@ proc riot::size::negres {spec tabledir} {
         caps [dict create coupling [dict get $detector coupling] hold [dict get $detector hold]] \
         spec $spec]
     dict set sizes devices [devices $spec $sizes]
+    set sizes [calibrate $sizes $kitdir [dict get $bias stack_length]]
+    set sizes [centre $sizes $kitdir $centre $rsegment]
 
     # spread of |Rin| under mismatch at each amplitude of the bench
     set pelgrom [riot::mismatch::pelgrom $kitdir]
@@ -197,6 +199,108 @@ proc riot::size::negres {spec tabledir} {
         dict set spread $vdiff [riot::mismatch::spread $sizes $tables $pelgrom $vdiff]
     }
     dict set sizes spread $spread
+    return $sizes
+}
+
+# Q0 as the written netlist sets it at rest: VDD - V(Q) at tt with LA and LB at VDC.
+proc riot::size::rest_q0 {sizes kitdir folder} {
+    set spec [dict get $sizes spec]
+    set vdc [dict get $spec vdc]
+    set deck "* Q0 of negres at rest
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include negres.spice
+VDD vdd 0 3.3
+VLA la 0 $vdc
+VLB lb 0 $vdc
+Xdut la lb vdd vdd vdd vdd 0 negres
+.control
+op
+let q0 = v(vdd) - v(xdut.q)
+print q0
+.endc
+.end
+"
+    riot::prepare_run $kitdir $folder $deck
+    riot::write_files [dict create [file join $folder negres.spice] [riot::write::netlist $sizes]]
+    if {[llength [riot::run_all [dict get $spec kit] [list $folder] 1]] > 0} {
+        riot::fail "ngspice failed in $folder (see run.out there)"
+    }
+    return [riot::predict::figure [riot::read_file [file join $folder run.out]] q0 $folder]
+}
+
+# The tables read the stack and the detector at VSB 0, while MR3 and the clamps sit on a well at
+# VDD, so the stack current from the tables leaves Q0 some mV off. Riot runs the netlist at rest
+# and corrects the stack current, n UT ln of the ratio a device, until Q0 is the law's.
+proc riot::size::calibrate {sizes kitdir stack_length} {
+    set target [dict get $sizes q0]
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] riot-q0-[pid]]
+    set nut [dict get $sizes model nut_detector]
+    try {
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set q0 [rest_q0 $sizes $kitdir $folder]
+            dict set sizes q0_rest $q0
+            if {abs($q0 - $target) < 0.002} {
+                break
+            }
+            set width [expr {[dict get $sizes stack_width] * exp(($target - $q0) / (3 * $nut))}]
+            set width [expr {max(0.3, round($width / 0.01) * 0.01)}]
+            if {$width == [dict get $sizes stack_width]} {
+                break
+            }
+            dict set sizes ist [expr {[dict get $sizes ist] * $width / [dict get $sizes stack_width]}]
+            dict set sizes stack_width $width
+            dict set sizes devices [devices [dict get $sizes spec] $sizes]
+        }
+    } finally {
+        file delete -force $folder
+    }
+    return $sizes
+}
+
+# |Rin| of the written netlist at tt and 3.3 V at each amplitude of the bench.
+proc riot::size::bench_rin {sizes kitdir folder} {
+    set spec [dict get $sizes spec]
+    set template [riot::write::bench $spec]
+    set folders {}
+    foreach vdiff [dict get $spec rin bench] {
+        set run [file join $folder vdiff_$vdiff]
+        riot::prepare_run $kitdir $run [string map [list ../spice/negres.spice negres.spice \
+            ".param vdd=3.3 vdiff=2.0" ".param vdd=3.3 vdiff=$vdiff"] $template]
+        riot::write_files [dict create [file join $run negres.spice] [riot::write::netlist $sizes]]
+        lappend folders $run
+    }
+    set failures [riot::run_all [dict get $spec kit] $folders [riot::cores]]
+    if {[llength $failures] > 0} {
+        riot::fail "ngspice failed in [join $failures {, }] (see run.out there)"
+    }
+    return [lmap run $folders {riot::predict::figure [riot::read_file [file join $run run.out]] rin_kohm $run}]
+}
+
+# The law keeps its shape and Rv sets its level, so Riot moves Rv by whole segments until the
+# netlist's |Rin| at tt is centred on the target, then sets Q0 again for the new rest current.
+proc riot::size::centre {sizes kitdir centre rsegment} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] riot-centre-[pid]]
+    try {
+        for {set pass 0} {$pass < 3} {incr pass} {
+            set values [bench_rin $sizes $kitdir $folder]
+            set middle [expr {sqrt([tcl::mathfunc::min {*}$values] * [tcl::mathfunc::max {*}$values]) * 1e3}]
+            dict set sizes rin_rest $values
+            set segments [expr {max(1, round([dict get $sizes rv_segments] * $centre / $middle))}]
+            if {$segments == [dict get $sizes rv_segments]} {
+                break
+            }
+            set rv [expr {$segments * $rsegment}]
+            dict set sizes rv_segments $segments
+            dict set sizes rv $rv
+            dict set sizes model rv $rv
+            dict set sizes ik0 [expr {[dict get $sizes q0] / $rv}]
+            set sizes [calibrate $sizes $kitdir {}]
+        }
+    } finally {
+        file delete -force $folder
+    }
     return $sizes
 }
 

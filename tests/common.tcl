@@ -28,3 +28,23 @@ proc riot_run {args} {
     set code [catch {exec tclsh [file join $root riot riot] {*}$args 2>@1} output]
     return [list $code $output]
 }
+
+# Riot's sizes from the committed slice, made once a test file: sizing runs ngspice to set Q0
+# and the centre, which takes some seconds.
+proc slice_sizes {} {
+    global root slice slice_sizes_made
+    if {![info exists slice_sizes_made]} {
+        set slice_sizes_made [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+    }
+    return $slice_sizes_made
+}
+
+# The same sizes as a file, for Riot's command line.
+proc slice_sizes_file {} {
+    global slice_sizes_path
+    if {![info exists slice_sizes_path] || ![file exists $slice_sizes_path]} {
+        set slice_sizes_path [file join [scratch] sizes.tcl]
+        riot::write_files [dict create $slice_sizes_path [riot::write::sizes_file [slice_sizes]]]
+    }
+    return $slice_sizes_path
+}

@@ -55,7 +55,7 @@ proc bench_rin {vdiff} {
 # Riot's law from the committed slice, as in the committed views
 proc predicted_rin {vdiff} {
     global root slice
-    set sizes [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+    set sizes [slice_sizes]
     return [expr {[riot::negres::rin [dict get $sizes model] $vdiff] / 1e3}]
 }
 
@@ -100,7 +100,7 @@ test measure-limits {loads just outside 200 and 320 kOhm read just outside} -bod
 # catches a factor of 2; the hold pull-up of two series devices read 1.33 times Riot's.
 test bias-currents {Ib, the stack current and the hold pull-up are within 40 % of Riot's} -body {
     global root slice
-    set sizes [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+    set sizes [slice_sizes]
     set output [ngspice_in [scratch] "* bias operating point
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
@@ -127,6 +127,30 @@ print ib ist idis
     }
     set misses
 } -result {}
+
+# Riot's own simulation of its netlist: Q0 at rest set to the law's, and the centre of |Rin|
+# at tt set to the target within one Rv segment.
+test calibrated-q0 {the written netlist's Q0 at rest is the law's within 2 mV} -body {
+    set sizes [slice_sizes]
+    set q0 [riot::size::rest_q0 $sizes [riot::kit_dir ihp-sg13g2] [file join [scratch] q0]]
+    expr {abs($q0 - [dict get $sizes q0]) < 0.002 ? "agree" : "netlist $q0, law [dict get $sizes q0]"}
+} -result agree
+
+test centred {the written netlist's |Rin| at tt is centred on the target within one Rv segment} -body {
+    global root
+    set sizes [slice_sizes]
+    set values [riot::size::bench_rin $sizes [riot::kit_dir ihp-sg13g2] [file join [scratch] centre]]
+    set middle [expr {sqrt([tcl::mathfunc::min {*}$values] * [tcl::mathfunc::max {*}$values])}]
+    set centre [expr {[dict get [riot::size::read_spec [file join $root specs tuner.tcl]] rin centre] / 1e3}]
+    set step [expr {1.0 / [dict get $sizes rv_segments]}]
+    expr {abs($middle / $centre - 1) <= $step ? "agree" : "centre $middle kOhm"}
+} -result agree
+
+test rest-q0-fails {a netlist that ngspice cannot run stops the sizing and names the run} -body {
+    set sizes [slice_sizes]
+    dict set sizes devices [list {MX sg13_hv_pmos {LA LB T} 1 1 1}]
+    riot::size::rest_q0 $sizes [riot::kit_dir ihp-sg13g2] [file join [scratch] broken]
+} -returnCodes error -match glob -result {*broken*}
 
 foreach dir $scratches {
     file delete -force $dir

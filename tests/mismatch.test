@@ -27,7 +27,7 @@ test sigmas-unknown {a group negres does not have fails} -body {
 } -returnCodes error -result {internal: negres has no device MX}
 
 test spread-falls {at 2.0 V the predicted spread is smaller than at 20 mV, where Q0 sets the rest current} -body {
-    set sizes [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+    set sizes [slice_sizes]
     set spread [dict get $sizes spread]
     expr {[dict get $spread 2.0 total] < [dict get $spread 0.02 total] / 2}
 } -result 1
@@ -35,7 +35,7 @@ test spread-falls {at 2.0 V the predicted spread is smaller than at 20 mV, where
 # The prediction against the committed study (make mismatch-study, 30 seeds): a factor of 2
 # either way fails.
 test spread-study {Riot's sigma/mean of |Rin| is within a factor of 2 of the 30-sample study at every amplitude} -body {
-    set sizes [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+    set sizes [slice_sizes]
     set misses {}
     foreach line [split [riot::read_file [file join $root doc negres_mismatch.csv]] \n] {
         if {![string match all,* $line]} {

@@ -267,10 +267,7 @@ test predict-garbled {a garbled or nan figure fails} -body {
 proc predict_with {script} {
     global root slice
     set dir [scratch]
-    lassign [riot_run size [file join $root specs tuner.tcl] --tables $slice --out [file join $dir sizes.tcl]] code output
-    if {$code} {
-        error $output
-    }
+    file copy [slice_sizes_file] [file join $dir sizes.tcl]
     file mkdir [file join $dir bin]
     set channel [open [file join $dir bin ngspice] w]
     puts $channel "#!/bin/sh\n$script"
@@ -483,7 +480,7 @@ proc wire_faults {group} {
 
 proc negres_placed {} {
     global root slice
-    set sizes [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+    set sizes [slice_sizes]
     set groups [riot::write::grouped [riot::write::parts $sizes] $riot::negres::groups]
     return [riot::schematic::place $groups $riot::negres::pins]
 }

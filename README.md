@@ -43,7 +43,7 @@ committed schematic as doc/negres_schematic.svg.
 Riot's own commands, from the project's root:
 
     tclsh riot/riot tables [--device D] [--corner C] [--temp T] [--jobs N]   # build/tables/
-    tclsh riot/riot size specs/tuner.tcl [--tables DIR]                      # build/riot/sizes.tcl
+    tclsh riot/riot size specs/tuner.tcl [--tables DIR]                      # build/riot/sizes.tcl (runs ngspice)
     tclsh riot/riot write build/riot/sizes.tcl [--root DIR]                  # spice/, xschem/, benches/
     tclsh riot/riot predict build/riot/sizes.tcl [--netlist FILE]            # build/predict/report.txt
     tclsh riot/riot curve build/riot/sizes.tcl [--res wcs] [--temp 85]       # the law at a corner, as CSV

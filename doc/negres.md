@@ -2,7 +2,7 @@
 
 negres is the tuner's negative resistance: a cross-coupled pair of sg13_hv_pmos devices
 across LA-LB whose tail current follows the differential peak of the tank, so that |Rin|
-stays between about 230 and 300 kOhm from 20 mV to 2 V. The cell holds everything that sets Rin, so row rin
+stays between about 217 and 304 kOhm from 20 mV to 2 V over every corner and supply. The cell holds everything that sets Rin, so row rin
 measured on it is the tuner's own Rin.
 
 ## How it works
@@ -70,26 +70,35 @@ Riot models the detector's drop as 2 n UT ln I0(a / n UT), with a the swing on X
 capacitive division, and solves the V-to-I for Ik Rv = Q0 + drop - n UT ln(Ik / Ik0). This
 gives a soft knee of its own, so Riot fits Q0 for the flattest |Rin| and then Rv for the
 centre (245 kOhm, which leaves room under 300 kOhm for the boost row at ss_hot).
-`riot size specs/tuner.tcl` printed at tt on 2026-12-22:
+
+The tables read every device at VSB 0, while MR3 and the clamps sit on wells at VDD. Sized
+from the tables alone, the stack set Q0 at 86 mV against the law's 102 mV, and the cell's
+|Rin| read 10 % above the law at 20 mV and 4 % below it at 2 V. Riot therefore finishes with
+two short ngspice runs of the netlist it wrote, at tt. An operating point with LA and LB at
+0.8 V gives Q0, and Riot corrects the stack current (MRS's width) until Q0 is the law's
+within 2 mV. The negres bench at the four amplitudes then gives the cell's own |Rin|, and
+Riot moves Rv by whole segments until its centre is on the target. `riot size
+specs/tuner.tcl` printed at tt on 2026-12-22:
 
 | vdiff (V) | 0.02 | 0.1 | 0.5 | 2.0 |
 | --- | --- | --- | --- | --- |
-| predicted \|Rin\| (kOhm) | 227.0 | 240.9 | 259.9 | 230.3 |
-| extracted layout, tt, 3.3 V (kOhm) | 251.4 | 264.5 | 269.4 | 231.3 |
+| Riot's law (kOhm) | 246.7 | 261.9 | 282.5 | 250.3 |
+| the netlist at tt, 3.3 V (kOhm) | 234.9 | 247.1 | 264.0 | 235.2 |
+| extracted layout, tt, 3.3 V (kOhm) | 234.5 | 249.2 | 275.8 | 247.1 |
 
-The worst predicted ratio over 20 mV to 2 V is 1.161. Q0 is 102 mV, Rv 476 kOhm (23
-segments of 40 um) and I_T at 2 V is 13.9 uA. The stray capacitance on XA and XB in the
+Q0 is 102 mV (102.2 mV in the netlist), Rv 517 kOhm (25 segments of 40 um), MRS 0.79 um wide,
+and I_T at 2 V is 12.8 uA. The law is flat within 1.161 over 20 mV to 2 V, and the netlist
+within 1.124. The law now reads 5 to 7 % above the cell at every amplitude, so Riot's own
+margins at the corner factors 0.89 and 1.11 are printed on the netlist's |Rin| as well:
++9.1 kOhm to 200 and +7.0 kOhm to 300. The stray capacitance on XA and XB in the
 specification (50 fF) is taken from the extracted layout, whose wiring put 39 to 48 fF on
-them. Riot's Q0 is high against the circuit: an ngspice operating point of spice/negres.spice at tt, 3.3 V, with LA and LB at 0.8 V (2026-12-22) gave 86 mV and a rest
-tail current of 0.76 uA against Riot's 0.86 uA, which is why the bench reads about 10 % higher
-than the prediction at 20 mV.
+them.
 
 Riot reads its tables through monotone cubics in VGS, with ID/W on a log scale. The tables
 step VGS by 20 mV, and a straight line across a step read ID/W up to 1.3 % high in weak
 inversion (1.1 % at gm/ID 15, L 1 um, VDS 0.9 V). Against a 1 mV sweep of the same device
 (tests/cases/fine, made by tests/cases/make_fine.tcl) the cubic reads 0.006 % high at that
-point, and tests/riot.test holds it within 0.1 %. The change moved no size of negres, so its
-views and layout stayed the same.
+point, and tests/riot.test holds it within 0.1 %.
 
 ## The amplitude study
 
@@ -112,25 +121,27 @@ data in doc/negres_rin.csv. The run of 2026-12-22:
 
 | corner | ngspice \|Rin\| (kOhm) | ngspice worst ratio | Riot \|Rin\| (kOhm) | Riot over ngspice |
 | --- | --- | --- | --- | --- |
-| tt, 3.3 V | 218.3 to 269.5 | 1.235 | 226.4 to 263.4 | 0.900 to 1.048 |
-| ss_hot, 3.0 V | 247.5 to 291.0 | 1.176 | 251.8 to 293.2 | 0.923 to 1.044 |
-| ff_cold, 3.6 V | 190.5 to 256.1 | 1.345 | 199.9 to 234.8 | 0.852 to 1.050 |
+| tt, 3.3 V | 233.6 to 267.1 | 1.143 | 246.1 to 286.3 | 1.050 to 1.072 |
+| ss_hot, 3.0 V | 257.4 to 292.4 | 1.136 | 273.7 to 318.7 | 1.062 to 1.095 |
+| ff_cold, 3.6 V | 204.2 to 246.9 | 1.209 | 217.3 to 255.2 | 1.013 to 1.064 |
 
-Riot's law is flatter than the circuit (worst ratio 1.16 over the same span at tt). It reads
-low at small swing, where its Q0 is 16 mV high, and at ff_cold it reads 15 % low at 10 mV,
-because there only Rv is scaled while the circuit's Q0 does not follow n UT exactly. On the
-schematic ff_cold falls under 200 kOhm above 1 V. The extracted cell meets row rin there only
-through the 39 to 48 fF of its wiring on XA and XB (design review V9), which is why the row is
-judged on the extracted layout.
+Riot's law reads 5 to 10 % above the circuit and has about the same shape (worst ratio 1.16
+against 1.14 at tt). Riot sets the cell's level by simulating it at tt, so this offset does not
+move the design, and the prediction check below holds it within 20 %. At ff_cold Riot scales
+only Rv, while the circuit's Q0 does not follow n UT exactly, so there its curve is flatter
+than the circuit's. On the schematic ff_cold stays at 204.2 kOhm or more up to 2.2 V, and
+`signoff sim signoff/tuner.toml negres --schematic` (2026-12-22) met row rin at every corner
+and supply (205.5 to 292.6 kOhm). The extracted cell reads higher at large swing, because the
+39 to 48 fF of wiring on XA and XB lowers the detector's swing (design review V9).
 
-The smallest |Rin| anywhere in the study is 190.5 kOhm, well above the tank's own 100 kOhm,
+The smallest |Rin| anywhere in the study is 204.2 kOhm, well above the tank's own 100 kOhm,
 so the tank cannot oscillate without drive. The still bench checks this directly: negres on
-the test tank with no drive, rung by a 10 uA, 1 us kick to about 19 mV. `signoff sim
-signoff/tuner.toml still` on the extracted cell (2026-12-22) saw the ring die away at every
-corner, the 30th cycle's peak being 0.237 (ss_hot) to 0.268 (ff_cold) of the 2nd. Without
-negres the same bench gives 0.102. The decay also measures |Rin|: at tt the ring implies
-250.6 kOhm against the negres bench's 251.4 kOhm at 20 mV, a second simulation of the same
-figure by another method. The bench is the project's row still (ring ratio at most 1).
+the test tank with no drive, rung by a 10 uA, 1 us kick to about 19 mV. `signoff run` on the
+extracted cell (2026-12-22) saw the ring die away at every corner, the 30th cycle's peak being
+0.249 (ss_hot) to 0.295 (ff_cold) of the 2nd. Without negres the same bench gives 0.102. The
+decay also measures |Rin|: at tt the ring implies 233.7 kOhm against the negres bench's 234.5
+kOhm at 20 mV, a second simulation of the same figure by another method. The bench is the
+project's row still (ring ratio at most 1).
 
 ### Prediction check
 
@@ -139,38 +150,39 @@ it with Riot's figures. The check fails outside 20 %. Its run of 2026-12-22:
 
 | row | Riot | ngspice | error |
 | --- | --- | --- | --- |
-| \|Rin\| at vdiff 0.02 V (kOhm) | 227.00 | 251.90 | -9.9 % |
-| \|Rin\| at vdiff 0.1 V (kOhm) | 240.91 | 261.90 | -8.0 % |
-| \|Rin\| at vdiff 0.5 V (kOhm) | 259.89 | 257.29 | +1.0 % |
-| \|Rin\| at vdiff 2.0 V (kOhm) | 230.28 | 220.04 | +4.7 % |
-| supply at a 1.8 V LA peak (uA) | 21.71 | 22.43 | -3.2 % |
+| \|Rin\| at vdiff 0.02 V (kOhm) | 246.74 | 234.94 | +5.0 % |
+| \|Rin\| at vdiff 0.1 V (kOhm) | 261.86 | 247.08 | +6.0 % |
+| \|Rin\| at vdiff 0.5 V (kOhm) | 282.49 | 263.96 | +7.0 % |
+| \|Rin\| at vdiff 2.0 V (kOhm) | 250.31 | 235.22 | +6.4 % |
+| supply at a 1.8 V LA peak (uA) | 20.05 | 21.04 | -4.7 % |
 
 The supply row is the negres branch alone: tail, V-to-I with its mirror diode, and the bias
 and detector currents. The planted fault riot_rin_factor drops the factor 2 from the pair's
 port conductance in Riot. Riot then sizes a cell of about twice the |Rin| it predicts, and
-`make predict` fails with errors of -47 to -58 % on every |Rin| row.
+`make predict` fails with errors of -47 to -53 % on every |Rin| row (the fault run of `signoff run` on 2026-12-22).
 
 ### Corner crossings
 
 `make crossings` runs negres's benches on the extracted cell at the corners of
 signoff/crossing_corners.toml, which cross the ranges that the specification's five corners
-do not reach. The run of 2026-12-22:
+do not reach. The run of 2026-12-22 met row rin and the still row at every crossing:
 
 | corner | process, temperature, res, cap | \|Rin\| (kOhm) | still ring ratio |
 | --- | --- | --- | --- |
-| ss_cold | ss, -40 C, wcs, wcs | 244.3 to 332.8, missed | 0.210 |
-| ff_hot | ff, 85 C, bcs, bcs | 213.2 to 247.8 | 0.293 |
-| ss_cold_rbcs | ss, -40 C, bcs, bcs | 205.9 to 283.7 | 0.243 |
-| ff_hot_rwcs | ff, 85 C, wcs, wcs | 254.9 to 290.1 | 0.250 |
-| tt_rbcs_cwcs | tt, 27 C, bcs, wcs | 208.1 to 245.9 | 0.278 |
-| tt_rwcs_cbcs | tt, 27 C, wcs, bcs | 253.0 to 297.0 | 0.236 |
+| ss_cold | ss, -40 C, wcs, wcs | 261.6 to 308.9 | 0.227 |
+| ff_hot | ff, 85 C, bcs, bcs | 201.6 to 251.9 | 0.312 |
+| ss_cold_rbcs | ss, -40 C, bcs, bcs | 220.4 to 262.5 | 0.265 |
+| ff_hot_rwcs | ff, 85 C, wcs, wcs | 242.1 to 296.0 | 0.263 |
+| tt_rbcs_cwcs | tt, 27 C, bcs, wcs | 211.1 to 251.4 | 0.299 |
+| tt_rwcs_cbcs | tt, 27 C, wcs, bcs | 252.5 to 304.2 | 0.251 |
 
-ss at -40 C with res wcs misses row rin at small swing: 332.8 kOhm at 3.0 V and 0.1 V, 326.0
-at 3.3 V and 321.4 at 3.6 V. An operating point of the schematic at ss, res wcs and 3.0 V with
-LA and LB at 0.8 V (2026-12-22) gave Q0 of 56.3, 84.9 and 110.9 mV at -40, 27 and 85 C, that
-is 0.66 and 1.31 times its value at 27 C where absolute temperature gives 0.78 and 1.19. Q0
-falls faster than n UT in the cold, so I0 drops against the pair's slope. The case stands in
-signoff/pending until the law is reshaped.
+Before Riot set Q0 by simulation, ss at -40 C with res wcs missed row rin at small swing
+(332.8 kOhm at 3.0 V and 0.1 V, make crossings on 2026-12-22 on the earlier sizes). An
+operating point of that schematic at ss, res wcs and 3.0 V gave Q0 of 56.3, 84.9 and 110.9 mV
+at -40, 27 and 85 C, so Q0 fell faster than n UT in the cold and I0 with it. With the stack
+current set for the law's Q0 the rest current is larger at every corner, and the crossing now
+peaks at 308.9 kOhm. The thinnest margin of the crossings is ff at 85 C and 3.6 V, 1.6 kOhm
+over 200 at 20 mV.
 
 ## Results
 
@@ -179,57 +191,51 @@ and ran the negres bench at the five corners and three supplies:
 
 | corner | smallest \|Rin\| (kOhm) | largest \|Rin\| (kOhm) |
 | --- | --- | --- |
-| tt | 230.3 (3.6 V, 2.0 V) | 271.2 (3.0 V, 0.5 V) |
-| ss_hot | 258.7 (3.6 V, 2.0 V) | 298.4 (3.0 V, 0.5 V) |
-| ff_cold | 202.7 (3.6 V, 2.0 V) | 264.0 (3.0 V, 0.1 V) |
-| sf | 230.0 (3.6 V, 2.0 V) | 270.4 (3.0 V, 0.5 V) |
-| fs | 230.6 (3.6 V, 2.0 V) | 271.8 (3.0 V, 0.5 V) |
+| tt | 231.9 (3.6 V, 0.02 V) | 277.6 (3.0 V, 0.5 V) |
+| ss_hot | 252.5 (3.6 V, 0.02 V) | 304.0 (3.0 V, 0.5 V) |
+| ff_cold | 216.8 (3.6 V, 0.02 V) | 250.6 (3.0 V, 0.5 V) |
+| sf | 231.6 (3.6 V, 0.02 V) | 277.0 (3.0 V, 0.5 V) |
+| fs | 232.0 (3.6 V, 0.02 V) | 278.0 (3.0 V, 0.5 V) |
 
-Row rin (200 to 320 kOhm) is met at all 60 points, with 2.7 kOhm to spare at ff_cold and
-2.0 V. The layout is 14,634 um2. Riot's describing function and the bench agree within
-20 % at 20 mV and 2 V (tests/hand.test).
+Row rin (200 to 320 kOhm) is met at all 60 points, with 16.8 kOhm to spare at the low end
+(ff_cold, 3.6 V, 0.02 V) and 16.0 kOhm at the high end (ss_hot, 3.0 V, 0.5 V). Before Riot set
+Q0 and the centre by simulation the same run gave 202.7 to 298.4 kOhm, 2.7 kOhm over the low
+limit. The layout is 14,634 um2. At the boost row's amplitudes ss_hot reads 267.6 kOhm at
+0.1 V and 278.3 kOhm at 2.0 V (3.0 V), under the 285 kOhm that the bank's switches allow.
 
-The same run took 30 mismatch samples at tt for each amplitude of row rin. The spread is
-largest where the rest current sets Rin, and the stretch row (at most 5 %) is missed below
-0.5 V:
-
-| vdiff (V) | 0.02 | 0.1 | 0.5 | 2.0 |
-| --- | --- | --- | --- | --- |
-| sigma/mean of \|Rin\| | 7.9 % | 7.7 % | 4.2 % | 1.9 % |
-
-Halving the pair's width (the planted fault pair_w_halved) raised |Rin| by 12.8 to 13.9 % at
-20 mV, 6.5 to 10.4 % at 0.1 V and at most 1.2 % from 0.5 V up, to at most 310.3 kOhm. Row
-rin does not catch it, as the design review expected (R5), and the fault stands in
-signoff/pending.
+Halving the pair's width (the planted fault pair_w_halved) raised |Rin| by 8.4 to 9.6 % at
+20 mV and 1.8 to 6.1 % at 0.1 V, and lowered it by 3.2 to 3.8 % from 0.5 V up, to at most
+294.3 kOhm. Riot sizes the faulty cell too, and its simulation of the netlist moves Rv to
+re-centre it, so row rin does not catch the fault, as the design review expected (R5). The
+fault stands in signoff/pending.
 
 ### Mismatch
 
 `make mismatch-study` runs the negres bench at tt and 3.3 V on the schematic with mismatch in
-one device group at a time, every other instance given mm_ok=0, over the same 30 seeds (1 to
-30) as signoff's stretch row. Its run of 2026-12-22 (doc/negres_mismatch.csv):
+one device group at a time, every other instance given mm_ok=0, over 60 fixed seeds (1 to 60).
+Its run of 2026-12-22 (doc/negres_mismatch.csv):
 
 | group | devices | 0.02 V | 0.1 V | 0.5 V | 2.0 V |
 | --- | --- | --- | --- | --- | --- |
-| all | every device | 5.18 % | 4.90 % | 2.54 % | 1.16 % |
-| replica | MR1 to MR3, MRS | 4.41 % | 4.15 % | 1.60 % | 0.38 % |
-| mirrors | MN1, MN2, MPD, MW0 to MW2 | 4.20 % | 4.23 % | 2.91 % | 1.56 % |
-| bias | MB1 to MB4, MSU1 to MSU3 | 2.41 % | 2.18 % | 1.00 % | 0.30 % |
-| followers | MFA, MFB | 1.48 % | 1.39 % | 0.54 % | 0.13 % |
-| clamps | MCA, MCB | 1.11 % | 1.04 % | 0.40 % | 0.09 % |
-| V-to-I | MV | 0.56 % | 0.53 % | 0.20 % | 0.05 % |
-| bleed and pull-up | MBLA, MBLB, MPU | 0.43 % | 0.45 % | 0.22 % | 0.06 % |
-| pair | M1, M2 | 0.09 % | 0.05 % | 0.00 % | 0.00 % |
-| resistors, capacitors, switches | | under 0.1 % | | | |
+| all | every device | 5.97 % | 5.91 % | 3.69 % | 1.91 % |
+| mirrors | MN1, MN2, MPD, MW0 to MW2 | 4.06 % | 4.12 % | 2.98 % | 1.64 % |
+| replica | MR1 to MR3, MRS | 4.04 % | 3.83 % | 1.55 % | 0.38 % |
+| bias | MB1 to MB4, MSU1 to MSU3 | 2.09 % | 2.00 % | 1.05 % | 0.33 % |
+| followers | MFA, MFB | 1.17 % | 1.12 % | 0.46 % | 0.11 % |
+| clamps | MCA, MCB | 0.88 % | 0.84 % | 0.35 % | 0.08 % |
+| V-to-I | MV | 0.50 % | 0.48 % | 0.20 % | 0.05 % |
+| bleed and pull-up | MBLA, MBLB, MPU | 0.40 % | 0.40 % | 0.20 % | 0.06 % |
+| pair | M1, M2 | 0.07 % | 0.04 % | 0.00 % | 0.00 % |
+| resistors, capacitors, switches | | 0.08 % or less | | | |
 
 The spread comes from the rest current. The replica stack and the clamp and follower set Q0,
 so a VT error there moves I0 by dQ0 / (Q0 + n UT), about 1 % for every 1.3 mV. The tail mirrors
 copy the V-to-I current in weak inversion at rest, where gm/ID is high, and still carry 1.6 %
-at 2.0 V. The pair itself hardly counts. Thirty samples are few: the same bench over seeds 101
-to 130 gave 8.07, 7.60, 3.71 and 1.78 % with all devices, and the extracted cell gave 7.86,
-7.69, 4.18 and 1.93 % over seeds 1 to 30 (signoff's run) and 7.11, 7.04, 3.92 and 1.83 % over
-seeds 101 to 130.
+at 2.0 V. The pair itself hardly counts. Thirty samples are few: over seeds 1 to 30 alone the
+same study gave 4.63 % at 0.02 V with all devices, and signoff's run of the extracted cell over
+the same 30 seeds gave 7.80, 7.68, 4.31 and 1.88 %.
 
-`riot size` now predicts the spread from the kit's Pelgrom coefficients, read from the mismatch
+`riot size` predicts the spread from the kit's Pelgrom coefficients, read from the mismatch
 parameters of the hv devices (4.5 mV um for pMOS and 7 mV um for nMOS VT). Each group's VT error
 passes through the law: the Q0 loop through 1 / (Ik Rv + n UT), the mirrors through the output
 device's gm/ID from the tables, and the stack current (MRS against MB1, and Ib) through the
@@ -237,15 +243,17 @@ three VSG of the stack. It printed on 2026-12-22:
 
 | vdiff (V) | 0.02 | 0.1 | 0.5 | 2.0 |
 | --- | --- | --- | --- | --- |
-| Riot's sigma/mean | 8.9 % | 8.2 % | 4.2 % | 1.9 % |
-| extracted, seeds 1 to 30 | 7.86 % | 7.69 % | 4.18 % | 1.93 % |
-| Riot over the extracted run | 1.13 | 1.07 | 1.00 | 0.98 |
+| Riot's sigma/mean | 9.0 % | 8.2 % | 4.3 % | 2.0 % |
+| schematic, 60 seeds | 5.97 % | 5.91 % | 3.69 % | 1.91 % |
+| extracted, seeds 1 to 30 (signoff run) | 7.80 % | 7.68 % | 4.31 % | 1.88 % |
 
-Riot's groups are the study's with MRS counted under the stack current (its "bias") instead of
-the replica. tests/mismatch.test holds the prediction within a factor of 2 of the study.
+Riot reads high at small swing, by 1.5 times the 60-seed study and 1.15 times signoff's run,
+and within 5 % at 2.0 V. Riot's groups are the study's with MRS counted under the stack current
+(its "bias") instead of the replica. tests/mismatch.test holds the prediction within a factor
+of 2 of the study.
 
-The stretch row (5 %) is not met below 0.5 V. Three sizings were tried on 2026-12-22 and none
-is kept:
+The stretch row (5 %) is not met below 0.5 V. Three sizings were tried on 2026-12-22, before
+Riot set Q0 and the centre by simulation, and none is kept:
 
 | sizing | Riot's sigma/mean at 0.02 V | result |
 | --- | --- | --- |
@@ -254,9 +262,10 @@ is kept:
 | bias unit 4 x 4 um alone | 8.1 % | spread too large |
 
 A replica unit longer than the detector's own devices no longer cancels their VT over the
-corners, and a larger stack current moves the rest current far from Riot's law, whose Q0 already
-reads 16 mV high against the circuit. The spread can only be sized down once Riot's Q0 follows
-the circuit and the layout is compact enough to take larger devices.
+corners, and a larger stack current moved the rest current away from Riot's law, whose Q0 then
+read 16 mV high against the circuit. Riot now sets Q0 by simulation, so the next attempt keeps
+the replica at the detector's length and grows the mirrors and the stack current's devices,
+once the layout is compact enough to take larger devices.
 
 ### Extraction with "c" and with "rc"
 
@@ -267,10 +276,10 @@ ngspice thread, the time of a tank cycle taken as a 12-cycle run less a 4-cycle 
 
 | parasitics | \|Rin\| (kOhm) | elements beside the 113 MOS devices | time of one tank cycle |
 | --- | --- | --- | --- |
-| c | 238.81 | 628 C, 38 rppd | 0.26 s |
-| rc | 239.26 | 1,548 C, 1,395 R | 1.19 s |
+| c | 253.87 | 650 C, 40 rppd | 0.30 s |
+| rc | 254.34 | 1,591 C, 1,403 R | 0.98 s |
 
-The two differ by 0.2 % in |Rin|, and "rc" costs 4.6 times as much a cycle.
+The two differ by 0.2 % in |Rin|, and "rc" costs 3.3 times as much a cycle.
 
 ## Layout
 
