@@ -1,15 +1,24 @@
 # sigma/mean of negres's |Rin| at tt with mismatch in one device group at a time: every other
-# instance of the schematic netlist gets mm_ok=0. 30 fixed seeds at each amplitude of row rin.
+# instance of the schematic netlist gets mm_ok=0. Fixed seeds, 30 unless --samples says, at each
+# amplitude of row rin.
 #   tclsh benches/mismatch_study.tcl ?--jobs N? ?--samples N? ?--out FILE? ?--netlist FILE? ?--groups all,pair? ?--first SEED?
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach part {util} {
     source [file join $root riot $part.tcl]
 }
 
-set options [dict create jobs [exec nproc] samples 30 out build/mismatch/summary.csv netlist spice/negres.spice groups {} first 1]
-foreach {key value} $argv {
-    dict set options [string trimleft $key -] $value
+# the netlist with mismatch only where $pattern matches
+proc netlist_for {text pattern} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+} $line name] && ![regexp $pattern $name]} {
+            append line " mm_ok=0"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
 }
+
 set amplitudes {0.02 0.1 0.5 2.0}
 set groups {
     all {.}
@@ -26,20 +35,21 @@ set groups {
     capacitors {^XC}
 }
 
-if {[dict get $options groups] ne ""} {
-    set groups [dict filter $groups script {name pattern} {expr {$name in [split [dict get $options groups] ,]}}]
+# the study itself runs only when the script is the program
+if {[info script] ne $::argv0} {
+    return
 }
 
-# the netlist with mismatch only where $pattern matches
-proc netlist_for {text pattern} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^X\S+} $line name] && ![regexp $pattern $name]} {
-            append line " mm_ok=0"
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]
+set options [dict create jobs [exec nproc] samples 30 out build/mismatch/summary.csv netlist spice/negres.spice groups {} first 1]
+foreach {key value} $argv {
+    dict set options [string trimleft $key -] $value
+}
+
+if {![string is integer -strict [dict get $options samples]] || [dict get $options samples] < 2} {
+    riot::fail "a spread needs at least 2 samples, not '[dict get $options samples]'"
+}
+if {[dict get $options groups] ne ""} {
+    set groups [dict filter $groups script {name pattern} {expr {$name in [split [dict get $options groups] ,]}}]
 }
 
 set text [riot::read_file [file join $root [dict get $options netlist]]]

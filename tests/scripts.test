@@ -1,4 +1,4 @@
-# The shell scripts behind make crossings, run with a stand-in signoff.
+# The scripts behind make crossings, run with a stand-in signoff, and the mismatch study's netlists.
 source [file join [file dirname [info script]] common.tcl]
 
 proc crossings_with {config script} {
@@ -38,6 +38,29 @@ test crossings-no-corner {a configuration without corners fails} -body {
     lassign [crossings_with "include = \[\"signoff/tuner.toml\"\]\n" {echo "row rin, met"}] code output
     list $code [string match "*no corner*" $output]
 } -result {1 1}
+
+# the mismatch study's netlists
+
+set argv0 tests
+source [file join $root benches mismatch_study.tcl]
+
+test study-netlist {instances outside the group lose their mismatch; the group and other lines keep theirs} -body {
+    netlist_for "* title\n.subckt negres LA LB\nXM1_1 a b c d sg13_hv_pmos w=1u\nXMV_1 e f g h sg13_hv_pmos w=1u\n.ends" {^XM[12]_}
+} -result "* title\n.subckt negres LA LB\nXM1_1 a b c d sg13_hv_pmos w=1u\nXMV_1 e f g h sg13_hv_pmos w=1u mm_ok=0\n.ends"
+
+test study-groups {every instance of negres falls in exactly one group of the study besides all} -body {
+    set misses {}
+    foreach line [split [riot::read_file [file join $root spice negres.spice]] \n] {
+        if {![regexp {^X\S+} $line name]} {
+            continue
+        }
+        set found [lmap {group pattern} [dict remove $groups all] {expr {[regexp $pattern $name] ? $group : [continue]}}]
+        if {[llength $found] != 1} {
+            lappend misses "$name: $found"
+        }
+    }
+    set misses
+} -result {}
 
 foreach dir $scratches {
     file delete -force $dir
