@@ -220,7 +220,11 @@ and its schematic and layout were opened. These are the cases that came back.
      - medium
      - Riot now sets Q0 and the centre by simulating its own netlist, which moved the
        schematic's |Rin| at ff_cold, 3.6 V, 2.0 V to 205.5 kOhm. The divider capacitor on XA
-       and XB that would make the wiring's share small is not drawn yet.
+       and XB is not drawn. By estimate, not by simulation: bringing the wiring's share of
+       the node from about 5 % to 2 % takes about 1.3 pF beside the 0.94 pF coupling
+       capacitor, which divides the swing on XA by about 2.3, and since |Rin| tends to
+       pi Rv / (2 gain a) at large swing (a the division), Rv would have to grow by as much, which the
+       layout's area cannot take today.
      - ``signoff sim signoff/tuner.toml negres --schematic`` met row rin at every corner
        (205.5 to 292.6 kOhm), and ``signoff run`` after extraction with 16.0 kOhm to spare
        (216.8 to 304.0 kOhm), both on 2026-12-22.
