@@ -2,8 +2,8 @@
 
 negres is the tuner's negative resistance: a cross-coupled pair of sg13_hv_pmos devices
 across LA-LB whose tail current follows the differential peak of the tank, so that |Rin|
-stays between about 217 and 304 kOhm from 20 mV to 2 V over every corner and supply. The cell holds everything that sets Rin, so row rin
-measured on it is the tuner's own Rin.
+stays between about 217 and 304 kOhm from 20 mV to 2 V over every corner and supply. The cell
+holds everything that sets Rin, so row rin measured on it is the tuner's own Rin.
 
 ## How it works
 
@@ -54,7 +54,7 @@ schematic.
 | --- | --- | --- |
 | bias | MB1 to MB4, RB (15 segments), MSU1 to MSU3 | constant-gm reference, Ib on NB and PB, with its start-up |
 | replica stack and envelope detector | MR1 to MR3, MRS, MCA, MCB, MFA, MFB, MBLA, MBLB, MPU, C1A, C1B, CH | clamp reference NR, the two clamps and followers, the held node P |
-| V-to-I and mirror | MPD, MN2, MN1, MV, RV (23 segments) | Ik = (VDD - Q) / Rv, mirrored to PK |
+| V-to-I and mirror | MPD, MN2, MN1, MV, RV (25 segments) | Ik = (VDD - Q) / Rv, mirrored to PK |
 | tail weights | MW, MS, MIN and MIP for each of IT0 to IT2 | three switched copies of gain times Ik into T |
 | pair | M1, M2 | the cross-coupled pair on LA and LB |
 
