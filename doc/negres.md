@@ -126,8 +126,13 @@ data in doc/negres_rin.csv. The run of 2026-12-22:
 | ff_cold, 3.6 V | 204.2 to 246.9 | 1.209 | 217.3 to 255.2 | 1.013 to 1.064 |
 
 Riot's law reads 5 to 10 % above the circuit and has about the same shape (worst ratio 1.16
-against 1.14 at tt). Riot sets the cell's level by simulating it at tt, so this offset does not
-move the design, and the prediction check below holds it within 20 %. At ff_cold Riot scales
+against 1.14 at tt). Most of the offset is the tail mirrors' Early effect: an operating point of
+spice/negres.spice at tt with LA and LB at 0.8 V (2026-12-22) gave I_T = 4.35 Ik against the
+unit ratio of 4, since MN2 sits 1.9 V and the weights 1.1 V above their diodes. Riot sets the
+cell's level by simulating it at tt, so this offset does not move the design, and the
+prediction check below holds it within 20 %. A trial that gave the law this mirror gain moved
+the fitted Q0 to 98 mV and left the cell less flat (227.0 to 257.4 kOhm at tt), so it was not
+kept. At ff_cold Riot scales
 only Rv, while the circuit's Q0 does not follow n UT exactly, so there its curve is flatter
 than the circuit's. On the schematic ff_cold stays at 204.2 kOhm or more up to 2.2 V, and
 `signoff sim signoff/tuner.toml negres --schematic` (2026-12-22) met row rin at every corner
