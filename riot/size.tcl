@@ -259,19 +259,20 @@ proc riot::size::calibrate {sizes kitdir stack_length} {
     return $sizes
 }
 
-# |Rin| of the written netlist at tt and 3.3 V at each amplitude of the bench.
+# |Rin| of the written netlist at tt and 3.3 V at each amplitude of the bench, on the decks of
+# the prediction check.
 proc riot::size::bench_rin {sizes kitdir folder} {
-    set spec [dict get $sizes spec]
-    set template [riot::write::bench $spec]
+    file mkdir $folder
+    set netlist [file join $folder negres.spice]
+    riot::write_files [dict create $netlist [riot::write::netlist $sizes]]
+    lassign [riot::predict::negres $sizes [file normalize $netlist]] runs
     set folders {}
-    foreach vdiff [dict get $spec rin bench] {
-        set run [file join $folder vdiff_$vdiff]
-        riot::prepare_run $kitdir $run [string map [list ../spice/negres.spice negres.spice \
-            ".param vdd=3.3 vdiff=2.0" ".param vdd=3.3 vdiff=$vdiff"] $template]
-        riot::write_files [dict create [file join $run negres.spice] [riot::write::netlist $sizes]]
-        lappend folders $run
+    foreach run $runs {
+        lassign $run name deck
+        riot::prepare_run $kitdir [file join $folder $name] $deck
+        lappend folders [file join $folder $name]
     }
-    set failures [riot::run_all [dict get $spec kit] $folders [riot::cores]]
+    set failures [riot::run_all [dict get $sizes spec kit] $folders [riot::cores]]
     if {[llength $failures] > 0} {
         riot::fail "ngspice failed in [join $failures {, }] (see run.out there)"
     }
