@@ -31,16 +31,12 @@ proc riot::schematic::part {name symbol nets attributes} {
     return [dict create name $name symbol $symbol nets $nets attributes $attributes]
 }
 
-# A net named by a list (an instance array's pins) is always labelled, never wired.
-proc riot::schematic::is_list {net} {
-    return [expr {[string first , $net] >= 0}]
-}
-
 # Places one group's parts in a row at the origin. A net whose two pins face each other across
 # neighbouring parts is one wire, labelled only if it is in $labelled (used by other groups, or
 # a pin of the cell). Other nets with two or more pins in the group get a labelled horizontal
-# track in the channel above or below the row, and every other pin a stub with a label. Returns the instances, wires {x1 y1 x2 y2 net}, labels {x y net side}, pins {x y net}
-# and the bounding box {left top right bottom}.
+# track in the channel above or below the row, and every other pin a stub with a label.
+# Returns the instances, wires {x1 y1 x2 y2 net}, labels {x y net side}, pins {x y net} and the
+# bounding box {left top right bottom}.
 proc riot::schematic::place_group {parts labelled} {
     variable symbols
     variable track_step
@@ -62,11 +58,9 @@ proc riot::schematic::place_group {parts labelled} {
         lappend origins $x
         foreach {pin dx dy side} [dict get $symbol pins] net [dict get $part nets] {
             lappend pins [list [expr {$x + $dx}] $dy $net $side $index]
-            if {![is_list $net]} {
-                dict incr counts $net
-                if {$side in {top bottom}} {
-                    dict incr counts $net,$side
-                }
+            dict incr counts $net
+            if {$side in {top bottom}} {
+                dict incr counts $net,$side
             }
         }
         set x [expr {$x + [dict get $symbol width]}]
@@ -80,7 +74,7 @@ proc riot::schematic::place_group {parts labelled} {
         dict lappend by_net [lindex $pin 2] $pin
     }
     dict for {net members} $by_net {
-        if {[is_list $net] || [llength $members] != 2} {
+        if {[llength $members] != 2} {
             continue
         }
         lassign [lsort -integer -index 4 $members] first second
@@ -201,18 +195,13 @@ proc riot::schematic::place {groups pins} {
     variable sheet_width
     variable gap
 
-    # a net used by two groups, a pin of the cell, or one that an instance array reaches by
-    # name is labelled wherever it has a track
+    # a net used by two groups, or a pin of the cell, is labelled where it is joined by a wire
     set users {}
     set labelled $pins
     foreach {title parts} $groups {
         foreach part $parts {
             foreach net [dict get $part nets] {
-                if {[is_list $net]} {
-                    lappend labelled {*}[split $net ,]
-                } else {
-                    dict set users $net $title 1
-                }
+                dict set users $net $title 1
             }
         }
     }

@@ -3,8 +3,8 @@
 Riot is a Tcl sizing tool for the IHP SG13G2 process. It builds gm/ID tables of the 3.3 V
 devices (sg13_hv_nmos, sg13_hv_pmos) from ngspice sweeps, solves the design equations of the
 negative-resistance LC tuner of a 125 kHz tag, and writes the tuner's SPICE netlist, xschem
-schematic and symbol and ngspice benches. A Magic script draws the layout from the same
-sizes, and `signoff` judges the result.
+schematic and symbol, ngspice benches and CACE datasheet. A Magic script draws the layout from
+the same sizes, and `signoff` judges the result.
 
 So far one block is built: `negres`, the cross-coupled pMOS pair with its envelope detector,
 V-to-I, switched tail weights and constant-gm bias (doc/negres.md).
@@ -19,7 +19,7 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that faile
 signoff/pending, which lists what is not built or not met yet.
 
 `make` writes Riot's views under build/views, and signoff's rebuilt check compares them with
-the committed ones in spice/, xschem/ and benches/. After a change to Riot or to
+the committed ones in spice/, xschem/, benches/ and cace/. After a change to Riot or to
 specs/tuner.tcl, `make update-views` copies the new views over, to be committed with the
 change.
 
@@ -44,9 +44,11 @@ Riot's own commands, from the project's root:
 
     tclsh riot/riot tables [--device D] [--corner C] [--temp T] [--jobs N]   # build/tables/
     tclsh riot/riot size specs/tuner.tcl [--tables DIR]                      # build/riot/sizes.tcl (runs ngspice)
-    tclsh riot/riot write build/riot/sizes.tcl [--root DIR]                  # spice/, xschem/, benches/
+    tclsh riot/riot write build/riot/sizes.tcl [--root DIR]                  # spice/, xschem/, benches/, cace/
     tclsh riot/riot predict build/riot/sizes.tcl [--netlist FILE]            # build/predict/report.txt
     tclsh riot/riot curve build/riot/sizes.tcl [--res wcs] [--temp 85]       # the law at a corner, as CSV
+    tclsh riot/riot cace-check cace/negres.yaml                              # the datasheet against the specification
+    tclsh riot/riot datasheet cace/negres.yaml                               # build/cace/datasheet.md from CACE's newest run
 
 ## What it needs
 
