@@ -319,29 +319,37 @@ proc riot::cace::summary {path} {
     return $statuses
 }
 
-# Values of one parameter by corner, in the row's unit, from CACE's simulation summary.
-proc riot::cace::values {path name factor} {
+# The runs of CACE's simulation summary of one parameter, each a dict of its columns, with
+# the parameter's own column checked for a number.
+proc riot::cace::runs {path name} {
     set lines [lsearch -all -inline -not [split [string trim [riot::read_file $path]] \n] {}]
     set header [csv::split [lindex $lines 0]]
-    set corner [lsearch $header corner]
-    set column [lsearch $header $name]
-    if {$corner < 0 || $column < 0} {
+    if {$name ni $header || "corner" ni $header} {
         riot::fail "$path has no corner or $name column"
     }
-    set values {}
+    set runs {}
     foreach line [lrange $lines 1 end] {
         set cells [csv::split $line]
         if {[llength $cells] != [llength $header]} {
             riot::fail "unparsed line in $path: $line"
         }
-        set value [lindex $cells $column]
-        if {![string is double -strict $value]} {
-            riot::fail "garbled $name in $path: '$value'"
+        set run [dict create {*}[concat {*}[lmap key $header value $cells {list $key $value}]]]
+        if {![string is double -strict [dict get $run $name]]} {
+            riot::fail "garbled $name in $path: '[dict get $run $name]'"
         }
-        dict lappend values [lindex $cells $corner] [expr {$value / $factor}]
+        lappend runs $run
     }
-    if {[dict size $values] == 0} {
+    if {[llength $runs] == 0} {
         riot::fail "no run in $path"
+    }
+    return $runs
+}
+
+# Values of one parameter by corner, in the row's unit.
+proc riot::cace::values {path name factor} {
+    set values {}
+    foreach run [runs $path $name] {
+        dict lappend values [dict get $run corner] [expr {[dict get $run $name] / $factor}]
     }
     return $values
 }
@@ -420,20 +428,16 @@ sigma/mean. `signoff run` judges them."
 
 # One figure of CACE's simulation summary at the conditions given, in the file's own unit.
 proc riot::cace::point {path name conditions} {
-    set lines [lsearch -all -inline -not [split [string trim [riot::read_file $path]] \n] {}]
-    set header [csv::split [lindex $lines 0]]
-    foreach line [lrange $lines 1 end] {
-        set cells [csv::split $line]
+    foreach run [runs $path $name] {
         set match 1
         dict for {key value} $conditions {
-            set column [lsearch $header $key]
-            if {$column < 0 || [lindex $cells $column] != $value} {
+            if {![dict exists $run $key] || [dict get $run $key] != $value} {
                 set match 0
                 break
             }
         }
         if {$match} {
-            return [lindex $cells [lsearch $header $name]]
+            return [dict get $run $name]
         }
     }
     riot::fail "$path has no run at $conditions"

@@ -312,9 +312,23 @@ test views-current {the committed netlist, schematic, symbol, benches and datash
         error $output
     }
     set differ {}
-    set views {spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp
-        cace/negres.yaml cace/templates/negres_rin.sch cace/templates/negres_still.sch
-        cace/templates/corners/tt.spice cace/templates/corners/ss_hot.spice cace/templates/corners/ff_cold.spice}
+    # every view that riot write made, found under its root
+    set views {}
+    set folders [list $dir]
+    while {[llength $folders] > 0} {
+        set folder [lindex $folders 0]
+        set folders [lrange $folders 1 end]
+        lappend folders {*}[glob -nocomplain -type d -directory $folder *]
+        foreach file [glob -nocomplain -type f -directory $folder *] {
+            set view [string range $file [string length $dir]+1 end]
+            if {$view ne "sizes.tcl"} {
+                lappend views $view
+            }
+        }
+    }
+    if {[llength $views] < 5} {
+        error "riot write made only: $views"
+    }
     foreach view $views {
         if {[riot::read_file [file join $dir $view]] ne [riot::read_file [file join $root $view]]} {
             lappend differ $view
