@@ -190,14 +190,11 @@ proc via_up {x y from shape} {
     rect metal3 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
 }
 
-# via stack from metal5 down to a metal3 pad
-proc via_down {x y} {
+# via from metal5 down to a metal4 pad
+proc via_metal4 {x y} {
     set h [u 0.1]
-    set e [u 0.145]
     rect via4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect metal4 [expr {$x - $e}] [expr {$y - [u 0.26]}] [expr {$x + $e}] [expr {$y + [u 0.26]}]
-    rect via3 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    rect metal3 [expr {$x - $h}] [expr {$y - $e}] [expr {$x + $h}] [expr {$y + $e}]
+    rect metal4 [expr {$x - [u 0.26]}] [expr {$y - [u 0.15]}] [expr {$x + [u 0.26]}] [expr {$y + [u 0.15]}]
 }
 
 # ---------------------------------------------------------------------------------------
@@ -234,37 +231,52 @@ proc group_of {name} {
     return [list [list $model $width $length $count] $nets]
 }
 
+# The pair: rows of ABBA... and BAAB... in single fingers, a shorted dummy at each end.
 set pair_units [dict get $sizes pair_units]
-set per_row [expr {$pair_units / 2}]
+set pair_rows [dict get $sizes spec pair rows]
+if {(2 * $pair_units) % $pair_rows != 0 || $pair_rows % 2 != 0} {
+    fail "$pair_units units a side do not fill $pair_rows rows in pairs"
+}
+set per_row [expr {2 * $pair_units / $pair_rows}]
 set pattern {A B B A}
-set rows {}
-foreach start {A B} {
-    set row [list DUMMY]
-    for {set i 0} {$i < $per_row * 2} {incr i} {
+set blocks {}
+for {set r 0} {$r < $pair_rows} {incr r} {
+    set block [list DUMMY]
+    for {set i 0} {$i < $per_row} {incr i} {
         set letter [lindex $pattern [expr {$i % 4}]]
-        if {$start eq "B"} {
+        if {$r % 2 == 1} {
             set letter [expr {$letter eq "A" ? "B" : "A"}]
         }
-        lappend row PAIR_$letter
+        lappend block PAIR_$letter
     }
-    lappend row DUMMY
-    lappend rows $row
+    lappend block DUMMY
+    lappend blocks $block
 }
-# the clamp and follower sit just above their coupling capacitors, to keep XA and XB short
-lappend rows {MW0 MS0 MW1 MS1} {MW2 MS2 MPD MN1 MN2} {MV MR1 MR2 MR3} {MB4 MB1 MB2 MB3} \
-    {MIN0 MIP0 MIN1 MIP1 MIN2 MIP2 MRS MSU1 MSU2 MSU3} RESISTORS \
-    {MBLA1 MBLA2 MBLB1 MBLB2 MPU1 MPU2} {MCA MFA MCB MFB} CAPACITORS
+# the other groups one block each, in order of function: tail weights, mirror and V-to-I,
+# replica stack, detector, bias
+foreach name {MW0 MS0 MIN0 MIP0 MW1 MS1 MIN1 MIP1 MW2 MS2 MIN2 MIP2 MPD MN2 MN1 MV MR1 MR2 MR3 MRS
+        MCA MFA MCB MFB MBLA1 MBLA2 MBLB1 MBLB2 MPU1 MPU2 MB1 MB2 MB3 MB4 MSU1 MSU2 MSU3} {
+    if {![dict exists $groups $name]} {
+        fail "no device group $name in the sizes"
+    }
+    lappend blocks [list $name]
+}
+if {[llength $blocks] - $pair_rows + 2 != [dict size $groups]} {
+    fail "the placement names [expr {[llength $blocks] - $pair_rows + 2}] groups, the sizes [dict size $groups]"
+}
 
 # ---------------------------------------------------------------------------------------
-# placement, rows top-down, each followed by its channel
+# placement, rows top-down, each followed by its channel. The resistors take the bottom row
+# and set the width; the device blocks fill rows of that width first-fit, in their order.
 
 set gap [u 1.0]
-set track_pitch [u 0.5]
-set spine_pitch [u 0.6]
+set track_pitch [u 0.45]
+set spine_pitch [u 0.45]
+set resistor_pitch [u 0.8]
+set resistor_gap [u 2.0]
 set row_top 0
 set channels {}
 set links {}
-set caps {}
 
 proc row_group {name} {
     global sizes
@@ -277,6 +289,51 @@ proc row_group {name} {
     lset group 3 1
     return [list $group $nets]
 }
+
+proc block_width {block} {
+    global gap
+    set width 0
+    foreach name $block {
+        lassign [row_group $name] group nets
+        lassign [dict get [mos_cell {*}$group] bbox] x1 y1 x2 y2
+        incr width [expr {$x2 - $x1 + $gap}]
+    }
+    return $width
+}
+
+set segments [expr {[dict get $sizes rv_segments] + [dict get $sizes rb_segments]}]
+set row_width [expr {$segments * $resistor_pitch + $resistor_gap}]
+set rows {}
+foreach block $blocks {
+    set width [block_width $block]
+    if {$width > $row_width} {
+        set row_width $width
+    }
+}
+# widest first, so that the narrow blocks fill the ends of the rows
+set order {}
+foreach block $blocks {
+    lappend order [list [block_width $block] [llength $order] $block]
+}
+set blocks [lmap entry [lsort -integer -decreasing -index 0 [lsort -integer -index 1 $order]] {lindex $entry 2}]
+set fill {}
+foreach block $blocks {
+    set width [block_width $block]
+    set placed 0
+    for {set i 0} {$i < [llength $rows]} {incr i} {
+        if {[lindex $fill $i] + $width <= $row_width} {
+            lset rows $i [concat [lindex $rows $i] $block]
+            lset fill $i [expr {[lindex $fill $i] + $width}]
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {
+        lappend rows $block
+        lappend fill $width
+    }
+}
+lappend rows RESISTORS
 
 foreach row $rows {
     set first [llength $items]
@@ -308,28 +365,9 @@ foreach row $rows {
                     lappend links [list [expr {$i % 2 == 1 ? $bottom : $top}] [expr {$i % 2 == 1 ? "bottom" : "top"}]]
                 }
                 lappend items [list $info $ox $oy $terminals]
-                incr x [u 1.2]
+                incr x $resistor_pitch
             }
-            incr x [u 2.0]
-        }
-    } elseif {$row eq "CAPACITORS"} {
-        set row_bottom $row_top
-        foreach {top bottom key} {XA LA coupling XB LB coupling P VSS hold} {
-            lassign [dict get $sizes caps $key] cw cl
-            set info [cap_cell $cw $cl]
-            lassign [dict get $info bbox] x1 y1 x2 y2
-            set ox [expr {$x - $x1}]
-            set oy [expr {$row_top - [u 1.0] - $y2}]
-            set plate_bottom [expr {$oy + $y1}]
-            # tabs below the plate: bottom plate on metal5, top plate on TopMetal1
-            set bx [expr {$ox - [u 5.0]}]
-            set tx [expr {$ox + [u 5.0]}]
-            set ty [expr {$plate_bottom - [u 3.0]}]
-            lappend caps [list $info $ox $oy $bx $tx $ty]
-            lappend items [list $info $ox $oy [list [list $bottom $bx [expr {$plate_bottom - [u 1.0]}] metal3] \
-                [list $top $tx $ty metal3]]]
-            incr x [expr {$x2 - $x1 + [u 4.0]}]
-            set row_bottom [expr {min($row_bottom, $ty - [u 0.5])}]
+            incr x $resistor_gap
         }
     } else {
         set height 0
@@ -366,6 +404,60 @@ foreach row $rows {
     }
     lappend channels [list $first [llength $items] $tracks]
     set row_top [expr {$y + $track_pitch - [u 0.8]}]
+    puts "negres: row of [llength $row] blocks, [format %.2f [expr {$x / 200.0}]] um wide, [dict size $tracks] tracks"
+}
+set cell_bottom $row_top
+
+# ---------------------------------------------------------------------------------------
+# the capacitors above the device rows, in columns from the top left. Each has two tabs
+# below its plate: the bottom plate's on metal5 and the top plate's on TopMetal1, each taken
+# down to metal4, from where a metal4 wire runs left to its net's spine.
+
+set caps {}
+set cap_wires {}
+# columns: x, top of the free part, width; a capacitor goes into the first column it fits
+set columns {}
+foreach {name top bottom key} [dict get $sizes capacitors] {
+    lassign [dict get $sizes caps $key] cw cl
+    set info [cap_cell $cw $cl]
+    lassign [dict get $info bbox] x1 y1 x2 y2
+    set need [expr {$y2 - $y1 + [u 5.5]}]
+    set column -1
+    for {set i 0} {$i < [llength $columns]} {incr i} {
+        lassign [lindex $columns $i] cx ctop cwidth
+        if {$ctop - $need >= $cell_bottom && $x2 - $x1 <= $cwidth} {
+            set column $i
+            break
+        }
+    }
+    if {$column < 0} {
+        set cx 0
+        foreach entry $columns {
+            lassign $entry ex etop ewidth
+            set cx [expr {max($cx, $ex + $ewidth + [u 2.0])}]
+        }
+        # each column sits 1 um lower than the last, so that no two tabs share a height
+        lappend columns [list $cx [expr {-[u 0.5] - [llength $columns] * [u 1.0]}] [expr {$x2 - $x1}]]
+        set column [expr {[llength $columns] - 1}]
+    }
+    lassign [lindex $columns $column] cx ctop cwidth
+    set ox [expr {$cx - $x1}]
+    set oy [expr {$ctop - $y2}]
+    set plate_bottom [expr {$oy + $y1}]
+    set bx [expr {$ox - [u 5.0]}]
+    set tx [expr {$ox + [u 5.0]}]
+    set by [expr {$plate_bottom - [u 1.0]}]
+    set ty [expr {$plate_bottom - [u 3.0]}]
+    if {$ty - [u 1.0] < $cell_bottom} {
+        fail "capacitor $name does not fit above the rows"
+    }
+    lappend caps [list $info $ox $oy $bx $by $tx $ty]
+    lappend items [list $info $ox $oy {}]
+    lappend cap_wires [list $bottom $bx $by] [list $top $tx $ty]
+    lset columns $column [list $cx [expr {$ty - [u 2.5]}] $cwidth]
+    if {$cx + $cwidth > $row_width} {
+        fail "capacitor $name needs [expr {($cx + $cwidth) / 200.0}] um of width, the rows give [expr {$row_width / 200.0}]"
+    }
 }
 
 # ---------------------------------------------------------------------------------------
@@ -426,20 +518,19 @@ foreach link $links {
     rect metal2 [expr {$ax - $e}] [expr {$ay - $h}] [expr {$bx + $e}] [expr {$ay + $h}]
 }
 
-# capacitor tabs and via stacks down to metal3
+# capacitor tabs, each taken down to a metal4 pad
 foreach cap $caps {
-    lassign $cap info ox oy bx tx ty
+    lassign $cap info ox oy bx by tx ty
     lassign [dict get $info bbox] x1 y1 x2 y2
     set plate_bottom [expr {$oy + $y1}]
-    set by [expr {$plate_bottom - [u 1.0]}]
     rect metal5 [expr {$bx - [u 0.5]}] [expr {$by - [u 0.5]}] [expr {$bx + [u 0.5]}] [expr {$plate_bottom + [u 0.5]}]
-    via_down $bx $by
+    via_metal4 $bx $by
     set contact [lindex [dict get $info rects mimcapcontact] 0]
     set cbottom [expr {$oy + [lindex $contact 1]}]
     rect metal6 [expr {$tx - [u 0.82]}] [expr {$ty - [u 0.82]}] [expr {$tx + [u 0.82]}] [expr {$cbottom + [u 1.0]}]
     rect via5 [expr {$tx - [u 0.31]}] [expr {$ty - [u 0.31]}] [expr {$tx + [u 0.31]}] [expr {$ty + [u 0.31]}]
     rect metal5 [expr {$tx - [u 0.41]}] [expr {$ty - [u 0.41]}] [expr {$tx + [u 0.41]}] [expr {$ty + [u 0.41]}]
-    via_down $tx $ty
+    via_metal4 $tx $ty
 }
 
 # stubs and tracks
@@ -472,14 +563,50 @@ foreach channel_info $channels {
     }
 }
 
-# spines for nets on more than one channel, left of everything
-set spine_x [expr {-[u 1.5]}]
-set spines {}
-foreach net [lsort [dict keys $uses]] {
-    if {[llength [dict get $uses $net]] > 1 || $net in {LA LB IT0 IT1 IT2 VDD VSS}} {
-        dict set spines $net $spine_x
-        incr spine_x [expr {-$spine_pitch}]
+# spines for nets on more than one channel, the pins and the capacitors' nets, left of everything
+set cap_nets [lsort -unique [lmap wire $cap_wires {lindex $wire 0}]]
+foreach net $cap_nets {
+    if {![dict exists $uses $net]} {
+        fail "capacitor net $net is on no track"
     }
+}
+# Each spine runs from its net's lowest track or capacitor wire to its highest. Spines whose
+# runs are at least 0.6 um apart share a column; a new column opens 0.45 um further left.
+set runs {}
+foreach net [lsort [dict keys $uses]] {
+    if {[llength [dict get $uses $net]] > 1 || $net in {LA LB IT0 IT1 IT2 VDD VSS} || $net in $cap_nets} {
+        set ends [dict get $uses $net]
+        foreach wire $cap_wires {
+            if {[lindex $wire 0] eq $net} {
+                lappend ends [lindex $wire 2]
+            }
+        }
+        set ends [lsort -integer $ends]
+        set low [expr {[lindex $ends 0] - $e}]
+        set high [expr {max([lindex $ends end] + $e, [lindex $ends 0] + [u 0.8])}]
+        lappend runs [list $net $low $high]
+    }
+}
+set spines {}
+set spine_runs {}
+set column_low {}
+foreach run [lsort -integer -decreasing -index 2 $runs] {
+    lassign $run net low high
+    set column -1
+    for {set i 0} {$i < [llength $column_low]} {incr i} {
+        if {[lindex $column_low $i] - [u 0.6] >= $high} {
+            set column $i
+            break
+        }
+    }
+    if {$column < 0} {
+        lappend column_low $low
+        set column [expr {[llength $column_low] - 1}]
+    } else {
+        lset column_low $column $low
+    }
+    dict set spines $net [expr {-[u 1.5] - $column * $spine_pitch}]
+    dict set spine_runs $net [list $low $high]
 }
 dict for {key xs} $spans {
     lassign $key net ty
@@ -490,10 +617,30 @@ dict for {key xs} $spans {
     }
     rect metal2 [expr {$xl - $e}] [expr {$ty - $h}] [expr {[lindex $xs end] + $e}] [expr {$ty + $h}]
 }
+# metal4 from each capacitor tab left to its spine, with a via down to it; no two nets' metal4
+# may come closer than 0.21 um
+set metal4 {}
+foreach wire $cap_wires {
+    lassign $wire net x y
+    set sx [dict get $spines $net]
+    lappend metal4 [list $net [expr {$sx - [u 0.15]}] [expr {$y - [u 0.15]}] [expr {$x + [u 0.26]}] [expr {$y + [u 0.15]}]]
+    rect metal4 {*}[lrange [lindex $metal4 end] 1 end]
+    rect via3 [expr {$sx - $v}] [expr {$y - $v}] [expr {$sx + $v}] [expr {$y + $v}]
+}
+foreach a $metal4 {
+    foreach b $metal4 {
+        lassign $a na ax1 ay1 ax2 ay2
+        lassign $b nb bx1 by1 bx2 by2
+        set space [u 0.21]
+        if {$na ne $nb && $ax1 < $bx2 + $space && $bx1 < $ax2 + $space && $ay1 < $by2 + $space && $by1 < $ay2 + $space} {
+            fail "metal4 of $na and $nb too close near y [expr {$ay1 / 200.0}] um"
+        }
+    }
+}
 dict for {net sx} $spines {
-    set ys [lsort -integer [dict get $uses $net]]
-    rect metal3 [expr {$sx - $h}] [expr {[lindex $ys 0] - $e}] [expr {$sx + $h}] [expr {max([lindex $ys end] + $e, [lindex $ys 0] + [u 0.8])}]
-    foreach ty $ys {
+    lassign [dict get $spine_runs $net] low high
+    rect metal3 [expr {$sx - $h}] $low [expr {$sx + $h}] $high
+    foreach ty [dict get $uses $net] {
         rect via2 [expr {$sx - $v}] [expr {$ty - $v}] [expr {$sx + $v}] [expr {$ty + $v}]
     }
 }
@@ -516,6 +663,9 @@ select top cell
 drc catchup
 set errors [drc list count total]
 puts "negres: magic drc count $errors"
+box values {*}[lmap value [box values] {expr {$value}}]
+lassign [box values] x1 y1 x2 y2
+puts [format "negres: %.2f x %.2f um, %.0f um2" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]     [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]]
 save negres
 gds write negres.gds
 quit -noprompt

@@ -6,7 +6,7 @@ namespace eval riot::negres {
     # schematic groups by function, each a list of patterns on the device names
     variable groups {
         "bias" {{^MB[0-9]+$} {^RB} {^MSU}}
-        "replica stack and envelope detector" {{^MR} {^MC[AB]$} {^MF[AB]$} {^MBL} {^MPU} {^C1[AB]$} {^CH$}}
+        "replica stack and envelope detector" {{^MR} {^MC[AB]$} {^MF[AB]$} {^MBL} {^MPU} {^C[12][AB]$} {^CH$}}
         "V-to-I and mirror" {{^MV$} {^RV} {^MN[0-9]$} {^MPD$}}
         "tail weights" {{^MW} {^MS[0-9]} {^MIN} {^MIP}}
         "pair" {{^M[12]$}}

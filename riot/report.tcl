@@ -10,7 +10,7 @@ proc riot::cores {} {
 }
 
 proc riot::report::read_sizes {path} {
-    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps spec model ib ist idis ibleed}]
+    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps capacitors divider spec model ib ist idis ibleed}]
 }
 
 # The law's |Rin| over the swing, its extremes, and the margins at the corner factors.
@@ -72,6 +72,11 @@ proc riot::report::negres {sizes} {
         [expr {[dict get $sizes ib] * 1e9}] [expr {[dict get $sizes rb] / 1e3}] [dict get $sizes rb_segments] \
         [expr {[dict get $sizes ist] * 1e9}] [dict get $sizes stack_width] [expr {[dict get $sizes idis] * 1e9}] \
         [expr {[dict get $sizes ibleed] * 1e9}]]
+
+    set divider [dict get $sizes divider]
+    lappend lines [format "  detector: coupling %s um, divider %s um, hold %s um; attenuation %.3f, wiring %.1f %% of XA" \
+        {*}[lmap key {coupling divider hold} {join [dict get $sizes caps $key] " x "}] \
+        [dict get $divider attenuation] [expr {100 * [dict get $divider share]}]]
 
     # mismatch, by device group
     dict for {vdiff terms} [dict get $sizes spread] {

@@ -118,11 +118,9 @@ proc riot::size::negres {spec tabledir} {
     # detector and V-to-I slopes from the tables
     lassign [dict get $detector unit] dunit_w dunit_l
     set follower [riot::lookup::by_density $pmos $dunit_l 0.9 [expr {$idis / 2 / $dunit_w}]]
-    lassign [dict get $detector coupling] cw cl
-    set coupling [expr {$carea * $cw * $cl}]
-    set stray [expr {[dict get $follower cgg_w] * $dunit_w + [dict get $detector stray_ff] * 1e-15}]
+    set caps [divider $detector [expr {[dict get $follower cgg_w] * $dunit_w}] $kitdir]
     set model [dict create \
-        attenuation [expr {$coupling / ($coupling + $stray)}] \
+        attenuation [dict get $caps attenuation] \
         nut_detector [expr {1.0 / [dict get $follower gm_id]}] \
         nut_vtoi 0.035 nut_pair [expr {1.0 / [dict get $point gm_id]}] \
         gds_id_pair [dict get $point gds_id] \
@@ -185,7 +183,8 @@ proc riot::size::negres {spec tabledir} {
         rsegment $rsegment segment $segment rwidth $rwidth \
         pair_units $units ik0 $ik0 q0 [dict get $model q0] ist $ist stack_width $stack_width \
         idis $idis ibleed $ibleed model $model amplitudes $amplitudes \
-        caps [dict create coupling [dict get $detector coupling] hold [dict get $detector hold]] \
+        caps [dict remove $caps attenuation share] divider [dict filter $caps key attenuation share] \
+        capacitors [capacitors] \
         spec $spec]
     dict set sizes devices [devices $spec $sizes]
     set sizes [calibrate $sizes $kitdir [dict get $bias stack_length]]
@@ -200,6 +199,61 @@ proc riot::size::negres {spec tabledir} {
     }
     dict set sizes spread $spread
     return $sizes
+}
+
+# The capacitors: name, top plate, bottom plate and their size's key in caps. The coupling and
+# divider capacitors put XA (XB) between LA (LB) and VSS; CH holds P.
+proc riot::size::capacitors {} {
+    return {C1A XA LA coupling C1B XB LB coupling C2A XA VSS divider C2B XB VSS divider CH P VSS hold}
+}
+
+# Capacitance of a cap_cmim of w x l um from the kit's typical model: area and perimeter.
+proc riot::size::cmim_value {kitdir width length} {
+    set carea [kit_parameter $kitdir cornerCAP.lib cap_typ cap_carea]
+    set text [riot::read_file [file join $kitdir libs.tech ngspice models capacitors_mod.lib]]
+    if {![regexp {\.model\s+cmim_core\s+C\s*\(([^)]*)\)} $text -> body] || ![regexp -nocase {CJSW\s*=\s*(\S+)} $body -> cjsw]} {
+        riot::fail "no CJSW of the model cmim_core in capacitors_mod.lib"
+    }
+    set cjsw [riot::number $cjsw "CJSW of cmim_core"]
+    return [expr {$carea * $width * $length + $cjsw * 2.0 * ($width + $length)}]
+}
+
+# Length in um, on a 0.1 um grid, of a cap_cmim of the given width and capacitance.
+proc riot::size::cmim_length {kitdir width value} {
+    set per_um [expr {[cmim_value $kitdir $width 2.0] - [cmim_value $kitdir $width 1.0]}]
+    set fixed [expr {[cmim_value $kitdir $width 1.0] - $per_um}]
+    set length [expr {round(($value - $fixed) / $per_um * 10.0) / 10.0}]
+    if {$length < 1.2 || $length * $width > 5625.0} {
+        riot::fail "impossible target: a cap_cmim of [riot::eng $value]F and width $width um would be $length um long"
+    }
+    return $length
+}
+
+# The detector's divider: XA (XB) sits between the coupling capacitor from LA (LB) and a
+# divider capacitor to VSS. Their sum is made large enough that the wiring (stray_ff) is only
+# the given share of the node, and their ratio sets the attenuation, so that both are set by
+# drawn capacitors of one kind and not by the layout's stray.
+proc riot::size::divider {detector devices kitdir} {
+    set divider [dict get $detector divider]
+    set share [riot::number [dict get $divider share] "divider share"]
+    set attenuation [riot::number [dict get $divider attenuation] "divider attenuation"]
+    set width [riot::number [dict get $divider width] "divider width"]
+    check_range "divider share" $share 0.001 0.2
+    check_range "divider attenuation" $attenuation 0.2 0.99
+    set wiring [expr {[dict get $detector stray_ff] * 1e-15}]
+    set node [expr {$wiring / $share}]
+    set coupling [expr {$attenuation * $node}]
+    set lower [expr {$node - $coupling - $wiring - $devices}]
+    if {$lower <= 0} {
+        riot::fail "impossible target: attenuation $attenuation at a wiring share of $share leaves no divider capacitor"
+    }
+    set coupling_l [cmim_length $kitdir $width $coupling]
+    set lower_l [cmim_length $kitdir $width $lower]
+    set coupling [cmim_value $kitdir $width $coupling_l]
+    set lower [cmim_value $kitdir $width $lower_l]
+    set node [expr {$coupling + $lower + $devices + $wiring}]
+    return [dict create coupling [list $width $coupling_l] divider [list $width $lower_l] \
+        hold [dict get $detector hold] attenuation [expr {$coupling / $node}] share [expr {$wiring / $node}]]
 }
 
 # Q0 as the written netlist sets it at rest: VDD - V(Q) at tt with LA and LB at VDC.

@@ -24,7 +24,7 @@ proc riot::write::instances {sizes} {
             set node $next
         }
     }
-    foreach {name top bottom size} [list C1A XA LA coupling C1B XB LB coupling CH P VSS hold] {
+    foreach {name top bottom size} [dict get $sizes capacitors] {
         lassign [dict get $sizes caps $size] w l
         lappend result [list $name cap_cmim [list $top $bottom] [format "w=%gu l=%gu" $w $l]]
     }
@@ -70,7 +70,7 @@ proc riot::write::parts {sizes} {
             lappend parts [riot::schematic::part $name rppd $nets "$params model=rppd body=$body spiceprefix=X"]
         }
     }
-    foreach {name top bottom size} [list C1A XA LA coupling C1B XB LB coupling CH P VSS hold] {
+    foreach {name top bottom size} [dict get $sizes capacitors] {
         lassign [dict get $sizes caps $size] w l
         lappend parts [riot::schematic::part $name cap_cmim [list $top $bottom] \
             [format "model=cap_cmim w=%gu l=%gu m=1 spiceprefix=X" $w $l]]

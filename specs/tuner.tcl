@@ -7,7 +7,7 @@ set spec {
     tables {corner tt temp 27}
 
     rin {
-        centre 245e3
+        centre 250e3
         min 200e3
         max 320e3
         floor 100e3
@@ -17,7 +17,7 @@ set spec {
         margins {200e3 300e3}
     }
 
-    pair {length 1 unit_width 1 rows 2 gm_id_share 0.85}
+    pair {length 1 unit_width 1 rows 4 gm_id_share 0.85}
 
     tail {weights 3 gain 4 unit_width 1 length 4 switch {1 1} inverter {1 1}}
 
@@ -27,7 +27,7 @@ set spec {
         unit {1 2}
         bleed {1 10 2}
         pullup {1 10 2}
-        coupling {25 25}
+        divider {share 0.02 attenuation 0.9 width 25}
         hold {20 20}
         stray_ff 50
     }
@@ -41,5 +41,5 @@ set spec {
         startup {pullup {2 1} sense {1 1} inject {1 1}}
     }
 
-    resistor {width 0.5 segment 40 head_ohm 140}
+    resistor {width 0.5 segment 20 head_ohm 140}
 }

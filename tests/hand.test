@@ -155,5 +155,41 @@ test rest-q0-fails {a netlist that ngspice cannot run stops the sizing and names
 foreach dir $scratches {
     file delete -force $dir
 }
+# The divider's attenuation as Riot computes it from the kit's capacitor parameters, against an
+# AC run of the committed netlist's own C1A and C2A (LA driven, XA read) on the kit's model.
+test divider-attenuation {Riot's attenuation of the drawn divider is within 1 % of an AC run of its capacitors} -body {
+    global root
+    set sizes [slice_sizes]
+    set lines [split [riot::read_file [file join $root spice negres.spice]] \n]
+    set caps {}
+    foreach line $lines {
+        if {[regexp {^XC([12])A (\S+) (\S+) cap_cmim (w=\S+ l=\S+)} $line -> which top bottom size]} {
+            dict set caps $which $size
+        }
+    }
+    if {[dict size $caps] != 2} {
+        error "no C1A and C2A in spice/negres.spice"
+    }
+    set output [ngspice_in [scratch] "* divider of the detector
+.lib cornerCAP.lib cap_typ
+VLA la 0 dc 0 ac 1
+XC1A xa la cap_cmim [dict get $caps 1]
+XC2A xa 0 cap_cmim [dict get $caps 2]
+.control
+ac lin 1 125k 125k
+let gain = abs(v(xa))
+print gain
+.endc
+.end"]
+    set simulated [value $output gain]
+    set kitdir [riot::kit_dir ihp-sg13g2]
+    lassign [dict get $sizes caps coupling] cw cl
+    lassign [dict get $sizes caps divider] dw dl
+    set coupling [riot::size::cmim_value $kitdir $cw $cl]
+    set lower [riot::size::cmim_value $kitdir $dw $dl]
+    set riot [expr {$coupling / ($coupling + $lower)}]
+    expr {abs($riot / $simulated - 1) < 0.01 ? "agree" : "riot $riot, ngspice $simulated"}
+} -result agree
+
 cleanupTests
 file delete -force [::tcltest::temporaryDirectory]

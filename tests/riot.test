@@ -145,6 +145,38 @@ test spec-impossible {a centre |Rin| outside the window is an impossible target}
     list $code [string match "*impossible target*" $output] [file exists [file join $dir s.tcl]]
 } -result {1 1 0}
 
+# the detector's divider: coupling and divider capacitors from the wiring's share and the
+# attenuation. At a share of 2 % of 50 fF the node is 2.5 pF; the divider capacitor must be at
+# least 1.2 um long (about 47 fF at 25 um), which an attenuation of 0.955 leaves and 0.965 does not.
+proc divider_of {share attenuation} {
+    set kitdir [riot::kit_dir ihp-sg13g2]
+    set detector [dict create divider [dict create share $share attenuation $attenuation width 25] \
+        hold {20 20} stray_ff 50]
+    return [riot::size::divider $detector 5e-15 $kitdir]
+}
+
+test divider-inside {an attenuation of 0.955 at a 2 % share leaves a divider capacitor} -body {
+    set caps [divider_of 0.02 0.955]
+    list [expr {abs([dict get $caps attenuation] - 0.955) < 0.005}] [expr {abs([dict get $caps share] - 0.02) < 0.001}] \
+        [expr {[lindex [dict get $caps divider] 1] >= 1.2}]
+} -result {1 1 1}
+
+test divider-past {an attenuation of 0.965 at a 2 % share leaves too small a divider capacitor} -body {
+    list [catch {divider_of 0.02 0.965} message] [string match "*impossible target*" $message]
+} -result {1 1}
+
+test divider-none {an attenuation that leaves no room below the coupling capacitor fails} -body {
+    list [catch {divider_of 0.02 0.99} message] [string match "*leaves no divider capacitor*" $message]
+} -result {1 1}
+
+test divider-garbled {a share that is not a number fails} -body {
+    list [catch {divider_of two 0.9} message] [string match "*divider share is not a number*" $message]
+} -result {1 1}
+
+test divider-missing {a detector without its divider fails} -body {
+    catch {riot::size::divider [dict create hold {20 20} stray_ff 50] 5e-15 [riot::kit_dir ihp-sg13g2]}
+} -result 1
+
 # worst, least and greatest
 
 test extremes-order {least and most of unequal values, in both orders} -body {
