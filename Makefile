@@ -9,12 +9,12 @@ RIOT = tclsh riot/riot
 JOBS ?= $(shell nproc)
 TABLES = build/tables/sg13_hv_pmos_tt_27.csv
 SIZES = build/riot/sizes.tcl
-COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp \
+COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp benches/powerup.sp \
 	cace/negres.yaml cace/templates/negres_rin.sch cace/templates/negres_still.sch \
 	$(addprefix cace/templates/corners/,tt.spice ss_hot.spice ff_cold.spice)
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings layout signoff rc-point test clean
+.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings powerup-settle layout signoff rc-point test clean
 
 all: views layout
 
@@ -60,6 +60,9 @@ $(CACE_VENV)/bin/cace:
 cace: layout $(VIEWS) $(CACE_VENV)/bin/cace
 	$(RIOT) cace-check cace/negres.yaml
 	rm -rf build/cace
+	# CACE extracts every text of the top cell as a port, so it reads a copy without the probe label
+	mkdir -p build/cace/gds
+	$(PYTHON_EXE) layout/gds_ports.py build/gds/negres.gds build/cace/gds/negres.gds LA LB IT0 IT1 IT2 VDD VSS
 	# CACE exits with 2 when a row misses its limits, which riot datasheet then judges
 	PDK_ROOT=$(PDK_ROOT) $(CACE_VENV)/bin/cace cace/negres.yaml -s pex --no-plot -j $(JOBS) > build/cace.out 2>&1; \
 		status=$$?; [ $$status -eq 0 ] || [ $$status -eq 2 ] || { tail -30 build/cace.out; echo "make cace: CACE exited with $$status"; exit 1; }
@@ -94,6 +97,12 @@ mismatch-study: $(VIEWS)
 # each block's benches at the corner crossings of signoff/crossing_corners.toml, outside CI
 crossings: layout
 	bash benches/crossings.sh
+
+# tank cycles until negres's |Rin| settles after a VDD ramp of 1 us and of 1 ms, on the
+# extracted cell at every corner, outside CI
+powerup-settle: layout
+	signoff sim signoff/powerup_settle.toml settle --samples 0 --at ramp=1e-6,1e-3 > build/powerup_settle.out 2>&1 || { tail -20 build/powerup_settle.out; exit 1; }
+	grep '^settle ' build/powerup_settle.out
 
 # negres at one point extracted with "c" and "rc", outside CI
 rc-point: layout

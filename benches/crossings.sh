@@ -9,7 +9,7 @@ corners=$(sed -n '/^\[\[corner\]\]/,/^name/ s/^name = "\(.*\)"/\1/p' signoff/cro
 [ -n "$corners" ] || { echo "crossings: no corner in signoff/crossing_corners.toml"; exit 1; }
 status=0
 for corner in $corners; do
-    for bench in negres still; do
+    for bench in negres still powerup; do
         log=$out/$corner-$bench.out
         # signoff sim exits non-zero on a missed row too, so a run counts only by its row lines
         signoff sim signoff/crossing_corners.toml $bench --corner "$corner" --samples 0 > "$log" 2>&1 || true

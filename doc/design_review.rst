@@ -33,7 +33,7 @@ does not exist in this repository yet; those items also stand in signoff/pending
        ``riot size`` fails when the law's smallest |Rin| over 1 mV to 2.2 V is under
        100 kOhm. The row still runs negres on the test tank with no drive at every corner;
        the ring died away to 0.25 to 0.29 of its height in 28 cycles (signoff run of
-       2026-12-22). The no-drive tuning bench is not built yet.
+       2026-12-23). The no-drive tuning bench is not built yet.
    * - R3
      - The additive law I0 + k Vd dips to 171 kOhm near 0.1 V and fails row rin at ff_cold.
      - high
@@ -45,7 +45,8 @@ does not exist in this repository yet; those items also stand in signoff/pending
        |Rin|. ``make study`` plots |Rin| from 10 mV to 2.2 V at tt, ss_hot and ff_cold beside
        Riot's law (doc/negres.md). ``make crossings`` runs the corner crossings; it first found
        row rin missed at ss, -40 C, res wcs (332.8 kOhm at 0.1 V), and met it at every
-       crossing once Riot set Q0 by simulating its netlist (2026-12-22).
+       crossing once Riot set Q0 by simulating its netlist (2026-12-22), and again with the
+       drawn divider (2026-12-23, the tightest 0.7 kOhm above 200 kOhm at ff, 85 C, res bcs).
    * - R4
      - Row rin on a pair without its own bias and detector prints the deck's law, and the
        prediction check on it is circular.
@@ -54,15 +55,17 @@ does not exist in this repository yet; those items also stand in signoff/pending
        bias with rppd; the bench takes |Rin| from the in-phase fundamental.
      - ``make predict`` (in CI and as the command of the fault riot_rin_factor) compares
        Riot's |Rin| at 0.02, 0.1, 0.5 and 2.0 V and the negres supply current with ngspice
-       on the written netlist at tt and fails outside 20 %; on 2026-12-22 the errors were
-       +5.0 to +7.0 % on |Rin| and -4.7 % on the supply current. The still bench reads |Rin| a second way, from the decay of the
+       on the written netlist at tt and fails outside 20 %; on 2026-12-23 the errors were
+       +2.5 to +7.1 % on |Rin| and -1.4 % on the supply current. The still bench reads |Rin| a second way, from the decay of the
        tank's ring.
    * - R5
      - Halving the pair's W raises |Rin| by about 16 % at 20 mV and not at all above 0.5 V,
        so row rin does not catch it.
      - medium
      - None: the pair is not pushed into strong inversion to catch it. The planted fault
-       stays in and is listed as a miss.
+       stays in and is listed as a miss. One signoff run of 2026-12-23 saw it caught, but
+       only because that run's operating point had failed and started from the bias's
+       near-zero state (V10); with the benches' 1 TOhm shunt it escapes again.
      - ``[[fault]] pair_w_halved`` in signoff/tuner.toml; the shifts it showed are in
        signoff/pending.
    * - R6
@@ -162,8 +165,8 @@ and its schematic and layout were opened. These are the cases that came back.
        predicts the spread by device group from the kit's Pelgrom coefficients; sizing it
        down is not done yet, because the three larger sizings tried broke row rin or grew
        the layout (doc/negres.md).
-     - ``signoff run`` prints rin_sigma at 0.02, 0.1, 0.5 and 2.0 V. On 2026-12-22 it read
-       7.9, 7.7, 4.2 and 1.9 %, so the row stands in signoff/pending. ``make
+     - ``signoff run`` prints rin_sigma at 0.02, 0.1, 0.5 and 2.0 V. On 2026-12-23 it read
+       8.3, 8.0, 4.4 and 2.0 %, so the row stands in signoff/pending. ``make
        mismatch-study`` splits the spread by device group; tests/mismatch.test holds Riot's
        prediction within a factor of 2 of it.
    * - V2
@@ -201,8 +204,10 @@ and its schematic and layout were opened. These are the cases that came back.
      - negres takes 14,634 um2, so tuner_core cannot fit 150 x 150 um with the decision
        cell and the controller.
      - high
-     - None yet: the compact redraw with the capacitors above the device rows is not built.
-     - Not built yet. signoff prints negres.area_um2; tuner:spec:area stays pending.
+     - negres is redrawn with the pair in four common-centroid rows, all rows filled to the
+       resistor row's width and the capacitors in columns above the rows: 7,959 um2.
+     - ``signoff run`` of 2026-12-23 printed negres.area_um2 7958.5; tuner:spec:area stays
+       pending until tuner_core is laid out.
    * - V8
      - The written schematic is 109 single devices joined by labels and cannot be read.
      - medium
@@ -218,13 +223,27 @@ and its schematic and layout were opened. These are the cases that came back.
      - The cell meets row rin at ff_cold, 3.6 V, 2.0 V only through the 39 to 48 fF that its
        wiring puts on XA and XB; the schematic reads 191.9 kOhm.
      - medium
-     - Riot now sets Q0 and the centre by simulating its own netlist, which moved the
-       schematic's |Rin| at ff_cold, 3.6 V, 2.0 V to 205.5 kOhm. The divider capacitor on XA
-       and XB is not drawn. By estimate, not by simulation: bringing the wiring's share of
-       the node from about 5 % to 2 % takes about 1.3 pF beside the 0.94 pF coupling
-       capacitor, which divides the swing on XA by about 2.3, and since |Rin| tends to
-       pi Rv / (2 gain a) at large swing (a the division), Rv would have to grow by as much, which the
-       layout's area cannot take today.
+     - Riot sizes a divider capacitor from XA and XB to VSS so that the wiring's estimated
+       stray is 2 % of the node, and the coupling capacitor for an attenuation of 0.92
+       (specs/tuner.tcl). Riot sets Rv by simulating its own netlist, so the division is
+       taken up by Rv, which scales with it; the larger coupling capacitor costs no
+       resistor area.
      - ``signoff sim signoff/tuner.toml negres --schematic`` met row rin at every corner
-       (205.5 to 292.6 kOhm), and ``signoff run`` after extraction with 16.0 kOhm to spare
-       (216.8 to 304.0 kOhm), both on 2026-12-22.
+       (204.2 to 297.0 kOhm), and ``signoff run`` after extraction (210.2 to 303.3 kOhm),
+       both on 2026-12-23; the wiring now moves the range's ends by 2.9 and 2.1 %.
+   * - V10
+     - negres comes up with its constant-gm bias in the near-zero state, and the first
+       start-up only leaked: on the schematic the bias was still off 60 tank cycles after a
+       1 us VDD ramp at ff_cold, with |Rin| at 18.8 kOhm, which would make the 100 kOhm tank
+       oscillate. Some operating points (mismatch samples, the pair_w_halved cell) also
+       converged into that state and gave false figures.
+     - high
+     - MSU1 is a 4 x 4 um pMOS capacitor from VDD to SU, which lifts SU during the ramp so
+       that MSU3 starts the bias; the benches carry ``.option rshunt=1e12``, and the
+       mismatch study fails on a sample whose stepping failed. The detector still needs up
+       to 50 tank cycles after a fast ramp, which the controller's power-on reset and START
+       must allow for.
+     - Row powerup (the project's own, 1 us and 1 ms ramps at every corner) in ``signoff
+       run``; the fault startup_leak escapes on the extracted cell and is listed in
+       signoff/pending; ``make powerup-settle`` (doc/negres.md, Power-up); tests/scripts.test
+       study-stuck.

@@ -1,8 +1,11 @@
 # Magic layout of negres from build/riot/sizes.tcl, run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/negres.tcl
-# Devices come from the kit's Magic generators, one cell a device group, in rows. Each row has a
-# channel below it with one metal2 track a net; metal3 stubs drop from the terminals to the
-# tracks, and metal3 spines on the left join the tracks of one net across channels.
+# Devices come from the kit's Magic generators, one cell a device group, in rows: the pair's
+# rows first, the other blocks packed into rows of the resistor row's width, the rppd row last.
+# Each row has a channel below it with one metal2 track a net; metal3 stubs drop from the
+# terminals to the tracks, and metal3 spines on the left join the tracks of one net across
+# channels. The cap_cmim capacitors stand in columns above the rows, wired on metal4 to the
+# spines.
 
 set sizes_file [expr {[info exists env(RIOT_SIZES)] ? $env(RIOT_SIZES) : "build/riot/sizes.tcl"}]
 set out [expr {[info exists env(RIOT_LAYOUT)] ? $env(RIOT_LAYOUT) : "build/layout"}]
@@ -659,13 +662,24 @@ foreach pin {LA LB IT0 IT1 IT2 VDD VSS} {
     incr number
 }
 
+# NB labelled on its spine, not a port, so that the power-up bench can probe the bias on the
+# extracted cell under a layout fault too
+if {![dict exists $spines NB]} {
+    fail "net NB is on no spine"
+}
+set sx [dict get $spines NB]
+set ty [lindex [lsort -integer [dict get $uses NB]] end]
+box [expr {$sx - $h}]i [expr {$ty - $h}]i [expr {$sx + $h}]i [expr {$ty + $h}]i
+label NB c metal3
+
 select top cell
 drc catchup
 set errors [drc list count total]
 puts "negres: magic drc count $errors"
-box values {*}[lmap value [box values] {expr {$value}}]
-lassign [box values] x1 y1 x2 y2
-puts [format "negres: %.2f x %.2f um, %.0f um2" [expr {($x2 - $x1) / 200.0}] [expr {($y2 - $y1) / 200.0}]     [expr {($x2 - $x1) * ($y2 - $y1) / 40000.0}]]
+# select bbox gives the cell's bounding box in microns
+lassign [select bbox] x1 y1 x2 y2
+puts [format "negres: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+    [expr {($x2 - $x1) * ($y2 - $y1)}]]
 save negres
 gds write negres.gds
 quit -noprompt

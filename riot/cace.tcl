@@ -45,7 +45,9 @@ proc riot::cace::corner_file {corner banner} {
 }
 
 # The rows that CACE runs for a cell: the specification's and the configuration's own, each
-# with its bench. Rows under mismatch are left out (CACE has no sigma/mean) and returned apart.
+# with its bench. Rows under mismatch (CACE has no sigma/mean) and rows whose bench probes a net
+# inside the cell (CACE's extraction names only the ports) are left out and returned apart,
+# as a dict of row and reason.
 proc riot::cace::rows {limits config cell} {
     set benches {}
     foreach bench [dict get $config bench] {
@@ -58,12 +60,20 @@ proc riot::cace::rows {limits config cell} {
             continue
         }
         if {[dict exists $spec samples]} {
-            lappend left [dict get $spec name]
+            dict set left [dict get $spec name] "under mismatch, since CACE computes no sigma/mean"
             continue
         }
         lassign [split [dict get $spec figure] .] bench figure
         if {![dict exists $benches $bench]} {
             riot::fail "row [dict get $spec name] names bench $bench, which the configuration does not list"
+        }
+        set deck [dict get $benches $bench]
+        if {![file exists $deck]} {
+            riot::fail "row [dict get $spec name]: no bench deck $deck"
+        }
+        if {[regexp -nocase {v\(x[a-z0-9_]*\.[a-z]} [riot::read_file $deck]]} {
+            dict set left [dict get $spec name] "its bench probes a net inside the cell, which CACE's extraction does not name"
+            continue
         }
         dict set spec bench $bench
         dict set spec result $figure
@@ -91,7 +101,7 @@ proc riot::cace::template {deck row} {
                 set included 1
             }
         } elseif {[regexp {^\.include\s+\S*/spice/\S+\.spice$} $line]} {
-            lappend lines ".include CACE{DUT_path}" ".option rshunt=1e12"
+            lappend lines ".include CACE{DUT_path}"
         } elseif {[regexp {^\.param\s+(.*)$} $line -> assignments]} {
             set parts {}
             foreach assignment $assignments {
@@ -152,7 +162,7 @@ proc riot::cace::files {cell pins limits config decks banner} {
     append text "description: [quote "$cell of the 125 kHz negative-resistance LC tuner"]\n"
     append text "PDK: [dict get $limits kit]\ncace_format: 5.2\n"
     append text "authorship:\n  designer: Riot\n"
-    append text "paths:\n  root: ..\n  schematic: xschem\n  layout: build/gds\n  netlist: build/cace/netlist\n"
+    append text "paths:\n  root: ..\n  schematic: xschem\n  layout: build/cace/gds\n  netlist: build/cace/netlist\n"
     append text "  templates: cace/templates\n  runs: build/cace/runs\n  documentation: build/cace/docs\n"
     append text "pins:\n"
     foreach pin $pins {
@@ -419,9 +429,8 @@ that corner. This file was written by riot/riot datasheet from that run." ""
             }
         }
     }
-    if {[llength $left] > 0} {
-        lappend lines "" "Not in the datasheet: [join $left {, }], rows under mismatch, since CACE computes no\
-sigma/mean. `signoff run` judges them."
+    dict for {name reason} $left {
+        lappend lines "" "Not in the datasheet: row $name, $reason. `signoff run` judges it."
     }
     return [list [join $lines \n]\n $misses $run $figures]
 }
@@ -446,7 +455,7 @@ proc riot::cace::point {path name conditions} {
 # The negres bench at one point on the netlist that CACE extracted, beside CACE's own figure.
 proc riot::cace::compare {run kit netlist deck out} {
     set cace [point [file join $run parameters rin simulation_summary.csv] rin {corner tt vdd 3.3 vdiff 2.0}]
-    set deck [string map [list ".include ../spice/negres.spice" ".include [file normalize $netlist]\n.option rshunt=1e12" \
+    set deck [string map [list ".include ../spice/negres.spice" ".include [file normalize $netlist]" \
         ".param vdd=3.3 vdiff=2.0" ".param vdd=3.3 vdiff=2.0"] $deck]
     set folder [file join $out compare]
     file delete -force $folder

@@ -10,7 +10,7 @@ proc riot::cores {} {
 }
 
 proc riot::report::read_sizes {path} {
-    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps capacitors divider spec model ib ist idis ibleed}]
+    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps capacitors divider flatness q0_law spec model ib ist idis ibleed}]
 }
 
 # The law's |Rin| over the swing, its extremes, and the margins at the corner factors.
@@ -57,6 +57,9 @@ proc riot::report::negres {sizes} {
         [expr {[dict get $model q0] * 1e3}] [expr {[dict get $model rv] / 1e3}] [dict get $sizes rv_segments] \
         [expr {[dict get $sizes ik0] * 1e9}] [expr {[riot::negres::tail $model 0.0] * 1e6}] \
         [expr {[riot::negres::tail $model 2.0] * 1e6}]]
+    lappend lines [format "  Q0 for the flattest netlist: %.1f mV (the law's flattest %.1f mV); max/min of its |Rin| at Q0 %s" \
+        [expr {[dict get $sizes q0] * 1e3}] [expr {[dict get $sizes q0_law] * 1e3}] \
+        [join [lmap point [dict get $sizes flatness] {format "%.1f mV: %.3f" [expr {[lindex $point 0] * 1e3}] [lindex $point 1]}] {, }]]
     lappend lines [format "  Q0 of the netlist at rest, tt: %.1f mV (law %.1f mV); its |Rin| at tt, 3.3 V: %s kOhm" \
         [expr {[dict get $sizes q0_rest] * 1e3}] [expr {[dict get $sizes q0] * 1e3}] \
         [join [lmap value [dict get $sizes rin_rest] {format %.1f $value}] {, }]]

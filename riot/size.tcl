@@ -188,6 +188,7 @@ proc riot::size::negres {spec tabledir} {
         spec $spec]
     dict set sizes devices [devices $spec $sizes]
     set sizes [calibrate $sizes $kitdir [dict get $bias stack_length]]
+    set sizes [flatten $sizes $kitdir 0.005]
     set sizes [centre $sizes $kitdir $centre $rsegment]
 
     # spread of |Rin| under mismatch at each amplitude of the bench
@@ -333,6 +334,70 @@ proc riot::size::bench_rin {sizes kitdir folder} {
     return [lmap run $folders {riot::predict::figure [riot::read_file [file join $run run.out]] rin_kohm $run}]
 }
 
+# The netlist with Q0 set to q0: its |Rin| at tt at the bench's amplitudes, and their ratio.
+proc riot::size::flatness {sizes kitdir q0 folder} {
+    dict set sizes q0 $q0
+    dict set sizes model q0 $q0
+    dict set sizes ik0 [expr {$q0 / [dict get $sizes rv]}]
+    set sizes [calibrate $sizes $kitdir {}]
+    set values [bench_rin $sizes $kitdir $folder]
+    dict set sizes rin_rest $values
+    return [list [expr {[tcl::mathfunc::max {*}$values] / [tcl::mathfunc::min {*}$values]}] $sizes]
+}
+
+# The law's Q0 is the flattest for the law, and the netlist's flattest lies some mV away, since
+# the law leaves out the droop of the held nodes and the mirrors' Early effect. Rv sets the
+# level and hardly the shape, so Riot walks Q0 in steps on the netlist at a fixed Rv, fits a
+# parabola through the best step and its neighbours, and keeps Q0 at its vertex, within two
+# steps of the law's.
+proc riot::size::flatten {sizes kitdir step} {
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] riot-flat-[pid]]
+    set law [dict get $sizes q0]
+    set scores {}
+    try {
+        foreach offset {0 1} {
+            dict set scores $offset [lindex [flatness $sizes $kitdir [expr {$law + $offset * $step}] $folder] 0]
+        }
+        set direction [expr {[dict get $scores 1] < [dict get $scores 0] ? 1 : -1}]
+        set best [expr {$direction > 0 ? 1 : 0}]
+        while {abs($best + $direction) <= 2} {
+            set next [expr {$best + $direction}]
+            if {![dict exists $scores $next]} {
+                dict set scores $next [lindex [flatness $sizes $kitdir [expr {$law + $next * $step}] $folder] 0]
+            }
+            if {[dict get $scores $next] >= [dict get $scores $best]} {
+                break
+            }
+            set best $next
+        }
+        foreach side {-1 1} {
+            set neighbour [expr {$best + $side}]
+            if {![dict exists $scores $neighbour] && abs($neighbour) <= 2} {
+                dict set scores $neighbour [lindex [flatness $sizes $kitdir [expr {$law + $neighbour * $step}] $folder] 0]
+            }
+        }
+    } finally {
+        file delete -force $folder
+    }
+    set vertex $best
+    if {[dict exists $scores [expr {$best - 1}]] && [dict exists $scores [expr {$best + 1}]]} {
+        set low [dict get $scores [expr {$best - 1}]]
+        set middle [dict get $scores $best]
+        set high [dict get $scores [expr {$best + 1}]]
+        set curve [expr {$low - 2 * $middle + $high}]
+        if {$curve > 0} {
+            set vertex [expr {$best + 0.5 * ($low - $high) / $curve}]
+        }
+    }
+    set q0 [expr {$law + max(-2.0, min(2.0, $vertex)) * $step}]
+    dict set sizes q0_law $law
+    dict set sizes flatness [lsort -real -index 0 [lmap {offset score} $scores {list [expr {$law + $offset * $step}] $score}]]
+    dict set sizes q0 $q0
+    dict set sizes model q0 $q0
+    dict set sizes ik0 [expr {$q0 / [dict get $sizes rv]}]
+    return [calibrate $sizes $kitdir {}]
+}
+
 # The law keeps its shape and Rv sets its level, so Riot moves Rv by whole segments until the
 # netlist's |Rin| at tt is centred on the target, then sets Q0 again for the new rest current.
 proc riot::size::centre {sizes kitdir centre rsegment} {
@@ -424,7 +489,9 @@ proc riot::size::devices {spec sizes} {
     lappend rows [list MB2 $n {PB NB VSS VSS} $bw $bl 2]
     lappend rows [list MB3 $p {PB PB VDD VDD} $bw $bl 2]
     lappend rows [list MB4 $p {NB PB RB RB} $bw $bl [expr {2 * [dict get $bias ratio]}]]
-    lappend rows [list MSU1 $p {SU VDD VDD VDD} {*}[dict get $startup pullup] 1]
+    # start-up: MSU1 is a capacitor from VDD to SU, so the VDD ramp lifts SU and MSU3 pushes
+    # current from PB into NB until the bias runs and MSU2, on NB, pulls SU down for good
+    lappend rows [list MSU1 $p {VDD SU VDD VDD} {*}[dict get $startup kick] 1]
     lappend rows [list MSU2 $n {SU NB VSS VSS} {*}[dict get $startup sense] 1]
     lappend rows [list MSU3 $n {PB SU NB VSS} {*}[dict get $startup inject] 1]
     return $rows

@@ -177,6 +177,9 @@ proc riot::write::bench {spec} {
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/negres.spice
+* 1 TOhm from every node to ground: without it the operating point of some mismatch samples
+* fell into the bias's near-zero state, as the CACE decks already guard against
+.option rshunt=1e12
 .param vdd=3.3 vdiff=2.0
 
 VDD vdd 0 {vdd}
@@ -194,6 +197,40 @@ Binphase inphase 0 V = (i(VLB) - i(VLA)) / 2 * sin(2 * pi * [riot::eng $frequenc
 .end
 "
     return $text
+}
+
+# Power-up: VDD rises from 0 V over `ramp` (set by signoff at each point), LA and LB held at
+# VDC with no drive, every I_T switch on. VDD stays at 0 V until the ramp starts, so that every
+# ramp ends at the same instant. A second negres on a steady VDD starts from its operating
+# point and gives the bias's running value: bias_ratio is NB of the ramped cell one tank cycle
+# after the ramp over NB of the steady one, near 1 when the bias was running as VDD arrived.
+proc riot::write::powerup_bench {spec} {
+    variable banner
+    set vdc [dict get $spec vdc]
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    set end 1.024e-3
+    return "* negres power-up from 0 V with no drive: $banner
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../spice/negres.spice
+.option rshunt=1e12
+.param vdd=3.3 ramp=1e-3
+
+VDD vdd 0 pwl(0 0 {[riot::eng $end] - ramp} 0 [riot::eng $end] {vdd})
+VSTEADY steady 0 {vdd}
+VSS vss 0 0
+VLA la 0 $vdc
+VLB lb 0 $vdc
+Xdut la lb vdd vdd vdd vdd vss negres
+Xsteady la lb steady steady steady steady vss negres
+
+.tran 1u [riot::eng [expr {$end + 2 * $period}]] 0
+.meas tran nb_early find v(xdut.nb) at=[riot::eng [expr {$end + $period}]]
+.meas tran nb_running avg v(xsteady.nb) from=[riot::eng [expr {$end + $period}]] to=[riot::eng [expr {$end + 2 * $period}]]
+.meas tran bias_ratio param='nb_early / nb_running'
+.end
+"
 }
 
 # No drive: negres on the test tank (3.3 mH in two halves centre-tapped at VDC, 100 kOhm, C0
@@ -219,6 +256,7 @@ proc riot::write::still_bench {spec} {
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../spice/negres.spice
+.option rshunt=1e12
 .param vdd=3.3
 
 VDD vdd 0 {vdd}

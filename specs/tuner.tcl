@@ -27,7 +27,7 @@ set spec {
         unit {1 2}
         bleed {1 10 2}
         pullup {1 10 2}
-        divider {share 0.02 attenuation 0.9 width 25}
+        divider {share 0.02 attenuation 0.92 width 25}
         hold {20 20}
         stray_ff 50
     }
@@ -38,7 +38,7 @@ set spec {
         unit_width 2
         length 2
         stack_length 10
-        startup {pullup {2 1} sense {1 1} inject {1 1}}
+        startup {kick {4 4} sense {1 1} inject {1 1}}
     }
 
     resistor {width 0.5 segment 20 head_ohm 140}

@@ -64,6 +64,18 @@ test template-no-figure {a bench that does not measure the row's figure fails} -
     riot::cace::template "* a bench\n.tran 80n 32u 0\n.meas tran other max v(a)\n.end\n" {name rin result rin_kohm unit kOhm}
 } -returnCodes error -result {the bench of row rin measures no rin_kohm}
 
+test rows-left-out {rows under mismatch and rows whose bench probes inside the cell stay out of CACE} -body {
+    set spec_limits [riot::toml::read [file join $root signoff tuner.limits.toml]]
+    set spec_config [riot::toml::read [file join $root signoff tuner.toml]]
+    lassign [riot::cace::rows $spec_limits $spec_config negres] rows left
+    list [lmap row $rows {dict get $row name}] [dict keys $left]
+} -result {{rin still} {rin_sigma powerup}}
+
+test rows-no-deck {a row whose bench deck is missing fails} -body {
+    riot::cace::rows {spec {{name still figure still.ring_ratio max 1 cell negres}}} \
+        {bench {{name still deck benches/missing.sp}} spec {}} negres
+} -returnCodes error -result {row still: no bench deck benches/missing.sp}
+
 test scale-unknown {a unit with no known base fails} -body {
     riot::cace::scale furlong
 } -returnCodes error -result {no base unit known for 'furlong'}

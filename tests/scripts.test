@@ -19,10 +19,11 @@ proc crossings_with {config script} {
 
 set two_corners "\[\[corner\]\]\nname = \"ss_cold\"\nprocess = \"ss\"\n\n\[\[corner\]\]\nname = \"ff_hot\"\nprocess = \"ff\"\n"
 
+# two corners, each with the benches negres, still and powerup
 test crossings-met {rows met at every crossing pass and are listed by corner} -body {
     lassign [crossings_with $two_corners {echo "row rin, met: 250 kOhm"}] code output
     list $code [regexp -all {(ss_cold|ff_hot): row rin, met} $output]
-} -result {0 4}
+} -result {0 6}
 
 test crossings-missed {a row missed at one crossing fails} -body {
     lassign [crossings_with $two_corners {case "$*" in *ff_hot*) echo "row rin, missed: 190 kOhm";; *) echo "row rin, met: 250 kOhm";; esac}] code output
@@ -48,6 +49,31 @@ test study-netlist {instances outside the group lose their mismatch; the group a
     netlist_for "* title\n.subckt negres LA LB\nXM1_1 a b c d sg13_hv_pmos w=1u\nXMV_1 e f g h sg13_hv_pmos w=1u\n.ends" {^XM[12]_}
 } -result "* title\n.subckt negres LA LB\nXM1_1 a b c d sg13_hv_pmos w=1u\nXMV_1 e f g h sg13_hv_pmos w=1u mm_ok=0\n.ends"
 
+# ngspice's output of seed 23 with mismatch in MV alone, before the benches had rshunt
+set stuck "Warning: singular matrix:  check node n.xdut.xrv_2.nr1#i2
+Warning: Dynamic gmin stepping failed
+Warning: True gmin stepping failed
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+rin_kohm            =  2.56186e+01"
+
+test study-value {a converged sample gives its |Rin|} -body {
+    sample_value "Note: Starting dynamic gmin stepping\nrin_kohm            =  2.31723e+02\n" run
+} -result 2.31723e+02
+
+test study-stuck {a sample whose operating point failed fails, though ngspice printed a value} -body {
+    sample_value $stuck run
+} -returnCodes error -result {no operating point in run/run.out (source stepping failed)}
+
+test study-missing {a sample without rin_kohm fails} -body {
+    sample_value "Total analysis time (seconds) = 2.65\n" run
+} -returnCodes error -result {no rin_kohm in run/run.out}
+
+test study-garbled {a garbled rin_kohm fails} -body {
+    sample_value "rin_kohm            =  failed\n" run
+} -returnCodes error -result {no rin_kohm in run/run.out}
+
 test study-groups {every instance of negres falls in exactly one group of the study besides all} -body {
     set misses {}
     foreach line [split [riot::read_file [file join $root spice negres.spice]] \n] {
@@ -61,6 +87,39 @@ test study-groups {every instance of negres falls in exactly one group of the st
     }
     set misses
 } -result {}
+
+# the copy of the layout that CACE reads keeps only the ports' texts
+
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+proc gds_with_texts {path texts} {
+    set script "import klayout.db as db\nl = db.Layout()\nc = l.create_cell('top')\nm = l.layer(30, 25)\n"
+    foreach text $texts {
+        append script "c.shapes(m).insert(db.Text('$text', db.Trans(0, 0)))\n"
+    }
+    append script "l.write('$path')\n"
+    exec $::python -c $script
+}
+proc gds_texts {path} {
+    exec $::python -c "import klayout.db as db\nl = db.Layout()\nl.read('$path')\nt = l.top_cell()\nprint(' '.join(sorted(s.text.string for i in l.layer_indexes() for s in t.shapes(i).each() if s.is_text())))"
+}
+
+test gds-ports-keep {only the ports' texts stay} -body {
+    set dir [scratch]
+    gds_with_texts [file join $dir in.gds] {LA NB VDD}
+    exec $python [file join $root layout gds_ports.py] [file join $dir in.gds] [file join $dir out.gds] LA VDD
+    gds_texts [file join $dir out.gds]
+} -result {LA VDD}
+
+test gds-ports-missing {a port without its text fails and names it} -body {
+    set dir [scratch]
+    gds_with_texts [file join $dir in.gds] {LA NB}
+    exec $python [file join $root layout gds_ports.py] [file join $dir in.gds] [file join $dir out.gds] LA VDD
+} -returnCodes error -match glob -result {*no text for VDD in*}
+
+test gds-ports-no-file {a missing layout fails} -body {
+    set dir [scratch]
+    exec $python [file join $root layout gds_ports.py] [file join $dir none.gds] [file join $dir out.gds] LA
+} -returnCodes error -match glob -result {*Unable to open file*}
 
 foreach dir $scratches {
     file delete -force $dir

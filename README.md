@@ -26,18 +26,20 @@ change.
 `make cace` runs the CACE datasheet that `riot write` emits (cace/negres.yaml, its
 templates in cace/templates and one include file a corner). It installs CACE 2.13 from PyPI
 into build/cace-venv if it is missing, checks the datasheet against the specification
-(`riot cace-check`), lets CACE extract the layout and run every row of negres at tt, ss_hot and
-ff_cold, and writes build/cace/datasheet.md from the newest run in build/cace/runs. It fails
+(`riot cace-check`), lets CACE extract a copy of the layout that keeps only the ports' labels and run every row
+of negres at tt, ss_hot and ff_cold that CACE can judge (not rin_sigma, a spread over
+mismatch samples, nor powerup, whose bench probes the net NB inside the cell), and writes build/cace/datasheet.md from the newest run in build/cace/runs. It fails
 when CACE cannot complete, when a row that CACE fails is not in signoff/pending, or when CACE's
 |Rin| and the negres bench disagree by more than 2 % on the same netlist. `make datasheet`
 copies the result to doc/datasheet.md, which names the run it came from. CI runs `make cace`.
 
 `make predict` compares Riot's |Rin| and supply current with ngspice on Riot's netlist at tt
-and fails outside 20 %; CI runs it. Four longer runs stay outside CI and are recorded in
+and fails outside 20 %; CI runs it. Five longer runs stay outside CI and are recorded in
 doc/negres.md: `make study` (|Rin| over the swing at tt, ss_hot and ff_cold, plotted),
 `make crossings` (negres's benches at the corner crossings of signoff/crossing_corners.toml),
-`make mismatch-study` (the spread of |Rin| with mismatch in one device group at a time) and
-`make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws the
+`make mismatch-study` (the spread of |Rin| with mismatch in one device group at a time),
+`make powerup-settle` (tank cycles until |Rin| settles after a VDD ramp, on the extracted
+cell) and `make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws the
 committed schematic as doc/negres_schematic.svg.
 
 Riot's own commands, from the project's root:
