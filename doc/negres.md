@@ -292,12 +292,13 @@ cycles on. Its run of 2026-12-23:
 | fs | 45 | 26.6 | 3 | 196.0 | 234.3 |
 
 The 60th cycle agrees with the negres bench at 20 mV and the corner's supply to 0.1 %
-(234.0 kOhm at tt and 3.3 V in the same signoff run), so the count ends where the cell
-belongs. So for up to 50 tank cycles (400 us) after a fast power-up, negres with every I_T switch on
-would make the test tank (100 kOhm) oscillate. The controller's power-on reset clears the
-IT switches, so the cell is harmless until START; the controller must hold START off, or keep
-the weights off, for that long after power-up. That requirement stands with the controller
-and its power-up bench in signoff/pending.
+(234.0 kOhm at tt and 3.3 V in the signoff run of the same day), so the count ends where the
+cell belongs. For up to 50 tank cycles (400 us) after a fast power-up, then, negres with every
+I_T switch on reads well under the test tank's own 100 kOhm, which would make the tank
+oscillate (reasoned, not simulated with the tank). The power-on reset of architecture
+section 2 clears IT, so the cell draws no tail until START; the controller must hold START
+off, or keep the weights off, for that long after power-up. That requirement stands with the
+controller and its power-up bench in signoff/pending.
 
 ### Mismatch
 
