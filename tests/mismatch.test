@@ -32,20 +32,25 @@ test spread-falls {at 2.0 V the predicted spread is smaller than at 20 mV, where
     expr {[dict get $spread 2.0 total] < [dict get $spread 0.02 total] / 2}
 } -result 1
 
-# The prediction against the committed study (make mismatch-study, 30 seeds): a factor of 2
-# either way fails.
-test spread-study {Riot's sigma/mean of |Rin| is within a factor of 2 of the 30-sample study at every amplitude} -body {
+# The prediction against the committed study (make mismatch-study, 60 seeds): a factor of 2
+# either way fails, and so does a study that lacks an amplitude.
+test spread-study {Riot's sigma/mean of |Rin| is within a factor of 2 of the committed study at every amplitude} -body {
     set sizes [slice_sizes]
     set misses {}
+    set found {}
     foreach line [split [riot::read_file [file join $root doc negres_mismatch.csv]] \n] {
         if {![string match all,* $line]} {
             continue
         }
         lassign [split $line ,] group vdiff mean sigma ratio
+        lappend found $vdiff
         set predicted [dict get $sizes spread $vdiff total]
         if {$predicted / $ratio >= 2.0 || $predicted / $ratio <= 0.5} {
             lappend misses "$vdiff V: predicted $predicted, study $ratio"
         }
+    }
+    if {$found ne {0.02 0.1 0.5 2.0}} {
+        lappend misses "amplitudes in the study: $found"
     }
     set misses
 } -result {}
