@@ -353,31 +353,55 @@ proc riot::size::flatness {sizes kitdir q0 folder} {
 proc riot::size::flatten {sizes kitdir step} {
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] riot-flat-[pid]]
     set law [dict get $sizes q0]
-    set scores {}
     try {
-        foreach offset {0 1} {
-            dict set scores $offset [lindex [flatness $sizes $kitdir [expr {$law + $offset * $step}] $folder] 0]
-        }
-        set direction [expr {[dict get $scores 1] < [dict get $scores 0] ? 1 : -1}]
-        set best [expr {$direction > 0 ? 1 : 0}]
-        while {abs($best + $direction) <= 2} {
-            set next [expr {$best + $direction}]
-            if {![dict exists $scores $next]} {
-                dict set scores $next [lindex [flatness $sizes $kitdir [expr {$law + $next * $step}] $folder] 0]
-            }
-            if {[dict get $scores $next] >= [dict get $scores $best]} {
-                break
-            }
-            set best $next
-        }
-        foreach side {-1 1} {
-            set neighbour [expr {$best + $side}]
-            if {![dict exists $scores $neighbour] && abs($neighbour) <= 2} {
-                dict set scores $neighbour [lindex [flatness $sizes $kitdir [expr {$law + $neighbour * $step}] $folder] 0]
-            }
-        }
+        lassign [walk [list apply {{sizes kitdir law step folder offset} {
+            lindex [riot::size::flatness $sizes $kitdir [expr {$law + $offset * $step}] $folder] 0
+        }} $sizes $kitdir $law $step $folder] 2] vertex scores
     } finally {
         file delete -force $folder
+    }
+    set q0 [expr {$law + $vertex * $step}]
+    dict set sizes q0_law $law
+    dict set sizes flatness [lsort -real -index 0 [lmap {offset score} $scores {list [expr {$law + $offset * $step}] $score}]]
+    dict set sizes q0 $q0
+    dict set sizes model q0 $q0
+    dict set sizes ik0 [expr {$q0 / [dict get $sizes rv]}]
+    return [calibrate $sizes $kitdir {}]
+}
+
+# The walk behind flatten: score is a command that takes a whole step from the start and returns
+# a score, the smaller the better. From steps 0 and 1 the walk goes downhill one step at a time,
+# at most limit steps either way, scores the best step's neighbours, and returns the vertex of
+# the parabola through the three (clamped to the limit) with every score it took.
+proc riot::size::walk {score limit} {
+    set scores {}
+    set take {{score scores offset} {
+        if {![dict exists $scores $offset]} {
+            set value [{*}$score $offset]
+            if {![string is double -strict $value]} {
+                riot::fail "flatness search: score '$value' at step $offset is no number"
+            }
+            dict set scores $offset $value
+        }
+        return $scores
+    }}
+    foreach offset {0 1} {
+        set scores [apply $take $score $scores $offset]
+    }
+    set direction [expr {[dict get $scores 1] < [dict get $scores 0] ? 1 : -1}]
+    set best [expr {$direction > 0 ? 1 : 0}]
+    while {abs($best + $direction) <= $limit} {
+        set next [expr {$best + $direction}]
+        set scores [apply $take $score $scores $next]
+        if {[dict get $scores $next] >= [dict get $scores $best]} {
+            break
+        }
+        set best $next
+    }
+    foreach side {-1 1} {
+        if {abs($best + $side) <= $limit} {
+            set scores [apply $take $score $scores [expr {$best + $side}]]
+        }
     }
     set vertex $best
     if {[dict exists $scores [expr {$best - 1}]] && [dict exists $scores [expr {$best + 1}]]} {
@@ -389,13 +413,7 @@ proc riot::size::flatten {sizes kitdir step} {
             set vertex [expr {$best + 0.5 * ($low - $high) / $curve}]
         }
     }
-    set q0 [expr {$law + max(-2.0, min(2.0, $vertex)) * $step}]
-    dict set sizes q0_law $law
-    dict set sizes flatness [lsort -real -index 0 [lmap {offset score} $scores {list [expr {$law + $offset * $step}] $score}]]
-    dict set sizes q0 $q0
-    dict set sizes model q0 $q0
-    dict set sizes ik0 [expr {$q0 / [dict get $sizes rv]}]
-    return [calibrate $sizes $kitdir {}]
+    return [list [expr {max(-double($limit), min(double($limit), $vertex))}] $scores]
 }
 
 # The law keeps its shape and Rv sets its level, so Riot moves Rv by whole segments until the

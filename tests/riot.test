@@ -177,6 +177,34 @@ test divider-missing {a detector without its divider fails} -body {
     catch {riot::size::divider [dict create hold {20 20} stray_ff 50] 5e-15 [riot::kit_dir ihp-sg13g2]}
 } -result 1
 
+# The flatness search, on made-up scores whose least lies between whole steps
+
+proc parabola {centre offset} {
+    expr {1.0 + 0.01 * ($offset - $centre) ** 2}
+}
+
+test walk-right {a least at +1.3 steps is found from the right of step 0} -body {
+    format %.2f [lindex [riot::size::walk {parabola 1.3} 2] 0]
+} -result 1.30
+
+test walk-left {a least at -0.7 steps is found going left} -body {
+    format %.2f [lindex [riot::size::walk {parabola -0.7} 2] 0]
+} -result -0.70
+
+test walk-clamped {a least five steps away stops at the limit, with the steps it took} -body {
+    lassign [riot::size::walk {parabola 5} 2] vertex scores
+    list $vertex [lsort -integer [dict keys $scores]]
+} -result {2.0 {0 1 2}}
+
+test walk-clamped-left {a least five steps to the left stops at the other limit} -body {
+    lindex [riot::size::walk {parabola -5} 2] 0
+} -result -2.0
+
+test walk-garbled {a score that is no number fails} -body {
+    riot::size::walk {apply {{offset} {return nan-ish}}} 2
+} -returnCodes error -result {flatness search: score 'nan-ish' at step 0 is no number}
+
+
 # worst, least and greatest
 
 test extremes-order {least and most of unequal values, in both orders} -body {
