@@ -648,29 +648,29 @@ dict for {net sx} $spines {
     }
 }
 
+# a net's label on its spine, at its highest track
+proc label_spine {net} {
+    global spines uses h
+    if {![dict exists $spines $net]} {
+        fail "net $net is on no spine"
+    }
+    set sx [dict get $spines $net]
+    set ty [lindex [lsort -integer [dict get $uses $net]] end]
+    box [expr {$sx - $h}]i [expr {$ty - $h}]i [expr {$sx + $h}]i [expr {$ty + $h}]i
+    label $net c metal3
+}
+
 # pins, labelled on their spines
 set number 1
 foreach pin {LA LB IT0 IT1 IT2 VDD VSS} {
-    if {![dict exists $spines $pin]} {
-        fail "pin $pin is on no track"
-    }
-    set sx [dict get $spines $pin]
-    set ty [lindex [lsort -integer [dict get $uses $pin]] end]
-    box [expr {$sx - $h}]i [expr {$ty - $h}]i [expr {$sx + $h}]i [expr {$ty + $h}]i
-    label $pin c metal3
+    label_spine $pin
     port make $number
     incr number
 }
 
 # NB labelled on its spine, not a port, so that the power-up bench can probe the bias on the
 # extracted cell under a layout fault too
-if {![dict exists $spines NB]} {
-    fail "net NB is on no spine"
-}
-set sx [dict get $spines NB]
-set ty [lindex [lsort -integer [dict get $uses NB]] end]
-box [expr {$sx - $h}]i [expr {$ty - $h}]i [expr {$sx + $h}]i [expr {$ty + $h}]i
-label NB c metal3
+label_spine NB
 
 select top cell
 drc catchup

@@ -160,6 +160,13 @@ proc riot::write::symbol {} {
     return $text
 }
 
+# The first lines of every negres bench after its title: the typical corner's models, which
+# signoff and CACE replace, the netlist, and 1 TOhm from every node to ground, without which
+# the operating point of some mismatch samples fell into the bias's near-zero state.
+proc riot::write::header {} {
+    return ".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.include ../spice/negres.spice\n* 1 TOhm from every node to ground, as the CACE decks have it\n.option rshunt=1e12\n"
+}
+
 # Row 1 bench: every I_T switch on, a forced differential sine around VDC, |Rin| from the
 # in-phase fundamental of the last of four cycles, and the cell's average supply current. From rest the detector settles in three
 # cycles (|Rin| moved under 0.1 % between cycles 3 and 12 at tt), and 80 ns steps moved it
@@ -173,14 +180,7 @@ proc riot::write::bench {spec} {
     set stop [expr {$cycles * $period}]
     set from [expr {($cycles - 1) * $period}]
     set text "* negres |Rin| at a forced differential peak: $banner
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../spice/negres.spice
-* 1 TOhm from every node to ground: without it the operating point of some mismatch samples
-* fell into the bias's near-zero state, as the CACE decks already guard against
-.option rshunt=1e12
-.param vdd=3.3 vdiff=2.0
+[header].param vdd=3.3 vdiff=2.0
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -210,12 +210,7 @@ proc riot::write::powerup_bench {spec} {
     set period [expr {1.0 / [dict get $spec frequency]}]
     set end 1.024e-3
     return "* negres power-up from 0 V with no drive: $banner
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../spice/negres.spice
-.option rshunt=1e12
-.param vdd=3.3 ramp=1e-3
+[header].param vdd=3.3 ramp=1e-3
 
 VDD vdd 0 pwl(0 0 {[riot::eng $end] - ramp} 0 [riot::eng $end] {vdd})
 VSTEADY steady 0 {vdd}
@@ -252,12 +247,7 @@ proc riot::write::still_bench {spec} {
     set last_to [expr {$cycles * $period}]
     set span [expr {$last_from - $first_from}]
     return "* negres with no drive on the test tank, rung by a kick: $banner
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../spice/negres.spice
-.option rshunt=1e12
-.param vdd=3.3
+[header].param vdd=3.3
 
 VDD vdd 0 {vdd}
 VSS vss 0 0
