@@ -10,11 +10,12 @@ JOBS ?= $(shell nproc)
 TABLES = build/tables/sg13_hv_pmos_tt_27.csv
 SIZES = build/riot/sizes.tcl
 COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp benches/powerup.sp \
+	spice/decision.spice xschem/decision.sch xschem/decision.sym benches/ripple.sp benches/offset.sp benches/peakmem.sp \
 	cace/negres.yaml cace/templates/negres_rin.sch cace/templates/negres_still.sch \
 	$(addprefix cace/templates/corners/,tt.spice ss_hot.spice ff_cold.spice)
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings powerup-settle layout signoff rc-point test clean
+.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings powerup-settle layout signoff rc-point mc-long test clean
 
 all: views layout
 
@@ -71,13 +72,21 @@ cace: layout $(VIEWS) $(CACE_VENV)/bin/cace
 datasheet: cace
 	cp build/cace/datasheet.md doc/datasheet.md
 
-layout: build/gds/negres.gds
-build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/gds_fix.py
-	rm -rf build/layout
-	$(MAGIC) layout/negres.tcl > build/magic-negres.out 2>&1 || { tail -20 build/magic-negres.out; exit 1; }
+layout: build/gds/negres.gds build/gds/decision.gds
+build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/cells.tcl layout/gds_fix.py
+	rm -rf build/layout/negres
+	RIOT_LAYOUT=build/layout/negres $(MAGIC) layout/negres.tcl > build/magic-negres.out 2>&1 || { tail -20 build/magic-negres.out; exit 1; }
 	grep -q "magic drc count 0" build/magic-negres.out || { grep "drc count" build/magic-negres.out; exit 1; }
 	mkdir -p build/gds
-	$(PYTHON_EXE) layout/gds_fix.py build/layout/negres.gds $@
+	$(PYTHON_EXE) layout/gds_fix.py build/layout/negres/negres.gds $@
+
+# decision has no rppd, so Magic's GDS needs no fix
+build/gds/decision.gds: $(SIZES) layout/decision.tcl layout/cells.tcl
+	rm -rf build/layout/decision
+	RIOT_LAYOUT=build/layout/decision $(MAGIC) layout/decision.tcl > build/magic-decision.out 2>&1 || { tail -20 build/magic-decision.out; exit 1; }
+	grep -q "magic drc count 0" build/magic-decision.out || { grep "drc count" build/magic-decision.out; exit 1; }
+	mkdir -p build/gds
+	cp build/layout/decision/decision.gds $@
 
 signoff: layout
 	signoff run signoff/tuner.toml
@@ -94,7 +103,8 @@ study: $(SIZES) build/plotenv/bin/python
 mismatch-study: $(VIEWS)
 	tclsh benches/mismatch_study.tcl --samples 60 --out doc/negres_mismatch.csv
 
-# each block's benches at the corner crossings of signoff/crossing_corners.toml, outside CI
+# negres's benches and decision's peak-memory bench at the corner crossings of
+# signoff/crossing_corners.toml, outside CI
 crossings: layout
 	bash benches/crossings.sh
 
@@ -103,6 +113,13 @@ crossings: layout
 powerup-settle: layout
 	signoff sim signoff/powerup_settle.toml settle --samples 0 --at ramp=1e-6,1e-3 > build/powerup_settle.out 2>&1 || { tail -20 build/powerup_settle.out; exit 1; }
 	grep '^settle ' build/powerup_settle.out
+
+# the offset bench over 300 fixed seeds on the extracted decision cell, outside CI; the report
+# goes to doc/decision_mc_long.md
+mc-long: layout
+	signoff sim signoff/tuner.toml offset --samples 300 > build/mc_long.out 2>&1 || { grep '^row' build/mc_long.out; true; }
+	grep -q '^row offset' build/mc_long.out || { tail -20 build/mc_long.out; exit 1; }
+	tclsh benches/mc_long.tcl build/signoff/tuner.sim.offset/spec/offset doc/decision_mc_long.md "the extracted cell"
 
 # negres at one point extracted with "c" and "rc", outside CI
 rc-point: layout

@@ -2,7 +2,7 @@
 
 namespace eval riot::predict {
     variable limit_pct 20.0
-    variable blocks {negres}
+    variable blocks {negres decision}
 }
 
 # Runs and rows of negres. A run is {name deck}; a row is {run figure label unit predicted}.
@@ -23,6 +23,20 @@ proc riot::predict::negres {sizes netlist} {
     # vdiff 2.0 V puts LA's peak at 1.8 V
     lappend rows [list negres_vdiff_2.0 idd_ua "negres supply at a 1.8 V LA peak" uA \
         [expr {[riot::negres::supply $sizes 2.0] * 1e6}]]
+    return [list $runs $rows]
+}
+
+# The decision cell's threshold and supply current, from the netlist beside negres's.
+proc riot::predict::decision {sizes netlist} {
+    set spec [dict get $sizes spec]
+    set cell [dict get $sizes decision]
+    set path [file join [file dirname $netlist] decision.spice]
+    if {![file readable $path]} {
+        riot::fail "cannot read the netlist $path"
+    }
+    set runs [list [list decision [riot::decision::predict_deck $spec $path]]]
+    set rows [list [list decision thr_v "decision threshold (LA peak)" V [dict get $cell threshold]] \
+        [list decision idd_ua "decision supply, one decision" uA [expr {[dict get $cell supply] * 1e6}]]]
     return [list $runs $rows]
 }
 

@@ -10,7 +10,7 @@ proc riot::cores {} {
 }
 
 proc riot::report::read_sizes {path} {
-    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps capacitors divider flatness q0_law spec model ib ist idis ibleed}]
+    return [riot::read_dict $path sizes sizes {devices rv_segments rb_segments rwidth segment caps capacitors divider flatness q0_law spec model ib ist idis ibleed decision}]
 }
 
 # The law's |Rin| over the swing, its extremes, and the margins at the corner factors.
@@ -93,5 +93,32 @@ proc riot::report::negres {sizes} {
     lappend lines [format "  supply at a 1.8 V LA peak: tail %.2f uA, V-to-I and mirror %.2f uA, bias and detector %.2f uA, total %.2f uA" \
         {*}[lmap key {tail vtoi bias} {expr {[dict get $branches $key] * 1e6}}] \
         [expr {[riot::negres::supply $sizes 2.0] * 1e6}]]
+    return [join $lines \n]
+}
+
+proc riot::report::decision {sizes} {
+    set spec [dict get $sizes spec]
+    set cell [dict get $sizes decision]
+    set sigmas [dict get $cell sigmas]
+    lassign [dict get $cell follower] length sampler replica keeper
+    set lines [list "decision: predicted at [dict get $spec tables corner], [dict get $spec tables temp] C"]
+    lappend lines [format "  followers: n %.3f, window ratio %.2f over half a period, sampler W %.2f um, replica W %.2f um, peak holds W %.2f um, L %g um" \
+        [dict get $cell n] [dict get $cell ratio] $sampler $replica $keeper $length]
+    lappend lines [format "  threshold: LA peak %.4f V against VTGT %.3f V" [dict get $cell threshold] \
+        [dict get $spec decision vtgt]]
+    lappend lines [format "  offset sigma at LA: threshold %.2f mV (sampler %.2f, replica %.2f, pair %.2f), memory %.2f mV (each peak hold %.2f); latch pair W %g L %g um, %d fingers" \
+        {*}[lmap key {threshold sampler replica pair memory keeper} {expr {1e3 * [dict get $sigmas $key]}}] \
+        {*}[dict get $cell pair]]
+    lappend lines [format "  holds: sample %s um (%.2f pF), keep %s um (%.2f pF)" \
+        [join [dict get $cell caps sample] " x "] [expr {1e12 * [dict get $cell hold_values sample]}] \
+        [join [dict get $cell caps keep] " x "] [expr {1e12 * [dict get $cell hold_values keep]}]]
+    lappend lines [format "  droop at %s C, %s: %.3f mV over a dwell (sample), %.2f mV over %g ms (keep); reset leakage %.3f and %.3f pA" \
+        [lindex [dict get $cell leak corner] 1] [lindex [dict get $cell leak corner] 0] \
+        [expr {1e3 * [dict get $cell droop sample]}] [expr {1e3 * [dict get $cell droop keep]}] \
+        [expr {1e3 * [dict get $spec decision keep]}] \
+        [expr {1e12 * [dict get $cell leak sample]}] [expr {1e12 * [dict get $cell leak keep]}]]
+    lappend lines [format "  supply: %.3f uA over one bench decision" [expr {1e6 * [dict get $cell supply]}]]
+    lappend lines [format "  field floor: %.2f uA of drive at lfactor 1.15, tt (the weak-field peaks of design review U1 scaled)" \
+        [expr {1e6 * [dict get $cell floor]}]]
     return [join $lines \n]
 }

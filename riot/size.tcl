@@ -3,7 +3,7 @@
 namespace eval riot::size {}
 
 proc riot::size::read_spec {path} {
-    return [riot::read_dict $path spec specification {kit frequency vdc tables rin pair tail vtoi detector bias resistor}]
+    return [riot::read_dict $path spec specification {kit frequency vdc tables rin pair tail vtoi detector bias resistor decision}]
 }
 
 # A parameter of one section of the kit's corner library, such as rsh_rppd in res_typ.

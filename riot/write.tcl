@@ -116,48 +116,81 @@ proc riot::write::schematic {sizes} {
     return [riot::schematic::text $placed $riot::negres::pins "negres: $banner"]
 }
 
-# Symbol: supplies on top and bottom, LA and LB facing each other, the weights on the left.
-proc riot::write::symbol {} {
+# Symbol of a cell: each pin on a side in a slot, the supplies on top and bottom.
+proc riot::write::symbol_of {cell pins sides} {
     variable banner
-    set sides [dict create LA {left 0} IT0 {left 1} IT1 {left 2} IT2 {left 3} LB {right 0} VDD {top 0} VSS {bottom 0}]
+    set slots [expr {max(4, [llength [lsearch -all -inline -index 0 [dict values $sides] left]], \
+        [llength [lsearch -all -inline -index 0 [dict values $sides] right]])}]
+    set half [expr {20 + 10 * $slots}]
     set text "v {xschem version=3.4.7 file_version=1.2}\n"
     append text "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
-    append text "B 4 -60 -60 60 60 {}\n"
-    append text "T {negres} -25 -15 0 0 0.3 0.3 {}\n"
-    append text "T {@name} 65 -75 0 0 0.2 0.2 {}\n"
-    append text "T {$banner} -60 75 0 0 0.1 0.1 {}\n"
+    append text "B 4 -60 -$half 60 $half {}\n"
+    append text "T {$cell} -25 -15 0 0 0.3 0.3 {}\n"
+    append text "T {@name} 65 [expr {-$half - 15}] 0 0 0.2 0.2 {}\n"
+    append text "T {$banner} -60 [expr {$half + 15}] 0 0 0.1 0.1 {}\n"
     # the pins in the subcircuit's order, which is the order xschem netlists them in
-    foreach pin $riot::negres::pins {
+    foreach pin $pins {
         lassign [dict get $sides $pin] side slot
+        set y [expr {-$half + 20 + $slot * 20}]
         switch -- $side {
             left {
-                set y [expr {-40 + $slot * 20}]
                 set line [list -80 $y -60 $y]
-                set label [list [expr {-55}] [expr {$y - 6}] 0 0]
+                set label [list -55 [expr {$y - 6}] 0 0]
             }
             right {
-                set y [expr {-40 + $slot * 20}]
                 set line [list 60 $y 80 $y]
                 set label [list 55 [expr {$y - 6}] 0 1]
             }
             top {
-                set line [list 0 -80 0 -60]
-                set label [list 5 -58 0 0]
+                set line [list 0 [expr {-$half - 20}] 0 -$half]
+                set label [list 5 [expr {-$half + 2}] 0 0]
             }
             bottom {
-                set line [list 0 60 0 80]
-                set label [list 5 42 0 0]
+                set line [list 0 $half 0 [expr {$half + 20}]]
+                set label [list 5 [expr {$half - 18}] 0 0]
             }
         }
         lassign $line x1 y1 x2 y2
-        set px [expr {$side eq "left" ? $x1 : ($side eq "right" ? $x2 : $x1)}]
-        set py [expr {$side eq "top" ? $y1 : ($side eq "bottom" ? $y2 : $y1)}]
+        set px [expr {$side eq "right" ? $x2 : $x1}]
+        set py [expr {$side eq "bottom" ? $y2 : $y1}]
         append text [format "B 5 %g %g %g %g {name=%s dir=inout}\n" [expr {$px - 2.5}] [expr {$py - 2.5}] \
             [expr {$px + 2.5}] [expr {$py + 2.5}] $pin]
         append text "L 4 $x1 $y1 $x2 $y2 {}\n"
         append text "T {$pin} [lindex $label 0] [lindex $label 1] [lindex $label 2] [lindex $label 3] 0.15 0.15 {}\n"
     }
     return $text
+}
+
+# negres: LA and LB facing each other, the weights on the left.
+proc riot::write::symbol {} {
+    set sides [dict create LA {left 0} IT0 {left 1} IT1 {left 2} IT2 {left 3} LB {right 0} VDD {top 0} VSS {bottom 0}]
+    return [symbol_of negres $riot::negres::pins $sides]
+}
+
+# decision: the analog inputs and controls on the left, the outputs on the right.
+proc riot::write::decision_symbol {} {
+    set sides [dict create LA {left 0} VTGT {left 1} TRACK {left 2} RESET {left 3} DECIDE {left 4} \
+        CLEAR {left 5} TRIP {right 0} LOAD {right 1} VDD {top 0} VSS {bottom 0}]
+    return [symbol_of decision $riot::decision::pins $sides]
+}
+
+# decision's schematic: one part a device, drawn by function like negres's.
+proc riot::write::decision_schematic {cell} {
+    variable banner
+    set parts {}
+    foreach row [dict get $cell devices] {
+        lassign $row name model nets width length count
+        lappend parts [riot::schematic::part $name $model $nets \
+            [format "l=%gu w=%gu ng=1 m=%d model=%s spiceprefix=X" $length $width $count $model]]
+    }
+    foreach {name top bottom size} [dict get $cell capacitors] {
+        lassign [dict get $cell caps $size] w l
+        lappend parts [riot::schematic::part $name cap_cmim [list $top $bottom] \
+            [format "model=cap_cmim w=%gu l=%gu m=1 spiceprefix=X" $w $l]]
+    }
+    set groups [grouped $parts $riot::decision::groups]
+    set placed [riot::schematic::place $groups $riot::decision::pins]
+    return [riot::schematic::text $placed $riot::decision::pins "decision: $banner"]
 }
 
 # The first lines of every negres bench after its title: the typical corner's models, which

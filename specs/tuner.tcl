@@ -1,4 +1,7 @@
-# Riot specification of the 125 kHz tuner (negres for now)
+# Riot specification of the 125 kHz tuner: negres and the decision cell. In decision, the
+# staircases are LA's single-ended peaks in V ("kept" decides its last frame 16 ms after the
+# first), and weak_field holds LA's peaks above VDC at codes 0..7 at lfactor 1.15, tt and
+# 0.5 uA (design review, U1).
 
 set spec {
     kit ihp-sg13g2
@@ -42,4 +45,36 @@ set spec {
     }
 
     resistor {width 0.5 segment 20 head_ohm 140}
+
+    decision {
+        vtgt 1.8
+        hold_delay 0.5e-6
+        dwell 32
+        keep 16e-3
+        follower {length 4 replica_width 1 peak_width 13.4}
+        switch {1 1}
+        reset {0.5 1}
+        logic {1 1}
+        decide_inverter {1 4}
+        latch {tail {2 1} cross_p {2 1} cross_n {2 2} reset {2 2}}
+        pair_length 2
+        pair_finger 12
+        offset {threshold 30e-3 memory 10e-3 pair_share 0.25}
+        droop {sample 0.5e-3 keep 2e-3}
+        ktc 0.1e-3
+        cap_min 1e-12
+        cap_width 25
+        row_width 60
+        leak_corner {ss 85}
+        memory_reference 1.3
+        staircases {
+            rising {1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7}
+            falling {1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0}
+            near_after {1.2 1.5 1.49 1.3 1.4 1.1 1.35 1.0}
+            near_before {1.2 1.49 1.5 1.3 1.4 1.1 1.35 1.0}
+            weak {0.8526 0.8626 0.8245 0.8149 0.8103 0.8081 0.8068 0.8055}
+            kept {1.5 1.2 1.1 1.0 1.3 1.2 1.1 1.49}
+        }
+        weak_field {drive 0.5e-6 peaks {16.3e-3 19.4e-3 7.6e-3 4.6e-3 3.2e-3 2.5e-3 2.1e-3 1.7e-3}}
+    }
 }

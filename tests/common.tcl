@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {util toml tables lookup negres mismatch size schematic write report predict cace} {
+foreach part {util toml tables lookup negres mismatch decision size schematic write report predict cace} {
     source [file join $root riot $part.tcl]
 }
 set slice [file join $root tests cases tables]
@@ -29,12 +29,15 @@ proc riot_run {args} {
     return [list $code $output]
 }
 
-# Riot's sizes from the committed slice, made once a test file: sizing runs ngspice to set Q0
-# and the centre, which takes some seconds.
+# Riot's sizes of negres and decision from the committed slice, made once a test file: sizing
+# runs ngspice to set Q0 and the centre, which takes some seconds.
 proc slice_sizes {} {
     global root slice slice_sizes_made
     if {![info exists slice_sizes_made]} {
-        set slice_sizes_made [riot::size::negres [riot::size::read_spec [file join $root specs tuner.tcl]] $slice]
+        set spec [riot::size::read_spec [file join $root specs tuner.tcl]]
+        set slice_sizes_made [riot::size::negres $spec $slice]
+        set kitdir [riot::kit_dir [dict get $spec kit]]
+        dict set slice_sizes_made decision [riot::decision::size $spec $slice [riot::mismatch::pelgrom $kitdir] $kitdir]
     }
     return $slice_sizes_made
 }

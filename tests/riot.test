@@ -339,7 +339,7 @@ proc predict_with {script} {
 }
 
 test predict-run-garbled {riot predict on a garbled ngspice figure exits 1 and says so} -body {
-    lassign [predict_with {echo "rin_kohm = 2.x5e+02"; echo "idd_ua = 21.0"}] code output
+    lassign [predict_with {echo "rin_kohm = 2.x5e+02"; echo "idd_ua = 21.0"; echo "thr_v = 1.8"}] code output
     list $code [string match "*garbled rin_kohm*" $output]
 } -result {1 1}
 
@@ -354,10 +354,10 @@ test predict-run-failed {riot predict on an ngspice that fails exits 1 and names
 } -result {1 1}
 
 test predict-run-miss {riot predict on figures far from Riot's exits 1 and names the rows} -body {
-    lassign [predict_with {echo "rin_kohm = 500.0"; echo "idd_ua = 21.7"}] code output
+    lassign [predict_with {echo "rin_kohm = 500.0"; echo "idd_ua = 21.7"; echo "thr_v = 1.8"}] code output
     list $code [string match "*prediction off by more than 20.0 %: negres |Rin| at vdiff 0.02 V;*" $output] \
-        [string match "*negres supply*MISS*" $output]
-} -result {1 1 0}
+        [regexp -line {^negres supply.*MISS} $output] [regexp -line {^decision supply.*MISS} $output]
+} -result {1 1 0 1}
 
 # emitters: the committed views are what riot write makes from the slice
 

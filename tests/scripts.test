@@ -19,11 +19,11 @@ proc crossings_with {config script} {
 
 set two_corners "\[\[corner\]\]\nname = \"ss_cold\"\nprocess = \"ss\"\n\n\[\[corner\]\]\nname = \"ff_hot\"\nprocess = \"ff\"\n"
 
-# two corners, each with the benches negres, still and powerup
+# two corners, each with the benches negres, still, powerup and peakmem
 test crossings-met {rows met at every crossing pass and are listed by corner} -body {
     lassign [crossings_with $two_corners {echo "row rin, met: 250 kOhm"}] code output
     list $code [regexp -all {(ss_cold|ff_hot): row rin, met} $output]
-} -result {0 6}
+} -result {0 8}
 
 test crossings-missed {a row missed at one crossing fails} -body {
     lassign [crossings_with $two_corners {case "$*" in *ff_hot*) echo "row rin, missed: 190 kOhm";; *) echo "row rin, met: 250 kOhm";; esac}] code output

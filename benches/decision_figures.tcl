@@ -1,0 +1,214 @@
+#!/usr/bin/env tclsh
+# Figures of the decision benches from the CSV files their decks write:
+#   tclsh benches/decision_figures.tcl ripple|offset|peakmem ?FILE?
+# Without FILE the deck's file is read in $SIGNOFF_DIR, or else in the working folder.
+
+proc fail {message} {
+    puts stderr "decision_figures: $message"
+    exit 1
+}
+
+proc number {value what} {
+    if {![string is double -strict $value]} {
+        fail "$what is not a number: '$value'"
+    }
+    return $value
+}
+
+# Rows of a CSV file as lists, blank lines and # comments left out.
+proc read_rows {path} {
+    if {![file readable $path]} {
+        fail "no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] ne "" && ![string match #* $line]} {
+            lappend rows [split [string trim $line] ,]
+        }
+    }
+    return $rows
+}
+
+# The one value of a keyed row such as "vtgt,1.8".
+proc single {rows key} {
+    set found [lsearch -all -inline -index 0 $rows $key]
+    if {[llength $found] != 1} {
+        fail "[llength $found] rows '$key', expected one"
+    }
+    return [number [lindex $found 0 1] $key]
+}
+
+# A threshold row's value, which must lie inside its search window by more than the
+# resolution: a threshold at the window's end was not found.
+proc threshold {row resolution} {
+    if {[llength $row] != 5 && [llength $row] != 4} {
+        fail "garbled row '[join $row ,]'"
+    }
+    lassign [lrange $row end-2 end] value low high
+    set value [number $value "threshold of '[join $row ,]'"]
+    set low [number $low "window of '[join $row ,]'"]
+    set high [number $high "window of '[join $row ,]'"]
+    if {$value - $low < $resolution || $high - $value < $resolution} {
+        fail "threshold $value V of '[lindex $row 0]' is at the end of its window $low..$high V"
+    }
+    return $value
+}
+
+# Largest |shift| from the quiet threshold, with its case; both signs count.
+proc largest_shift {quiet cases} {
+    set worst ""
+    foreach {name delay value} $cases {
+        set shift [expr {$value - $quiet}]
+        if {$worst eq "" || abs($shift) > abs([lindex $worst 0])} {
+            set worst [list $shift $name $delay]
+        }
+    }
+    if {$worst eq ""} {
+        fail "no thresholds with ripple"
+    }
+    return $worst
+}
+
+proc ripple {path} {
+    set rows [read_rows $path]
+    set vtgt [single $rows vtgt]
+    set sense [lsearch -all -inline -index 0 $rows sense]
+    if {[llength $sense] != 1 || [lrange [lindex $sense 0] 1 end] ne {0 1}} {
+        fail "TRIP does not rise between the ends of the first window: [join [lindex $sense 0] ,]"
+    }
+    set counts {none 1 coarse 16 hold 17 decide 17 dwell 1}
+    dict for {name count} $counts {
+        set found [lsearch -all -index 0 $rows $name]
+        if {[llength $found] != $count} {
+            fail "[llength $found] thresholds '$name', expected $count"
+        }
+    }
+    foreach row $rows {
+        if {[lindex $row 0] ni {vtgt sense none coarse hold decide dwell}} {
+            fail "unknown row '[join $row ,]'"
+        }
+    }
+    set quiet [threshold [lsearch -inline -index 0 $rows none] 0.0005]
+    set cases {}
+    foreach row $rows {
+        if {[lindex $row 0] in {coarse hold decide}} {
+            lappend cases [lindex $row 0] [lindex $row 1] [threshold $row 0.0005]
+        }
+    }
+    lassign [largest_shift $quiet $cases] shift name delay
+    set dwell [threshold [lsearch -inline -index 0 $rows dwell] 0.0005]
+    puts [format "thr_v = %.4f" $quiet]
+    puts [format "thr_error_mv = %.2f" [expr {abs($quiet - $vtgt) * 1e3}]]
+    puts [format "thr_shift_mv = %.2f" [expr {abs($shift) * 1e3}]]
+    puts [format "droop_shift_mv = %.2f" [expr {($dwell - $quiet) * 1e3}]]
+    puts "worst ripple case: $name, rising edge at $delay s, shift [format %+.2f [expr {$shift * 1e3}]] mV"
+}
+
+# The two offsets of one run in mV: {threshold memory}.
+proc offsets {path} {
+    set rows [read_rows $path]
+    set vtgt [single $rows vtgt]
+    set reference [single $rows reference]
+    foreach key {threshold memory} {
+        set found [lsearch -all -inline -index 0 $rows $key]
+        if {[llength $found] != 1} {
+            fail "[llength $found] rows '$key', expected one"
+        }
+        set value($key) [threshold [lindex $found 0] 0.0005]
+    }
+    return [list [expr {($value(threshold) - $vtgt) * 1e3}] [expr {($value(memory) - $reference) * 1e3}]]
+}
+
+proc offset {path} {
+    lassign [offsets $path] threshold memory
+    puts [format "offset_mv = %.2f" $threshold]
+    puts [format "mem_offset_mv = %.2f" $memory]
+}
+
+# The code the memory keeps: the last frame whose LOAD rose, or 0 when none did, since CLEAR
+# leaves code 0 stored.
+proc kept_code {frames} {
+    set code 0
+    foreach {frame peak load} $frames {
+        if {$load} {
+            set code $frame
+        }
+    }
+    return $code
+}
+
+# Index of the largest peak; two equal largest peaks make the staircase ambiguous.
+proc largest {frames} {
+    set best ""
+    set tie 0
+    foreach {frame peak load} $frames {
+        if {$best eq "" || $peak > [lindex $best 1]} {
+            set best [list $frame $peak]
+            set tie 0
+        } elseif {$peak == [lindex $best 1]} {
+            set tie 1
+        }
+    }
+    if {$tie} {
+        fail "two frames hold the largest peak [lindex $best 1]"
+    }
+    return [lindex $best 0]
+}
+
+proc peakmem {path} {
+    set rows [read_rows $path]
+    if {[lindex $rows 0] ne {staircase frame peak load}} {
+        fail "no header in $path"
+    }
+    set staircases {}
+    foreach row [lrange $rows 1 end] {
+        if {[llength $row] != 4} {
+            fail "garbled row '[join $row ,]'"
+        }
+        lassign $row name frame peak load
+        if {![string is integer -strict $frame] || $load ni {0 1}} {
+            fail "garbled row '[join $row ,]'"
+        }
+        dict lappend staircases $name $frame [number $peak "peak of '[join $row ,]'"] $load
+    }
+    if {[dict size $staircases] == 0} {
+        fail "no staircases in $path"
+    }
+    set errors 0
+    dict for {name frames} $staircases {
+        set k 0
+        foreach {frame peak load} $frames {
+            if {$frame != $k} {
+                fail "staircase $name has frame $frame where $k belongs"
+            }
+            incr k
+        }
+        set kept [kept_code $frames]
+        set best [largest $frames]
+        if {$kept != $best} {
+            incr errors
+            puts "staircase $name keeps code $kept, its largest peak is at $best"
+        }
+    }
+    puts "errors = $errors"
+}
+
+# run as a script, not when sourced by benches/mc_long.tcl
+if {[info exists argv0] && [file tail $argv0] eq "decision_figures.tcl"} {
+    set command [lindex $argv 0]
+    set defaults {ripple thresholds.csv offset offsets.csv peakmem loads.csv}
+    if {![dict exists $defaults $command] || [llength $argv] > 2} {
+        fail "usage: decision_figures.tcl ripple|offset|peakmem ?FILE?"
+    }
+    if {[llength $argv] == 2} {
+        set path [lindex $argv 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) [dict get $defaults $command]]
+    } else {
+        set path [dict get $defaults $command]
+    }
+    $command $path
+}

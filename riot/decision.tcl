@@ -1,0 +1,690 @@
+# decision: sampler and replica, threshold latch, and the two holds of the peak memory
+
+namespace eval riot::decision {
+    variable pins {LA VTGT TRACK RESET DECIDE CLEAR TRIP LOAD VDD VSS}
+    # schematic groups by function, each a list of patterns on the device names
+    variable groups {
+        "sampler and replica" {{^M[FPQR][SR][0-9]*$} {^C[SR]$}}
+        "peak holds" {{^M[FPQRK][AB][0-9]*$} {^MG[AB]} {^C[AB]$}}
+        "threshold latch" {{^MT}}
+        "memory latch" {{^MM}}
+        "clocks, select and load" {{^MI[TDC][NP]$} {^ML} {^MO}}
+    }
+    # the four holds: follower, hold node, gate node, and what it follows
+    variable holds {S {HS GS LA} R {HR GR VTGT} A {HA GA LA} B {HB GB LA}}
+}
+
+# Subthreshold slope factor n of an nMOS of length L, from the table's largest gm/ID.
+proc riot::decision::slope_factor {nmos length temp} {
+    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set ceiling [lindex [riot::lookup::falling_branch [lindex [riot::lookup::curves $nmos $length 0.9] 0]] 0 2]
+    return [expr {1.0 / ($ut * $ceiling)}]
+}
+
+# Width ratio of the sampler's follower to the replica's. The sampler conducts only near LA's
+# crest, for sqrt(2 pi n UT / Vp) of a period; the replica follows VTGT for the whole tracking
+# window, the given fraction of a period. Both hold the same voltage at the window's end when
+# the sampler is that much wider.
+proc riot::decision::window_ratio {amplitude nut fraction} {
+    if {$amplitude <= 0 || $nut <= 0 || $fraction <= 0} {
+        riot::fail "internal: window ratio of amplitude $amplitude at n UT $nut over $fraction of a period"
+    }
+    return [expr {$fraction * sqrt(2 * acos(-1) * $amplitude / $nut)}]
+}
+
+# Held voltage above the no-signal level for a sine of peak amplitude on a follower in weak
+# inversion: n UT ln I0(Vp / n UT), times the source's gain 1/n. The modified Bessel function
+# comes from riot::negres::ln_bessel0.
+proc riot::decision::held_rise {amplitude nut n} {
+    return [expr {$nut * [riot::negres::ln_bessel0 [expr {$amplitude / $nut}]] / $n}]
+}
+
+# Offsets, sigma referred to LA, of the threshold path (sampler and replica followers and the
+# threshold latch's pair) and of the memory path (the two hold followers and the memory latch's
+# pair). A follower's VT error appears whole at LA; a pair's, at the hold nodes, is divided by
+# the follower's gain 1/n.
+proc riot::decision::offsets {pelgrom sizes} {
+    set avtn [dict get $pelgrom nmos avt]
+    set avtp [dict get $pelgrom pmos avt]
+    set n [dict get $sizes n]
+    lassign [dict get $sizes follower] length sampler replica keeper
+    lassign [dict get $sizes pair] pw pl fingers
+    set s [expr {$avtn / sqrt($sampler * $length)}]
+    set r [expr {$avtn / sqrt($replica * $length)}]
+    set k [expr {$avtn / sqrt($keeper * $length)}]
+    set p [expr {sqrt(2) * $avtp / sqrt($pw * $pl * $fingers) * $n}]
+    set threshold [expr {sqrt($s * $s + $r * $r + $p * $p)}]
+    set memory [expr {sqrt(2 * $k * $k + $p * $p)}]
+    return [dict create threshold $threshold memory $memory sampler $s replica $r keeper $k pair $p]
+}
+
+# Smallest pair area W L whose share of the memory path's variance leaves the target.
+proc riot::decision::pair_area {pelgrom n follower_sigma target share} {
+    set left [expr {$share * $target * $target - 2 * $follower_sigma * $follower_sigma}]
+    if {$left <= 0} {
+        riot::fail "impossible target: the hold followers alone spread [format %.2f [expr {sqrt(2) * $follower_sigma * 1e3}]] mV against [format %.2f [expr {sqrt($share) * $target * 1e3}]] mV"
+    }
+    set avtp [dict get $pelgrom pmos avt]
+    return [expr {2 * $avtp * $avtp * $n * $n / $left}]
+}
+
+# A pMOS-input StrongARM latch and its NAND set-reset latch. Outputs precharge low while
+# DECIDE is low; when it rises, the output on the side of the lower input rises, so OP rises
+# when INP is below INN. Each output drives one inverter, so that both see the same load
+# whatever state the set-reset latch is in; loaded by the NOR latch directly, the memory latch
+# sided with its last decision by about 4 mV. Q rises with OP and holds; CLEARB low sets Q low.
+proc riot::decision::latch {prefix inp inn op on q qb sizes} {
+    set p sg13_hv_pmos
+    set n sg13_hv_nmos
+    lassign [dict get $sizes pair] pw pl fingers
+    lassign [dict get $sizes tail] tw tl
+    lassign [dict get $sizes cross_p] cpw cpl
+    lassign [dict get $sizes cross_n] cnw cnl
+    lassign [dict get $sizes latch_reset] zw zl
+    lassign [dict get $sizes logic] lw ll
+    set rows {}
+    lappend rows [list ${prefix}T $p [list ${prefix}CS DECB VDD VDD] $tw $tl 1]
+    lappend rows [list ${prefix}I1 $p [list ${prefix}X $inp ${prefix}CS VDD] $pw $pl $fingers]
+    lappend rows [list ${prefix}I2 $p [list ${prefix}Y $inn ${prefix}CS VDD] $pw $pl $fingers]
+    lappend rows [list ${prefix}P1 $p [list $op $on ${prefix}X VDD] $cpw $cpl 1]
+    lappend rows [list ${prefix}P2 $p [list $on $op ${prefix}Y VDD] $cpw $cpl 1]
+    lappend rows [list ${prefix}N1 $n [list $op $on VSS VSS] $cnw $cnl 1]
+    lappend rows [list ${prefix}N2 $n [list $on $op VSS VSS] $cnw $cnl 1]
+    set k 1
+    foreach node [list $op $on ${prefix}X ${prefix}Y] {
+        lappend rows [list ${prefix}Z$k $n [list $node DECB VSS VSS] $zw $zl 1]
+        incr k
+    }
+    foreach node [list $op $on] name {BP BN} {
+        lappend rows [list ${prefix}${name}N $n [list ${node}B $node VSS VSS] $lw $ll 1]
+        lappend rows [list ${prefix}${name}P $p [list ${node}B $node VDD VDD] $lw $ll 1]
+    }
+    # Q = NAND(OPB, QB), QB = NAND(ONB, Q, CLEARB)
+    foreach {output inputs name} [list $q [list ${op}B $qb] S $qb [list ${on}B $q CLEARB] R] {
+        set node VSS
+        set k 1
+        foreach input $inputs {
+            lappend rows [list ${prefix}${name}P$k $p [list $output $input VDD VDD] $lw $ll 1]
+            set drain [expr {$k == [llength $inputs] ? $output : "${prefix}${name}$k"}]
+            lappend rows [list ${prefix}${name}N$k $n [list $drain $input $node VSS] $lw $ll 1]
+            set node $drain
+            incr k
+        }
+    }
+    return $rows
+}
+
+# The cell, one row an instance: name model {d g s b} width length count.
+proc riot::decision::devices {sizes} {
+    set p sg13_hv_pmos
+    set n sg13_hv_nmos
+    lassign [dict get $sizes follower] fl sampler replica keeper
+    lassign [dict get $sizes switch] sw sl
+    lassign [dict get $sizes reset] rw rl
+    lassign [dict get $sizes logic] lw ll
+    set rows {}
+
+    # sampler S and replica R: pass switch, gate pull-down, follower, reset in a stack of two
+    foreach {name hold gate input width} [list S HS GS LA $sampler R HR GR VTGT $replica] {
+        lappend rows [list MP$name $n [list $input TRACK $gate VSS] $sw $sl 1]
+        lappend rows [list MQ$name $n [list $gate TRACKB VSS VSS] $sw $sl 1]
+        lappend rows [list MF$name $n [list VDD $gate $hold VSS] $width $fl 1]
+        lappend rows [list MR${name}1 $n [list $hold RESET RX$name VSS] $rw $rl 1]
+        lappend rows [list MR${name}2 $n [list RX$name RESET VSS VSS] $rw $rl 1]
+    }
+
+    # peak holds A and B: A follows LA while SEL is low, B while it is high; RESET clears the
+    # one about to follow, CLEAR both. T$name = NOR(TRACKB, other) opens the pass switch.
+    foreach {name hold gate mine other} {A HA GA SELB SEL B HB GB SEL SELB} {
+        lappend rows [list MG${name}P1 $p [list GX$name TRACKB VDD VDD] $lw $ll 1]
+        lappend rows [list MG${name}P2 $p [list T$name $other GX$name VDD] $lw $ll 1]
+        lappend rows [list MG${name}N1 $n [list T$name TRACKB VSS VSS] $lw $ll 1]
+        lappend rows [list MG${name}N2 $n [list T$name $other VSS VSS] $lw $ll 1]
+        lappend rows [list MP$name $n [list LA T$name $gate VSS] $sw $sl 1]
+        lappend rows [list MQ${name}1 $n [list $gate TRACKB VSS VSS] $sw $sl 1]
+        lappend rows [list MQ${name}2 $n [list $gate $other VSS VSS] $sw $sl 1]
+        lappend rows [list MF$name $n [list VDD $gate $hold VSS] $keeper $fl 1]
+        lappend rows [list MR${name}1 $n [list $hold RESET RX$name VSS] $rw $rl 1]
+        lappend rows [list MR${name}2 $n [list RX$name $mine VSS VSS] $rw $rl 1]
+        lappend rows [list MK${name}1 $n [list $hold CLEAR KX$name VSS] $rw $rl 1]
+        lappend rows [list MK${name}2 $n [list KX$name CLEAR VSS VSS] $rw $rl 1]
+    }
+
+    # threshold latch: TRIP when the sampler holds more than the replica; memory latch: Q when
+    # A holds more than B. CLEAR sets both low.
+    lappend rows {*}[latch MT HR HS TOP TON QT QTB $sizes]
+    lappend rows {*}[latch MM HB HA MOP MON Q QB $sizes]
+
+    # clocks. DECB is slow, so that the latches' tails open over some ns and kick the holds
+    # gently; with L = 1 um ngspice stopped on a timestep too small at the sampler's gate.
+    lassign [dict get $sizes decide_inverter] dw dl
+    foreach {name input output width length} [list MIT TRACK TRACKB $lw $ll MID DECIDE DECB $dw $dl \
+            MIC CLEAR CLEARB $lw $ll] {
+        lappend rows [list ${name}N $n [list $output $input VSS VSS] $width $length 1]
+        lappend rows [list ${name}P $p [list $output $input VDD VDD] $width $length 1]
+    }
+
+    # SEL follows Q while DECIDE is low and holds while it is high
+    lappend rows [list MLT1N $n {LN DECB Q VSS} $lw $ll 1]
+    lappend rows [list MLT1P $p {LN DECIDE Q VDD} $lw $ll 1]
+    lappend rows [list MLI1N $n {SELB LN VSS VSS} $lw $ll 1]
+    lappend rows [list MLI1P $p {SELB LN VDD VDD} $lw $ll 1]
+    lappend rows [list MLI2N $n {SEL SELB VSS VSS} $lw $ll 1]
+    lappend rows [list MLI2P $p {SEL SELB VDD VDD} $lw $ll 1]
+    lappend rows [list MLT2N $n {LN DECIDE SEL VSS} $lw $ll 1]
+    lappend rows [list MLT2P $p {LN DECB SEL VDD} $lw $ll 1]
+
+    # LOAD: the new hold beat the kept one, SEL ? QB : Q, through LX = SEL ? Q : QB
+    lappend rows [list MLMAN $n {LX SELB QB VSS} $lw $ll 1]
+    lappend rows [list MLMAP $p {LX SEL QB VDD} $lw $ll 1]
+    lappend rows [list MLMBN $n {LX SEL Q VSS} $lw $ll 1]
+    lappend rows [list MLMBP $p {LX SELB Q VDD} $lw $ll 1]
+    foreach {name input output} {MOL LX LOAD MOT QTB TRIP} {
+        lappend rows [list ${name}N $n [list $output $input VSS VSS] $lw $ll 1]
+        lappend rows [list ${name}P $p [list $output $input VDD VDD] $lw $ll 1]
+    }
+    return $rows
+}
+
+# The hold capacitors: name, top plate, bottom plate and their size's key in caps.
+proc riot::decision::capacitors {} {
+    return {CS HS VSS sample CR HR VSS sample CA HA VSS keep CB HB VSS keep}
+}
+
+proc riot::decision::netlist {sizes banner} {
+    variable pins
+    set text "* decision: $banner\n"
+    append text ".subckt decision [join $pins]\n"
+    foreach row [dict get $sizes devices] {
+        lassign $row name model nets width length count
+        for {set i 1} {$i <= $count} {incr i} {
+            set instance [expr {$count == 1 ? $name : "${name}_$i"}]
+            append text [format "X%s %s %s w=%gu l=%gu ng=1 m=1\n" $instance [join $nets] $model $width $length]
+        }
+    }
+    foreach {name top bottom key} [dict get $sizes capacitors] {
+        lassign [dict get $sizes caps $key] w l
+        append text [format "X%s %s %s cap_cmim w=%gu l=%gu m=1\n" $name $top $bottom $w $l]
+    }
+    append text ".ends decision\n"
+    return $text
+}
+
+# Leakage of the reset devices on a hold node at the leak corner, from that corner's table:
+# each stack counts as its lower device alone, which overstates it.
+proc riot::decision::leakage {table width length volts stacks} {
+    set point [riot::lookup::by_vgs $table $length [expr {max(0.1, min(2.1, $volts))}] 0.0]
+    return [expr {[dict get $point id_w] * $width * $stacks}]
+}
+
+proc riot::decision::size {spec tabledir pelgrom kitdir} {
+    set decision [dict get $spec decision]
+    set corner [dict get $spec tables corner]
+    set temp [dict get $spec tables temp]
+    set nmos [riot::lookup::load [riot::lookup::table_path $tabledir sg13_hv_nmos $corner $temp]]
+    set pmos [riot::lookup::load [riot::lookup::table_path $tabledir sg13_hv_pmos $corner $temp]]
+    lassign [dict get $decision leak_corner] leak_process leak_temp
+    set leak_table [riot::lookup::load [riot::lookup::table_path $tabledir sg13_hv_nmos $leak_process $leak_temp]]
+    set vtgt [dict get $decision vtgt]
+    set vdc [dict get $spec vdc]
+    set amplitude [expr {$vtgt - $vdc}]
+    riot::size::check_range "decision amplitude at VTGT" $amplitude 0.1 2.0
+
+    # followers: the sampler wider than the replica by the conduction window
+    set follower [dict get $decision follower]
+    set flength [dict get $follower length]
+    set replica [dict get $follower replica_width]
+    set n [slope_factor $nmos $flength $temp]
+    set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set nut [expr {$n * $ut}]
+    set ratio [window_ratio $amplitude $nut 0.5]
+    set sampler [expr {round($ratio * $replica * 100) / 100.0}]
+    set keeper [dict get $follower peak_width]
+
+    set sizes [dict create n $n nut $nut ratio $ratio follower [list $flength $sampler $replica $keeper] \
+        switch [dict get $decision switch] reset [dict get $decision reset] logic [dict get $decision logic] \
+        decide_inverter [dict get $decision decide_inverter] \
+        tail [dict get $decision latch tail] cross_p [dict get $decision latch cross_p] \
+        cross_n [dict get $decision latch cross_n] latch_reset [dict get $decision latch reset]]
+
+    # latch pair from the memory path's offset, the tighter of the two
+    set offset [dict get $decision offset]
+    set sigma_follower [expr {[dict get $pelgrom nmos avt] / sqrt($keeper * $flength)}]
+    set target [expr {[dict get $offset memory] / 3.0}]
+    set area [pair_area $pelgrom $n $sigma_follower $target [dict get $offset pair_share]]
+    set plength [dict get $decision pair_length]
+    set pwidth [expr {max(1.0, $area / $plength)}]
+    set fingers [expr {int(ceil($pwidth / [dict get $decision pair_finger]))}]
+    set unit [expr {ceil($pwidth / $fingers * 2) / 2.0}]
+    dict set sizes pair [list $unit $plength $fingers]
+    set sigmas [offsets $pelgrom $sizes]
+    if {3 * [dict get $sigmas threshold] > [dict get $offset threshold]} {
+        riot::fail "impossible target: the threshold path spreads [format %.1f [expr {3e3 * [dict get $sigmas threshold]}]] mV (3 sigma)"
+    }
+
+    # hold capacitors: kT/C and the droop of a dwell for the sampler and replica, the droop over
+    # the kept time for the peak holds
+    set droop [dict get $decision droop]
+    set ktc [expr {1.380649e-23 * ($temp + 273.15) / pow([dict get $decision ktc], 2)}]
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    set dwell [expr {[dict get $decision dwell] * $period}]
+    set keep [dict get $decision keep]
+    lassign [dict get $sizes reset] rw rl
+    set held [expr {$vtgt - 0.75}]
+    set leak_sample [leakage $leak_table $rw $rl $held 1]
+    set leak_keep [leakage $leak_table $rw $rl $held 2]
+    set width [dict get $decision cap_width]
+    set caps {}
+    set values {}
+    foreach {key leak time limit} [list sample $leak_sample $dwell [dict get $droop sample] \
+            keep $leak_keep $keep [dict get $droop keep]] {
+        set value [expr {max($ktc, $leak * $time / $limit, [dict get $decision cap_min])}]
+        set length [riot::size::cmim_length $kitdir $width $value]
+        dict set caps $key [list $width $length]
+        dict set values $key [riot::size::cmim_value $kitdir $width $length]
+    }
+    dict set sizes caps $caps
+    dict set sizes capacitors [capacitors]
+    dict set sizes leak [dict create sample $leak_sample keep $leak_keep corner [dict get $decision leak_corner]]
+    dict set sizes hold_values $values
+    dict set sizes devices [devices $sizes]
+    dict set sizes sigmas $sigmas
+    dict set sizes droop [dict create \
+        sample [expr {$leak_sample * $dwell / [dict get $values sample]}] \
+        keep [expr {$leak_keep * $keep / [dict get $values keep]}]]
+
+    # predicted threshold: the rounding of the width ratio, in the log of the window
+    dict set sizes threshold [expr {$vtgt + $nut * log($ratio * $replica / $sampler)}]
+    dict set sizes supply [supply $sizes $spec $pmos]
+    dict set sizes floor [field_floor $sizes $spec]
+    return $sizes
+}
+
+# Average VDD current of the bench's single decision: the followers charge the sampler's, the
+# replica's and the new peak hold from their reset level to about VTGT - 0.75 V; in each latch
+# the tail lifts the pair's common source from about 0.94 V to VDD through the pair's gate
+# capacitance, read from the pMOS table; and about 20 logic and latch nodes of some 10 fF each
+# charge once to VDD.
+proc riot::decision::supply {sizes spec pmos} {
+    set decision [dict get $spec decision]
+    set vdd 3.3
+    set held [expr {[dict get $decision vtgt] - 0.75}]
+    set holds [expr {2 * [dict get $sizes hold_values sample] + [dict get $sizes hold_values keep]}]
+    lassign [dict get $sizes pair] pw pl fingers
+    set gate [expr {[dict get [riot::lookup::by_vgs $pmos $pl 0.9 2.0] cgg_w] * $pw * $fingers}]
+    set charge [expr {$holds * $held + 2 * 2 * $gate * ($vdd - 0.94) + 20 * 10e-15 * $vdd}]
+    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    return [expr {$charge / $read}]
+}
+
+# The smallest drive at which the memory still picks the best code: held peaks of the design
+# review's weak-field case (U1: lfactor 1.15, tt, 0.5 uA) scaled with the drive, the best and the
+# runner-up through the detector's held rise, against three sigma of the memory path at the
+# hold nodes plus the kept hold's droop.
+proc riot::decision::field_floor {sizes spec} {
+    set peaks [dict get $spec decision weak_field peaks]
+    set drive [dict get $spec decision weak_field drive]
+    set sorted [lsort -real -decreasing $peaks]
+    lassign $sorted best second
+    set n [dict get $sizes n]
+    set nut [dict get $sizes nut]
+    set sigmas [dict get $sizes sigmas]
+    set need [expr {3 * [dict get $sigmas memory] / $n + [dict get $sizes droop keep]}]
+    set scale 1.0
+    while {$scale < 1000} {
+        set gap [expr {[held_rise [expr {$best * $scale}] $nut $n] - [held_rise [expr {$second * $scale}] $nut $n]}]
+        if {$gap >= $need} {
+            return [expr {$drive * $scale}]
+        }
+        set scale [expr {$scale * 1.02}]
+    }
+    riot::fail "impossible target: no drive up to [riot::eng [expr {1000 * $drive}]]A separates the weak field's best code"
+}
+
+# Instants of a decision frame in s: reset on (at the operating point) and off, track on, hold
+# (track off), decide, and the read of TRIP and LOAD. Tracking opens at a rising zero crossing
+# of LA and closes at a falling one, holding that many crests, so the followers are off when
+# their gates are switched.
+proc riot::decision::frame {spec crests} {
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    set on 0.6e-6
+    set hold [expr {$on + ($crests - 0.5) * $period}]
+    set decide [expr {$hold + [dict get $spec decision hold_delay]}]
+    return [list 0 0.5e-6 $on $hold $decide [expr {$decide + 0.2e-6}]]
+}
+
+# The first lines of every decision bench after its title. The holds are left without a shunt,
+# since 1 TOhm would drain a kept peak by 16 mV in 16 ms; RESET and CLEAR are high at the
+# operating point, so that no node is left floating there. With the default charge tolerance
+# ngspice stopped on a timestep too small at the sampler's gate in 11 of some 200 runs, each
+# time as a latch decided a near tie; chgtol=1e-16 ran all 11.
+proc riot::decision::header {} {
+    return ".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.include ../spice/decision.spice\n.option reltol=3e-4 chgtol=1e-16\n"
+}
+
+# Control pulses of 10 ns edges at the given instants; one that rises at 0 is high at the
+# operating point.
+proc riot::decision::pulses {name node edges} {
+    set points {}
+    foreach {rise fall} $edges {
+        if {$rise == 0} {
+            lappend points 0 "{vdd}"
+        } else {
+            if {[llength $points] == 0} {
+                lappend points 0 0
+            }
+            lappend points [riot::eng $rise] 0 [riot::eng [expr {$rise + 10e-9}]] "{vdd}"
+        }
+        lappend points [riot::eng $fall] "{vdd}" [riot::eng [expr {$fall + 10e-9}]] 0
+    }
+    return "$name $node 0 pwl([join $points])\n"
+}
+
+# A bisection in the deck's control block: the parameter between two expressions, one
+# transient of the given length a step, the output read at one instant against half the
+# supply. Control variables carry the bracket, because each transient opens a new plot and
+# vectors of the last one are out of reach. When every step fell on one side, the search goes
+# on past that end over four times the window's width, two steps more keeping the resolution.
+# It leaves the threshold in found and the last window's ends in edge_low and edge_high.
+proc riot::decision::search {parameter low high width steps stop read output} {
+    set reach [expr {4 * $width}]
+    set more [expr {$steps + 2}]
+    set loop "repeat \$count_of_steps
+  let mid = (\$lo + \$hi) / 2
+  set mid = \"\$&mid\"
+  alterparam $parameter = \$mid
+  reset
+  tran 80n $stop
+  meas tran level find v($output) at=$read
+  meas tran supply find v(vdd) at=$read
+  if level gt supply / 2
+    set hi = \$mid
+    let count = \$above + 1
+    set above = \"\$&count\"
+  else
+    set lo = \$mid
+  end
+end
+"
+    return "let bound = $low
+set lo = \"\$&bound\"
+set edge_low = \"\$&bound\"
+let bound = $high
+set hi = \"\$&bound\"
+set edge_high = \"\$&bound\"
+set above = 0
+[string map [list \$count_of_steps $steps] $loop]* past the window's end
+if \$above eq 0
+  set lo = \$hi
+  let bound = \$hi + $reach
+  set hi = \"\$&bound\"
+  set edge_high = \"\$&bound\"
+  set above = 0
+[string map [list \$count_of_steps $more] $loop]
+end
+if \$above eq $steps
+  set hi = \$lo
+  let bound = \$lo - $reach
+  set lo = \"\$&bound\"
+  set edge_low = \"\$&bound\"
+  set above = 0
+[string map [list \$count_of_steps $more] $loop]
+end
+let found = (\$lo + \$hi) / 2
+set found = \"\$&found\"
+"
+}
+
+# Ripple bench: one decision a run, LA forced to one period of a sine whose peak is searched.
+# The threshold without ripple first, with the sense of TRIP checked at the ends of its window,
+# then with a 100 mV peak-to-peak square at 1 MHz on VDD, its rising edge at 16 delays over the
+# period and in 0.25 ns steps from 2 ns before to 2 ns after the hold and the decision, and
+# last with the hold kept a whole dwell before the decision. The quiet runs move the square's
+# first edge out of the run, since even a square of no amplitude costs ngspice 16 steps an
+# edge. Each threshold goes to thresholds.csv for benches/ripple_figures.tcl.
+proc riot::decision::ripple_bench {spec banner} {
+    set decision [dict get $spec decision]
+    set vtgt [dict get $decision vtgt]
+    set vdc [dict get $spec vdc]
+    set frequency [dict get $spec frequency]
+    set period [expr {1.0 / $frequency}]
+    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    set dwell [expr {[dict get $decision dwell] * $period}]
+    set long [riot::eng [expr {$read + 0.05e-6 + $dwell}]]
+    set long_read [riot::eng [expr {$read + $dwell}]]
+    set stop [riot::eng [expr {$read + 0.05e-6}]]
+    set read [riot::eng $read]
+    set dwell [expr {[dict get $decision dwell] * $period}]
+    # the instants are the middles of the 10 ns edges
+    set hold_instant [expr {$hold + 5e-9}]
+    set decide_instant [expr {$decide + 5e-9}]
+    set text "* decision threshold under supply ripple: $banner
+[header].param vdd=3.3 peak=$vtgt ripple=0 delay=1 wait=0
+VDD vdd 0 pulse({vdd - ripple / 2} {vdd + ripple / 2} {delay} 0.2n 0.2n {0.5u - 0.2n} 1u)
+VSS vss 0 0
+VTGT vtgt 0 $vtgt
+VLA la 0 sin($vdc {peak - $vdc} [riot::eng $frequency] [riot::eng $on])
+[pulses VRESET reset [list $reset_on $reset_off]][pulses VCLEAR clear [list $reset_on $reset_off]][pulses VTRACK track [list $on $hold]]VDECIDE decide 0 pwl(0 0 {[riot::eng $decide] + wait} 0 {[riot::eng [expr {$decide + 10e-9}]] + wait} {vdd})
+Xdut la vtgt track reset decide clear trip load vdd vss decision
+
+.control
+echo \"vtgt,$vtgt\" > thresholds.csv
+
+* the sense of TRIP at the ends of the first window
+"
+    set low [expr {$vtgt - 0.064}]
+    set high [expr {$vtgt + 0.064}]
+    foreach {name value} [list low $low high $high] {
+        append text "alterparam peak = $value\nreset\ntran 80n $stop\nmeas tran level find v(trip) at=$read\n"
+        append text "meas tran supply find v(vdd) at=$read\nlet trip = level gt supply / 2\nset trip_$name = \"\$&trip\"\n"
+    }
+    append text "echo \"sense,\$trip_low,\$trip_high\" >> thresholds.csv\n\n* without ripple, 1 mV in 7 steps\n"
+    append text [search peak $low $high 0.128 7 $stop $read trip]
+    append text "set quiet = \$found\necho \"none,0,\$found,\$edge_low,\$edge_high\" >> thresholds.csv\n\n"
+
+    # delays of the rising edge: 16 over the period, then around the two instants
+    set cases {}
+    for {set k 0} {$k < 16} {incr k} {
+        lappend cases coarse [expr {$k * 1e-6 / 16}]
+    }
+    foreach {name instant} [list hold $hold_instant decide $decide_instant] {
+        for {set k -8} {$k <= 8} {incr k} {
+            set at [expr {$instant + $k * 0.25e-9}]
+            lappend cases $name [expr {$at - floor($at / 1e-6) * 1e-6}]
+        }
+    }
+    append text "* with ripple, 1 mV in 3 steps around the quiet threshold\nalterparam ripple = 0.1\n"
+    foreach {name delay} $cases {
+        append text "alterparam delay = [format %.4e $delay]\n"
+        append text [search peak "\$quiet - 0.004" "\$quiet + 0.004" 0.008 3 $stop $read trip]
+        append text "echo \"$name,[format %.4e $delay],\$found,\$edge_low,\$edge_high\" >> thresholds.csv\n"
+    }
+    append text "\n* without ripple, the hold kept a whole dwell before the decision\nalterparam ripple = 0\nalterparam delay = 1\n"
+    append text "alterparam wait = [riot::eng $dwell]\n"
+    append text [string map [list "tran 80n $long" "tran 80n $long 0 400n"] \
+        [search peak "\$quiet - 0.008" "\$quiet + 0.008" 0.016 4 $long $long_read trip]]
+    append text "echo \"dwell,[riot::eng $dwell],\$found,\$edge_low,\$edge_high\" >> thresholds.csv\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# LA for a run of frames: the positive half of a sine in each frame's tracking window, of that
+# frame's peak, and VDC between. Frames start a whole number of periods apart, so that every
+# window opens and closes at a zero crossing.
+proc riot::decision::la_source {spec starts} {
+    set vdc [dict get $spec vdc]
+    set frequency [format %g [dict get $spec frequency]]
+    lassign [frame $spec 1] reset_on reset_off on hold
+    set window [expr {$hold - $on}]
+    set terms {}
+    set k 0
+    foreach start $starts {
+        lappend terms "(time >= {s$k + [format %g $on]} && time < {s$k + [format %g $hold]} ? {p$k - $vdc} : 0)"
+        incr k
+    }
+    return "BLA la 0 V = $vdc + ([join $terms " + "]) * sin(2 * pi * $frequency * (time - [format %g $on]))\n"
+}
+
+# The control pulses of frames that start at parameters s0, s1 ...: RESET and TRACK in each,
+# DECIDE high from the decision until 1.5 us later, and CLEAR at the first frame only.
+proc riot::decision::frame_sources {spec count} {
+    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    set text ""
+    foreach {name node from to} [list VRESET reset $reset_on $reset_off VTRACK track $on $hold \
+            VDECIDE decide $decide [expr {$decide + 1.5e-6}]] {
+        set points {}
+        for {set k 0} {$k < $count} {incr k} {
+            if {$k == 0 && $from == 0} {
+                lappend points 0 "{vdd}"
+            } else {
+                if {$k == 0} {
+                    lappend points 0 0
+                }
+                lappend points "{s$k + [format %g $from]}" 0 "{s$k + [format %g [expr {$from + 10e-9}]]}" "{vdd}"
+            }
+            lappend points "{s$k + [format %g $to]}" "{vdd}" "{s$k + [format %g [expr {$to + 10e-9}]]}" 0
+        }
+        append text "$name $node 0 pwl([join $points])\n"
+    }
+    append text [pulses VCLEAR clear [list $reset_on $reset_off]]
+    return $text
+}
+
+# Offset bench, one mismatch sample a run: the threshold without ripple (offset_mv, against
+# VTGT) and the memory's decision point, with A holding a reference peak and B, the new hold
+# after CLEAR, searched until LOAD rises (mem_offset_mv, against the reference). Both go to
+# offsets.csv for benches/offset_figures.tcl.
+proc riot::decision::offset_bench {spec banner} {
+    set decision [dict get $spec decision]
+    set vtgt [dict get $decision vtgt]
+    set vdc [dict get $spec vdc]
+    set reference [dict get $decision memory_reference]
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    set spacing $period
+    set starts [list 0 $spacing]
+    set text "* decision offsets of the threshold and of the peak memory: $banner
+[header].param vdd=3.3 p0=$reference p1=$reference s0=0 s1=[riot::eng $spacing]
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VTGT vtgt 0 $vtgt
+[la_source $spec $starts][frame_sources $spec 2]Xdut la vtgt track reset decide clear trip load vdd vss decision
+
+.control
+echo \"vtgt,$vtgt\" > offsets.csv
+echo \"reference,$reference\" >> offsets.csv
+
+* threshold: one frame, its peak searched to 1 mV in 7 steps
+"
+    set stop [riot::eng [expr {$read + 0.05e-6}]]
+    append text [search p0 [expr {$vtgt - 0.064}] [expr {$vtgt + 0.064}] 0.128 7 $stop [riot::eng $read] trip]
+    append text "echo \"threshold,\$found,\$edge_low,\$edge_high\" >> offsets.csv\n\n"
+    append text "* memory: A keeps the reference, B's peak is searched to 1 mV in 4 steps\nalterparam p0 = $reference\n"
+    set read2 [expr {$spacing + $read}]
+    append text [search p1 [expr {$reference - 0.008}] [expr {$reference + 0.008}] 0.016 4 \
+        [riot::eng [expr {$read2 + 0.05e-6}]] [riot::eng $read2] load]
+    append text "echo \"memory,\$found,\$edge_low,\$edge_high\" >> offsets.csv\n.endc\n.end\n"
+    return $text
+}
+
+# Peak-memory bench: staircases of eight held peaks after CLEAR, LOAD read at each frame's
+# decision into loads.csv for benches/peakmem_figures.tcl, which counts the staircases that
+# leave another code than the largest peak's. The last staircase keeps its largest, first,
+# peak while the others pass and decides the last one, 10 mV lower, 16 ms after it.
+proc riot::decision::peakmem_bench {spec banner} {
+    set decision [dict get $spec decision]
+    set vtgt [dict get $decision vtgt]
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    set spacing $period
+    set starts {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend starts [expr {$k * $spacing}]
+    }
+    set params {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend params "p$k=[dict get $spec vdc]" "s$k=[riot::eng [lindex $starts $k]]"
+    }
+    set keep [dict get $decision keep]
+    # the last frame of the long staircase, a whole number of periods after the first
+    set late [expr {ceil($keep / $period) * $period}]
+    # The kept staircase runs 16 ms with steps of up to 10 us between its frames, and a source
+    # of no use to the cell puts a breakpoint every 80 ns inside each frame: with steps of up
+    # to 1 us there, the holds read up to 19 mV off. The other staircases move these points
+    # a second out of their runs, since they cost ngspice as much again.
+    set grid {}
+    for {set k 0} {$k < 8} {incr k} {
+        for {set step 0} {$step * 80e-9 < $read + 1.5e-6} {incr step} {
+            lappend grid "{s$k + grid + [format %g [expr {$step * 80e-9}]]} 0"
+        }
+    }
+    set lines {}
+    for {set i 0} {$i < [llength $grid]} {incr i 8} {
+        lappend lines "+ [join [lrange $grid $i [expr {$i + 7}]]]"
+    }
+    set text "* decision peak memory on staircases of held peaks: $banner
+[header].param vdd=3.3 grid=1 [join $params]
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VTGT vtgt 0 $vtgt
+[la_source $spec $starts][frame_sources $spec 8]Xdut la vtgt track reset decide clear trip load vdd vss decision
+VGRID ticks 0 pwl(
+[join $lines \n]
++ )
+RGRID ticks 0 1k
+
+.control
+echo \"staircase,frame,peak,load\" > loads.csv
+"
+    set index 0
+    foreach {name peaks} [dict get $decision staircases] {
+        if {[llength $peaks] != 8} {
+            riot::fail "staircase $name has [llength $peaks] peaks, not 8"
+        }
+        append text "\n* $name\n"
+        for {set k 0} {$k < 8} {incr k} {
+            append text "alterparam p$k = [lindex $peaks $k]\n"
+        }
+        set last [expr {7 * $spacing}]
+        set options ""
+        if {$name eq "kept"} {
+            set last $late
+            append text "alterparam s7 = [riot::eng $late]\nalterparam grid = 0\n"
+            set options " 0 10u"
+        }
+        append text "reset\ntran 80n [riot::eng [expr {$last + $read + 0.05e-6}]]$options\n"
+        for {set k 0} {$k < 8} {incr k} {
+            set at [expr {($k == 7 ? $last : $k * $spacing) + $read}]
+            append text "meas tran load$k find v(load) at=[riot::eng $at]\nmeas tran supply$k find v(vdd) at=[riot::eng $at]\n"
+            append text "let bit = load$k gt supply$k / 2\necho \"$name,$k,[lindex $peaks $k],\$&bit\" >> loads.csv\n"
+        }
+        incr index
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# Deck of Riot's prediction check: the threshold without ripple, found as in the ripple bench
+# after the sense of TRIP is checked (thr_v is left out when TRIP does not rise between the
+# window's ends), and the average VDD current of one decision at a peak of VTGT.
+proc riot::decision::predict_deck {spec netlist} {
+    set bench [ripple_bench $spec "prediction check"]
+    set top [string range $bench 0 [expr {[string first ".control" $bench] - 1}]]
+    set top [string map [list ../spice/decision.spice $netlist] $top]
+    set vtgt [dict get $spec decision vtgt]
+    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    set stop [riot::eng [expr {$read + 0.05e-6}]]
+    set read [riot::eng $read]
+    set low [expr {$vtgt - 0.064}]
+    set high [expr {$vtgt + 0.064}]
+    set text "$top.control\n"
+    foreach {name value} [list low $low high $high] {
+        append text "alterparam peak = $value\nreset\ntran 80n $stop\nmeas tran level find v(trip) at=$read\n"
+        append text "meas tran supply find v(vdd) at=$read\nlet trip = level gt supply / 2\nset trip_$name = \"\$&trip\"\n"
+    }
+    append text [search peak $low $high 0.128 7 $stop $read trip]
+    append text "if \$trip_low eq 0\n  if \$trip_high eq 1\n    echo \"thr_v = \$found\"\n  end\nend\n"
+    append text "alterparam peak = $vtgt\nreset\ntran 80n $stop\nmeas tran idd avg i(VDD) from=0 to=$read\n"
+    append text "let idd_ua = -1e6 * idd\necho \"idd_ua = \$&idd_ua\"\n.endc\n.end\n"
+    return $text
+}

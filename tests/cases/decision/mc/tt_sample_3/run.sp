@@ -1,0 +1,3 @@
+* made by tests/cases/make_decision.tcl
+.option seed=2
+.end

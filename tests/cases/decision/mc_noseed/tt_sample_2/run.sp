@@ -1,0 +1,2 @@
+* made by tests/cases/make_decision.tcl
+.end

@@ -1,0 +1,94 @@
+# Writes the decision figures' test inputs into tests/cases/decision:
+#   tclsh tests/cases/make_decision.tcl
+set here [file join [file dirname [file normalize [info script]]] decision]
+file mkdir $here
+
+proc write {name lines} {
+    global here
+    set channel [open [file join $here $name] w]
+    puts $channel "# made by tests/cases/make_decision.tcl"
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# A ripple file with the quiet threshold at 1.8065 V and every shift 0 but the one given.
+proc ripple_lines {shifts {sense 0,1} {coarse 16}} {
+    set quiet 1.8065
+    set lines [list vtgt,1.8 sense,$sense [format "none,0,%.4f,1.736,1.864" $quiet]]
+    set k 0
+    foreach {name count} [list coarse $coarse hold 17 decide 17] {
+        for {set i 0} {$i < $count} {incr i} {
+            set shift [expr {[dict exists $shifts $k] ? [dict get $shifts $k] : 0.0}]
+            lappend lines [format "%s,%.4e,%.5f,%.4f,%.4f" $name [expr {$i * 6.25e-8}] \
+                [expr {$quiet + $shift}] [expr {$quiet - 0.04}] [expr {$quiet + 0.04}]]
+            incr k
+        }
+    }
+    lappend lines [format "dwell,256u,%.4f,%.4f,%.4f" [expr {$quiet - 0.0015}] [expr {$quiet - 0.008}] [expr {$quiet + 0.008}]]
+    return $lines
+}
+
+write ripple_quiet.csv [ripple_lines {}]
+# the largest |shift| negative and first, a smaller positive one later, and the reverse
+write ripple_negative_first.csv [ripple_lines {3 -0.0152 40 0.0071}]
+write ripple_positive_last.csv [ripple_lines {3 -0.0071 40 0.0152}]
+# just under and just past the row's 20 mV
+write ripple_under.csv [ripple_lines {20 0.01999}]
+write ripple_past.csv [ripple_lines {20 0.02001}]
+write ripple_wrong_sense.csv [ripple_lines {} 1,0]
+write ripple_short.csv [ripple_lines {} 0,1 15]
+set lines [ripple_lines {}]
+lset lines 10 [string map {1.8065 1.8x65} [lindex $lines 10]]
+write ripple_garbled.csv $lines
+set lines [ripple_lines {}]
+lset lines 12 "coarse,1.2500e-07,1.7665,1.7665,1.8465"
+write ripple_pinned.csv $lines
+
+write offset_met.csv {vtgt,1.8 reference,1.3 threshold,1.8265,1.736,1.864 memory,1.2945,1.292,1.308}
+write offset_no_memory.csv {vtgt,1.8 reference,1.3 threshold,1.8265,1.736,1.864}
+write offset_pinned.csv {vtgt,1.8 reference,1.3 threshold,1.8265,1.736,1.864 memory,1.2925,1.292,1.308}
+
+proc staircase {name peaks loads} {
+    set lines {}
+    foreach peak $peaks load $loads k {0 1 2 3 4 5 6 7} {
+        lappend lines "$name,$k,$peak,$load"
+    }
+    return $lines
+}
+set header {staircase,frame,peak,load}
+write peakmem_met.csv [concat $header \
+    [staircase first {1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0} {1 0 0 0 0 0 0 0}] \
+    [staircase last {1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7} {1 1 1 1 1 1 1 1}] \
+    [staircase quiet {0.8 0.8 0.8 0.8 0.8 0.8 0.8 0.81} {0 0 0 0 0 0 0 1}]]
+# the largest first but a later, smaller peak loaded; the largest last but not loaded
+write peakmem_two_errors.csv [concat $header \
+    [staircase first {1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.69} {1 0 0 0 0 0 0 1}] \
+    [staircase last {1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7} {1 1 1 1 1 1 1 0}]]
+write peakmem_tie.csv [concat $header [staircase tie {1.5 1.2 1.1 1.0 1.3 1.2 1.1 1.5} {1 0 0 0 0 0 0 0}]]
+write peakmem_garbled.csv [concat $header [staircase bad {1.5 1.2 1.1 1.0 1.3 1.2 1.1 1.4} {1 0 0 2 0 0 0 0}]]
+write peakmem_no_header.csv [staircase first {1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0} {1 0 0 0 0 0 0 0}]
+
+# three samples of the offset bench for benches/mc_long.tcl: offsets of 10, 20 and 30 mV
+# (threshold) and -5, 0 and 5 mV (memory), seeds 3, 1 and 2; and a set whose deck has no seed
+proc sample {set index seed threshold memory} {
+    global here
+    set folder [file join $here $set tt_sample_$index]
+    file mkdir $folder
+    set channel [open [file join $folder offsets.csv] w]
+    puts $channel "# made by tests/cases/make_decision.tcl"
+    puts $channel [format "vtgt,1.8\nreference,1.3\nthreshold,%.4f,1.736,1.864\nmemory,%.4f,1.292,1.308" \
+        [expr {1.8 + $threshold / 1e3}] [expr {1.3 + $memory / 1e3}]]
+    close $channel
+    set channel [open [file join $folder run.sp] w]
+    puts $channel "* made by tests/cases/make_decision.tcl"
+    if {$seed ne ""} {
+        puts $channel ".option seed=$seed"
+    }
+    puts $channel ".end"
+    close $channel
+}
+sample mc 1 3 10 -5
+sample mc 2 1 20 0
+sample mc 3 2 30 5
+sample mc_noseed 1 3 10 -5
+sample mc_noseed 2 "" 20 0

@@ -6,12 +6,14 @@ negative-resistance LC tuner of a 125 kHz tag, and writes the tuner's SPICE netl
 schematic and symbol, ngspice benches and CACE datasheet. A Magic script draws the layout from
 the same sizes, and `signoff` judges the result.
 
-So far one block is built: `negres`, the cross-coupled pMOS pair with its envelope detector,
-V-to-I, switched tail weights and constant-gm bias (doc/negres.md).
+Two blocks are built so far: `negres`, the cross-coupled pMOS pair with its envelope
+detector, V-to-I, switched tail weights and constant-gm bias (doc/negres.md), and
+`decision`, the sampler, threshold comparator and peak memory that judge the tank's held
+peak (doc/decision.md).
 
 ## Commands
 
-    make          # tables, sizes, views and the negres layout, on defaults
+    make          # tables, sizes, views and the layouts of negres and decision, on defaults
     make test     # Riot's unit tests and the hand checks against ngspice
 
 `make signoff` runs `signoff run signoff/tuner.toml` on what `make` built. Only a last line
@@ -33,10 +35,13 @@ when CACE cannot complete, when a row that CACE fails is not in signoff/pending,
 |Rin| and the negres bench disagree by more than 2 % on the same netlist. `make datasheet`
 copies the result to doc/datasheet.md, which names the run it came from. CI runs `make cace`.
 
-`make predict` compares Riot's |Rin| and supply current with ngspice on Riot's netlist at tt
-and fails outside 20 %; CI runs it. Five longer runs stay outside CI and are recorded in
+`make predict` compares Riot's |Rin| and supply current of negres, and the threshold and
+supply current of decision, with ngspice on Riot's netlists at tt and fails outside 20 %; CI
+runs it. `make mc-long` runs decision's offset bench over 300 fixed seeds on the extracted
+cell and writes doc/decision_mc_long.md. Five longer runs stay outside CI and are recorded in
 doc/negres.md: `make study` (|Rin| over the swing at tt, ss_hot and ff_cold, plotted),
-`make crossings` (negres's benches at the corner crossings of signoff/crossing_corners.toml),
+`make crossings` (negres's benches and decision's peak-memory bench at the corner crossings of
+signoff/crossing_corners.toml),
 `make mismatch-study` (the spread of |Rin| with mismatch in one device group at a time),
 `make powerup-settle` (tank cycles until |Rin| settles after a VDD ramp, on the extracted
 cell) and `make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws the
@@ -75,7 +80,7 @@ Riot's own commands, from the project's root:
 | riot/ | Riot's Tcl sources |
 | specs/tuner.tcl | Riot's targets and topology constants |
 | spice/, xschem/, benches/, cace/ | views written by `riot write` (do not edit) |
-| layout/ | Magic generator and GDS post-processing |
+| layout/ | Magic generators (cells.tcl draws the rows that negres.tcl and decision.tcl set up) and GDS post-processing |
 | signoff/ | configuration, the locked specification and the pending list |
 | tests/ | tcltest files, the table slice in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes and the design review |
