@@ -124,7 +124,10 @@ they concern are not built.
      - The ripple bench sweeps the ripple's delay in at least 16 steps over 1 us and in
        0.25 ns steps from 2 ns before to 2 ns after the hold and decision instants, and
        prints the largest shift.
-     - Not built yet (decision cell); tuner:spec:ripple stands in signoff/pending.
+     - Row ripple on the extracted decision cell at every corner: benches/ripple.sp finds
+       the threshold without ripple and with the square's rising edge at 16 delays over
+       1 us and in 0.25 ns steps from 2 ns before to 2 ns after the hold and the decision,
+       and prints the largest shift (figures in doc/decision.md, signoff run RUN_RIPPLE).
    * - S4
      - With no power-on reset, run, DONE, MISS, code and IT come up at random on silicon,
        while ngspice settles every latch the same way and every bench passes.
@@ -140,6 +143,47 @@ they concern are not built.
      - Each edge is assigned to its tank cycle, the edges beyond one a cycle are summed,
        and cycles without an edge are printed apart as missed cycles.
      - Not built yet (tuning bench); tuner:spec:spurious stands in signoff/pending.
+
+Third and fourth readings
+-------------------------
+
+Two later readings of the plan, on the budgets and on the changes that moved rows ripple,
+threshold and offset onto the decision cell, brought the cases below that the decision cell
+answers. The others of those readings (T1 to T3, T5, U2 to U5) belong to the controller, the
+bank and the tuner-level benches, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - T4
+     - Ripple delays 62.5 ns apart and points 5 ns either side of the hold and decision
+       instants miss a kick at the decision: a latch regenerating with 1 ns weights a kick by
+       exp(-t / 1 ns), so one worth 30 mV at the clock edge prints 0.2 mV at 5 ns.
+     - medium
+     - The fine points lie 0.25 ns apart from 2 ns before to 2 ns after each instant, taken
+       at the middle of the 10 ns control edge; the square's edges take 0.2 ns.
+     - Row ripple at every corner (benches/ripple.sp, cases hold and decide of its
+       thresholds.csv); tests/decision.test holds the figures script to the largest |shift|
+       in either order and fails a file short of a delay.
+   * - U1
+     - The peak memory's comparison picks the code, but no row covered it. In a weak field
+       the held peaks of the codes lie a few mV apart, so an offset of -12 mV or a droop of
+       3 mV a dwell would let every later code replace the best one.
+     - high
+     - Riot sizes the peak holds for a droop of 2 mV over 16 ms at ss, 85 C and the memory
+       latch's pair from the memory's offset target, and prints the field floor. The peak
+       holds take turns, so the comparison is between two equal holds and nothing is copied.
+     - Rows peakmem and mem_offset of signoff/tuner.toml: six staircases of held peaks,
+       among them two 10 mV apart in either order, a weak field 10 mV apart at 53 and
+       63 mV, and the largest kept 16 ms before a peak 10 mV lower (benches/peakmem.sp).
+       ``make tuning-long``, which would check the field floor on the tuner, is not built
+       yet.
 
 Review of the first landing
 ---------------------------

@@ -1,5 +1,6 @@
 # Magic layout of a cell in rows, sourced by the cell's own script in layout/ once it has set
-# cell, cell_sizes (devices, capacitors, caps), pins, probes, the procs cell_blocks (device
+# cell, cell_sizes (devices, capacitors, caps), pins, probes, quiet (nets kept apart from the
+# switching ones), the procs cell_blocks (device
 # groups, one list a block) and row_group, and the resistor row's resistor_chains and
 # resistor_size, or row_width_min without resistors. Devices come from the kit's Magic generators, one cell a
 # device group. The blocks are packed first-fit into rows of one width, each row with a
@@ -355,11 +356,18 @@ foreach row $rows {
             lappend order $net
         }
     }
+    # quiet nets take the channel's first tracks, next to the row, each with a free track
+    # below it, so that no switching net runs beside them
+    set quiet_here [lmap net $order {expr {$net in $quiet ? $net : [continue]}}]
+    set order [concat $quiet_here [lmap net $order {expr {$net in $quiet ? [continue] : $net}}]]
     set tracks {}
     set y [expr {$row_bottom - [u 0.8]}]
     foreach net $order {
         dict set tracks $net $y
         incr y [expr {-$track_pitch}]
+        if {$net in $quiet} {
+            incr y [expr {-$track_pitch}]
+        }
     }
     lappend channels [list $first [llength $items] $tracks]
     set row_top [expr {$y + $track_pitch - [u 0.8]}]
@@ -546,6 +554,10 @@ foreach net [lsort [dict keys $uses]] {
         lappend runs [list $net $low $high]
     }
 }
+# quiet nets' spines stand left of all others, three columns apart from each other and from
+# the rest
+set quiet_runs [lmap run $runs {expr {[lindex $run 0] in $quiet ? $run : [continue]}}]
+set runs [lmap run $runs {expr {[lindex $run 0] in $quiet ? [continue] : $run}}]
 set spines {}
 set spine_runs {}
 set column_low {}
@@ -564,6 +576,13 @@ foreach run [lsort -integer -decreasing -index 2 $runs] {
     } else {
         lset column_low $column $low
     }
+    dict set spines $net [expr {-[u 1.5] - $column * $spine_pitch}]
+    dict set spine_runs $net [list $low $high]
+}
+set column [expr {[llength $column_low] - 1}]
+foreach run $quiet_runs {
+    lassign $run net low high
+    incr column 3
     dict set spines $net [expr {-[u 1.5] - $column * $spine_pitch}]
     dict set spine_runs $net [list $low $high]
 }

@@ -155,8 +155,8 @@ proc riot::decision::devices {sizes} {
     lappend rows {*}[latch MT HR HS TOP TON QT QTB $sizes]
     lappend rows {*}[latch MM HB HA MOP MON Q QB $sizes]
 
-    # clocks. DECB is slow, so that the latches' tails open over some ns and kick the holds
-    # gently; with L = 1 um ngspice stopped on a timestep too small at the sampler's gate.
+    # clocks; DECB is slow, so that the latches' tails open over some ns and kick the holds
+    # gently
     lassign [dict get $sizes decide_inverter] dw dl
     foreach {name input output width length} [list MIT TRACK TRACKB $lw $ll MID DECIDE DECB $dw $dl \
             MIC CLEAR CLEARB $lw $ll] {
@@ -414,20 +414,25 @@ set hi = \"\$&bound\"
 set edge_high = \"\$&bound\"
 set above = 0
 [string map [list \$count_of_steps $steps] $loop]* past the window's end
+set pinned = 0
 if \$above eq 0
+  set pinned = 1
+end
+if \$above eq $steps
+  set pinned = 2
+end
+if \$pinned eq 1
   set lo = \$hi
   let bound = \$hi + $reach
   set hi = \"\$&bound\"
   set edge_high = \"\$&bound\"
-  set above = 0
 [string map [list \$count_of_steps $more] $loop]
 end
-if \$above eq $steps
+if \$pinned eq 2
   set hi = \$lo
   let bound = \$lo - $reach
   set lo = \"\$&bound\"
   set edge_low = \"\$&bound\"
-  set above = 0
 [string map [list \$count_of_steps $more] $loop]
 end
 let found = (\$lo + \$hi) / 2
@@ -478,7 +483,9 @@ echo \"vtgt,$vtgt\" > thresholds.csv
         append text "alterparam peak = $value\nreset\ntran 80n $stop\nmeas tran level find v(trip) at=$read\n"
         append text "meas tran supply find v(vdd) at=$read\nlet trip = level gt supply / 2\nset trip_$name = \"\$&trip\"\n"
     }
-    append text "echo \"sense,\$trip_low,\$trip_high\" >> thresholds.csv\n\n* without ripple, 1 mV in 7 steps\n"
+    append text "echo \"sense,\$trip_low,\$trip_high\" >> thresholds.csv\n"
+    append text "* a TRIP of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
+    append text "if \$trip_low eq 1\n  quit\nend\nif \$trip_high eq 0\n  quit\nend\n\n* without ripple, 1 mV in 7 steps\n"
     append text [search peak $low $high 0.128 7 $stop $read trip]
     append text "set quiet = \$found\necho \"none,0,\$found,\$edge_low,\$edge_high\" >> thresholds.csv\n\n"
 
@@ -493,10 +500,10 @@ echo \"vtgt,$vtgt\" > thresholds.csv
             lappend cases $name [expr {$at - floor($at / 1e-6) * 1e-6}]
         }
     }
-    append text "* with ripple, 1 mV in 3 steps around the quiet threshold\nalterparam ripple = 0.1\n"
+    append text "* with ripple, 1 mV in 2 steps around the quiet threshold\nalterparam ripple = 0.1\n"
     foreach {name delay} $cases {
         append text "alterparam delay = [format %.4e $delay]\n"
-        append text [search peak "\$quiet - 0.004" "\$quiet + 0.004" 0.008 3 $stop $read trip]
+        append text [search peak "\$quiet - 0.002" "\$quiet + 0.002" 0.004 2 $stop $read trip]
         append text "echo \"$name,[format %.4e $delay],\$found,\$edge_low,\$edge_high\" >> thresholds.csv\n"
     }
     append text "\n* without ripple, the hold kept a whole dwell before the decision\nalterparam ripple = 0\nalterparam delay = 1\n"
@@ -657,6 +664,17 @@ echo \"staircase,frame,peak,load\" > loads.csv
             set at [expr {($k == 7 ? $last : $k * $spacing) + $read}]
             append text "meas tran load$k find v(load) at=[riot::eng $at]\nmeas tran supply$k find v(vdd) at=[riot::eng $at]\n"
             append text "let bit = load$k gt supply$k / 2\necho \"$name,$k,[lindex $peaks $k],\$&bit\" >> loads.csv\n"
+            if {$index == 0} {
+                append text "set load$k = \"\$&bit\"\n"
+            }
+        }
+        if {$index == 0} {
+            # every frame of a rising staircase loads; a LOAD of the wrong sense ends the run
+            if {[lsort -real $peaks] ne $peaks || $name ne "rising"} {
+                riot::fail "the first staircase must be the rising one"
+            }
+            append text "* a LOAD of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
+            append text "if \$load1 eq 0\n  quit\nend\n"
         }
         incr index
     }

@@ -59,7 +59,7 @@ set spec {
         latch {tail {2 1} cross_p {2 1} cross_n {2 2} reset {2 2}}
         pair_length 2
         pair_finger 12
-        offset {threshold 30e-3 memory 10e-3 pair_share 0.25}
+        offset {threshold 30e-3 memory 10e-3 pair_share 0.5}
         droop {sample 0.5e-3 keep 2e-3}
         ktc 0.1e-3
         cap_min 1e-12
