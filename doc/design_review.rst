@@ -127,7 +127,8 @@ they concern are not built.
      - Row ripple on the extracted decision cell at every corner: benches/ripple.sp finds
        the threshold without ripple and with the square's rising edge at 16 delays over
        1 us and in 0.25 ns steps from 2 ns before to 2 ns after the hold and the decision,
-       and prints the largest shift (figures in doc/decision.md, signoff run RUN_RIPPLE).
+       and prints the largest shift: 0.5 mV, the search's resolution, at every corner
+       (signoff run of 2026-12-23; doc/decision.md).
    * - S4
      - With no power-on reset, run, DONE, MISS, code and IT come up at random on silicon,
        while ngspice settles every latch the same way and every bench passes.
@@ -182,8 +183,10 @@ bank and the tuner-level benches, which are not built yet.
      - Rows peakmem and mem_offset of signoff/tuner.toml: six staircases of held peaks,
        among them two 10 mV apart in either order, a weak field 10 mV apart at 53 and
        63 mV, and the largest kept 16 ms before a peak 10 mV lower (benches/peakmem.sp).
-       ``make tuning-long``, which would check the field floor on the tuner, is not built
-       yet.
+       The schematic kept every largest peak; after extraction two staircases fail at every
+       corner and mem_offset reads 2.8 to 26.6 mV, so both stand in signoff/pending (signoff
+       run of 2026-12-23). ``make tuning-long``, which would check the field floor on the
+       tuner, is not built yet.
 
 Review of the first landing
 ---------------------------

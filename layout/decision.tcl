@@ -28,7 +28,7 @@ proc cell_blocks {} {
     set blocks {}
     set taken {}
     foreach prefix {MT MM} {
-        foreach block [list [list BPN BPP Z1 N1 Z3 P1 I1 T I2 P2 Z4 N2 Z2 BNP BNN]] {
+        foreach block [list [list BPN BPP C1 Z1 N1 C3 Z3 P1 I1 T I2 P2 Z4 C4 N2 Z2 C2 BNP BNN]] {
             set names [lmap part $block {string cat $prefix $part}]
             foreach name $names {
                 if {![dict exists $groups $name]} {

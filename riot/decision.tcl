@@ -95,6 +95,14 @@ proc riot::decision::latch {prefix inp inn op on q qb sizes} {
         lappend rows [list ${prefix}Z$k $n [list $node DECB VSS VSS] $zw $zl 1]
         incr k
     }
+    # equal pMOS capacitors on the outputs and on X and Y, inverted from the reset level up,
+    # so that the wiring's mismatch is a small share of each node
+    lassign [dict get $sizes latch_load] cw cl
+    set k 1
+    foreach node [list $op $on ${prefix}X ${prefix}Y] {
+        lappend rows [list ${prefix}C$k $p [list VDD $node VDD VDD] $cw $cl 1]
+        incr k
+    }
     foreach node [list $op $on] name {BP BN} {
         lappend rows [list ${prefix}${name}N $n [list ${node}B $node VSS VSS] $lw $ll 1]
         lappend rows [list ${prefix}${name}P $p [list ${node}B $node VDD VDD] $lw $ll 1]
@@ -245,7 +253,8 @@ proc riot::decision::size {spec tabledir pelgrom kitdir} {
         switch [dict get $decision switch] reset [dict get $decision reset] logic [dict get $decision logic] \
         decide_inverter [dict get $decision decide_inverter] \
         tail [dict get $decision latch tail] cross_p [dict get $decision latch cross_p] \
-        cross_n [dict get $decision latch cross_n] latch_reset [dict get $decision latch reset]]
+        cross_n [dict get $decision latch cross_n] latch_reset [dict get $decision latch reset] \
+        latch_load [dict get $decision latch load]]
 
     # latch pair from the memory path's offset, the tighter of the two
     set offset [dict get $decision offset]
@@ -586,9 +595,9 @@ echo \"reference,$reference\" >> offsets.csv
     set stop [riot::eng [expr {$read + 0.05e-6}]]
     append text [search p0 [expr {$vtgt - 0.064}] [expr {$vtgt + 0.064}] 0.128 7 $stop [riot::eng $read] trip]
     append text "echo \"threshold,\$found,\$edge_low,\$edge_high\" >> offsets.csv\n\n"
-    append text "* memory: A keeps the reference, B's peak is searched to 1 mV in 4 steps\nalterparam p0 = $reference\n"
+    append text "* memory: A keeps the reference, B's peak is searched to 1 mV in 5 steps\nalterparam p0 = $reference\n"
     set read2 [expr {$spacing + $read}]
-    append text [search p1 [expr {$reference - 0.008}] [expr {$reference + 0.008}] 0.016 4 \
+    append text [search p1 [expr {$reference - 0.016}] [expr {$reference + 0.016}] 0.032 5 \
         [riot::eng [expr {$read2 + 0.05e-6}]] [riot::eng $read2] load]
     append text "echo \"memory,\$found,\$edge_low,\$edge_high\" >> offsets.csv\n.endc\n.end\n"
     return $text
@@ -659,10 +668,11 @@ echo \"staircase,frame,peak,load\" > loads.csv
             append text "alterparam s7 = [riot::eng $late]\nalterparam grid = 0\n"
             set options " 0 10u"
         }
-        append text "reset\ntran 80n [riot::eng [expr {$last + $read + 0.05e-6}]]$options\n"
+        # times in full, since the 16 ms run's stop and its last read are 50 ns apart
+        append text "reset\ntran 80n [format %.9g [expr {$last + $read + 0.05e-6}]]$options\n"
         for {set k 0} {$k < 8} {incr k} {
-            set at [expr {($k == 7 ? $last : $k * $spacing) + $read}]
-            append text "meas tran load$k find v(load) at=[riot::eng $at]\nmeas tran supply$k find v(vdd) at=[riot::eng $at]\n"
+            set at [format %.9g [expr {($k == 7 ? $last : $k * $spacing) + $read}]]
+            append text "meas tran load$k find v(load) at=$at\nmeas tran supply$k find v(vdd) at=$at\n"
             append text "let bit = load$k gt supply$k / 2\necho \"$name,$k,[lindex $peaks $k],\$&bit\" >> loads.csv\n"
             if {$index == 0} {
                 append text "set load$k = \"\$&bit\"\n"

@@ -56,7 +56,7 @@ set spec {
         reset {0.5 1}
         logic {1 1}
         decide_inverter {1 4}
-        latch {tail {2 1} cross_p {2 1} cross_n {2 2} reset {2 2}}
+        latch {tail {2 1} cross_p {2 1} cross_n {2 2} reset {2 2} load {4 4}}
         pair_length 2
         pair_finger 12
         offset {threshold 30e-3 memory 10e-3 pair_share 0.5}

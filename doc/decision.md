@@ -56,3 +56,130 @@ A frame of the benches, and of the controller later, is: RESET and CLEAR high at
 RESET low at 0.5 us, TRACK from 0.6 us for one period (8 us), DECIDE 0.5 us after TRACK falls,
 TRIP and LOAD read 0.2 us later. The tracking window opens and closes at zero crossings, so it
 holds exactly one crest of LA and the followers are off when the gates are switched.
+
+## Sizing
+
+`riot size` sizes the cell from specs/tuner.tcl and the gm/ID tables, and prints what it
+predicts. The figures below are from its run of 2026-12-23.
+
+| quantity | rule | value |
+| --- | --- | --- |
+| slope factor n | the nMOS table's largest gm/ID at L = 4 um, tt, 27 C | 1.360 |
+| sampler / replica width | sqrt(2 pi Vp / n UT) over half a period, Vp = VTGT - VDC = 1.0 V | 6.68 um / 1 um, L = 4 um |
+| peak-hold followers | chosen for matching (0.96 mV each) | 13.4 um x 4 um |
+| latch pair | half the memory path's variance budget (10 mV / 3) after the followers, Pelgrom coefficients from the kit's mismatch library | 10.5 um x 2 um |
+| sampler and replica holds | the larger of kT/C for 0.1 mV, a droop of 0.5 mV over a dwell at ss, 85 C, and 1 pF | 1.00 pF (25 x 26.6 um) |
+| peak holds | droop of 2 mV over 16 ms at ss, 85 C, from the reset devices' leakage in that corner's table | 1.90 pF (25 x 50.5 um) |
+
+Riot also predicts the threshold (1.800 V: the width ratio rounds to 0.01 um), the offsets
+(sigma at LA: 4.20 mV for the threshold path, 2.32 mV for the memory path), the droops (0.03
+mV over a dwell, 2.0 mV over 16 ms at ss, 85 C) and the supply current of one bench decision
+(1.04 uA: the three holds charged to about 1.05 V, the latches' common sources lifted through
+their pairs' gate capacitance, and some twenty logic nodes). The field floor, the smallest
+drive at which the best code's held peak beats the runner-up's by three sigma of the memory
+path plus the droop, is 2.16 uA at lfactor 1.15 and tt, taking the weak-field peaks of design
+review U1 and scaling them with the drive. Below it the sequence still ends, but the code may be
+wrong.
+
+`make predict` compares the threshold and the supply current with ngspice on the schematic at
+tt: 1.800 against 1.797 V (+0.2 %) and 1.04 against 1.05 uA (-1.4 %), run of 2026-12-23. A
+threshold latch of the wrong sense gives no threshold at all, since the bench checks that TRIP
+is low at VTGT - 64 mV and high at VTGT + 64 mV before it searches.
+
+## Benches
+
+Each bench is an ngspice deck with its search in the control block, and
+benches/decision_figures.tcl turns what it writes into the figures that signoff judges.
+
+| bench | what it does | figures |
+| --- | --- | --- |
+| ripple | threshold to 1 mV without ripple, then with a 100 mV peak-to-peak square at 1 MHz on VDD, its rising edge at 16 delays over 1 us and every 0.25 ns from 2 ns before to 2 ns after the hold and the decision instants (50 thresholds), and once with the hold kept a whole dwell (256 us) before the decision | thr_error_mv, thr_shift_mv, droop_shift_mv |
+| offset | one mismatch sample a run: the threshold against VTGT, and the peak at which a new peak in B beats a reference of 1.3 V kept in A | offset_mv, mem_offset_mv |
+| peakmem | six staircases of eight held peaks after CLEAR: rising, falling, two 10 mV apart in either order, a weak field of 53 and 63 mV above VDC, and the largest kept 16 ms before one 10 mV lower | errors |
+
+The frame is one tank cycle, so a search step costs one transient of 5.35 us. Without ripple
+the threshold takes seven steps from a window of +-64 mV; with ripple, two steps from +-2 mV
+around it, going on past either end over four times the window when every step falls on one
+side. The 16 ms staircase lets ngspice take steps of up to 10 us between its frames, with a
+breakpoint every 80 ns inside them, because with coarser steps there the holds read up to
+19 mV off.
+
+On the extracted cell (106 MOS devices and 811 capacitors) one search step at tt takes 2.1 s
+without ripple and 3.2 s with it, ngspice's start and operating point included (one thread,
+measured on 2026-12-23). That is 3.1 to 4.8 s per tank cycle of bench time, because every
+cycle of these benches is a frame of RESET, TRACK and DECIDE edges, and each ripple edge adds
+about 46 time points. A run of ten further quiet cycles after one frame added 1.9 s, 0.19 s a
+cycle or 1.8 ms per MOS device per cycle, which is what a dwell of the tuner will cost while
+the cell only holds.
+
+## Results
+
+After extraction with "c", signoff run of 2026-12-23:
+
+| corner | threshold (LA peak) | thr_error_mv (max 50) | thr_shift_mv (max 20) | droop_shift_mv |
+| --- | --- | --- | --- | --- |
+| tt | 1.7915 V | 8.5 | 0.5 | -3.5 |
+| ss_hot | 1.7845 V | 15.5 | 0.5 | -4.5 |
+| ff_cold | 1.7955 V | 4.5 | 0.5 | -2.5 |
+| sf | 1.7905 V | 9.5 | 0.5 | -4.5 |
+| fs | 1.7915 V | 8.5 | 0.5 | -3.5 |
+
+Row peakmem failed after extraction with errors 2 at every corner: in staircase near_after
+a new peak of 1.49 V in A replaced 1.5 V kept in B, and in the weak staircase a new 63 mV in B
+did not replace 53 mV kept in A; the other four staircases, the 16 ms one among them, kept
+their largest peak. On the schematic every staircase kept its largest at every corner (signoff
+sim of 2026-12-23). Both misses are the layout's bias towards A (see Layout).
+
+No delay of the square, coarse or near the hold and the decision instants, moved the
+threshold by more than 0.5 mV, the search's resolution, at any corner: the followers are off
+when their gates are switched, and the latches are symmetric enough that a common kick of VDD
+does not decide them. Holding a whole dwell before deciding lowers the threshold by 2.5 to
+4.5 mV.
+
+## Mismatch
+
+Row offset takes the threshold's error against VTGT over signoff's 30 fixed-seed samples at tt
+as mean +- 3 sigma; the project's own row mem_offset takes the peak at which a new peak in B
+beats 1.3 V kept in A, against 1.3 V, the same way. On the extracted cell (signoff run of
+2026-12-23):
+
+| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit | Riot's sigma |
+| --- | --- | --- | --- | --- | --- | --- |
+| offset_mv | -9.43 mV | 4.95 mV | -24.28 mV | 5.41 mV | +-30 | 4.20 mV |
+| mem_offset_mv | 14.70 mV | 3.97 mV | 2.79 mV | 26.61 mV | +-10 | 2.32 mV |
+
+Riot's sigma is the Pelgrom sum of the followers (their VT error appears whole at LA) and the
+latch pair (its VT error at the holds, times n at LA). For the threshold it reads 1.18 times
+low, for the memory 1.7 times low: the memory path's other latch devices and its dynamics
+weigh more than Riot's model allows. Runs of the schematic with the latch sized differently
+showed it (30 samples each, 2026-12-23): doubling the reset devices of the latch took the
+memory's sigma from 5.9 to 4.8 mV, doubling the pair as well to 3.8 mV, while larger
+cross-coupled devices or holds of twice the capacitance changed nothing.
+
+The memory's mean is the layout's, not the circuit's: on the schematic without mismatch it
+read -0.5 mV at tt, and the threshold's -3.5 mV (signoff sim of 2026-12-23). `make mc-long` runs the same bench over 300 seeds (doc/decision_mc_long.md).
+
+## Layout
+
+layout/decision.tcl hands the cell to the row generator layout/cells.tcl that negres uses.
+Three things in it are the decision cell's own, each found on the extracted cell:
+
+- The four holds are quiet nets: each takes the first track of its channel with a free track
+  below, and its spine stands three columns apart from every other. With ordinary tracks,
+  TRACKB sat beside the sampler's hold and kicked it by 28 mV at the hold instant, and the
+  memory latch's common source kicked B by about 22 mV at each decision.
+- Each latch's StrongARM core and its two output inverters are one block in mirror order, so
+  that X and Y, and OP and ON, are wired alike (within 1 fF). With every device a block of its
+  own, the extracted latches decided with offsets of 30 to 60 mV.
+- The latches carry 4 x 4 um pMOS capacitors on OP, ON, X and Y, so that a femtofarad of
+  wiring is a small share of each node. Without them the threshold's mean offset on the
+  extracted cell was -21.7 mV, with them -9.4 mV.
+
+What is left is the peak holds' unequal coupling to the clock nets: DECB couples into B by
+2.6 fF, and the memory latch's output MOP into A by 2.1 fF, of their 1.9 pF. That favours A by
+about 12 mV at LA, which is the memory's mean offset above and fails row peakmem in two
+staircases at every corner (signoff/pending). A hand-drawn, mirrored layout of the two peak
+holds and the memory latch is the next step; so is area, since the cell takes 15,327 um2 (signoff run of 2026-12-23),
+far over the 4,000 um2 that architecture section 9 gives it.
+
+DRC, LVS and extraction with "c" pass through `signoff run`.
