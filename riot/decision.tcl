@@ -199,24 +199,6 @@ proc riot::decision::capacitors {} {
     return {CS HS VSS sample CR HR VSS sample CA HA VSS keep CB HB VSS keep}
 }
 
-proc riot::decision::netlist {sizes banner} {
-    variable pins
-    set text "* decision: $banner\n"
-    append text ".subckt decision [join $pins]\n"
-    foreach row [dict get $sizes devices] {
-        lassign $row name model nets width length count
-        for {set i 1} {$i <= $count} {incr i} {
-            set instance [expr {$count == 1 ? $name : "${name}_$i"}]
-            append text [format "X%s %s %s w=%gu l=%gu ng=1 m=1\n" $instance [join $nets] $model $width $length]
-        }
-    }
-    foreach {name top bottom key} [dict get $sizes capacitors] {
-        lassign [dict get $sizes caps $key] w l
-        append text [format "X%s %s %s cap_cmim w=%gu l=%gu m=1\n" $name $top $bottom $w $l]
-    }
-    append text ".ends decision\n"
-    return $text
-}
 
 # Leakage of the reset devices on a hold node at the leak corner, from that corner's table:
 # each stack counts as its lower device alone, which overstates it.
@@ -389,6 +371,16 @@ proc riot::decision::pulses {name node edges} {
     return "$name $node 0 pwl([join $points])\n"
 }
 
+# TRIP at two peaks, into trip_low and trip_high (0 or 1).
+proc riot::decision::sense {low high stop read} {
+    set text ""
+    foreach {name value} [list low $low high $high] {
+        append text "alterparam peak = $value\nreset\ntran 80n $stop\nmeas tran level find v(trip) at=$read\n"
+        append text "meas tran supply find v(vdd) at=$read\nlet trip = level gt supply / 2\nset trip_$name = \"\$&trip\"\n"
+    }
+    return $text
+}
+
 # A bisection in the deck's control block: the parameter between two expressions, one
 # transient of the given length a step, the output read at one instant against half the
 # supply. Control variables carry the bracket, because each transient opens a new plot and
@@ -488,10 +480,7 @@ echo \"vtgt,$vtgt\" > thresholds.csv
 "
     set low [expr {$vtgt - 0.064}]
     set high [expr {$vtgt + 0.064}]
-    foreach {name value} [list low $low high $high] {
-        append text "alterparam peak = $value\nreset\ntran 80n $stop\nmeas tran level find v(trip) at=$read\n"
-        append text "meas tran supply find v(vdd) at=$read\nlet trip = level gt supply / 2\nset trip_$name = \"\$&trip\"\n"
-    }
+    append text [sense $low $high $stop $read]
     append text "echo \"sense,\$trip_low,\$trip_high\" >> thresholds.csv\n"
     append text "* a TRIP of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
     append text "if \$trip_low eq 1\n  quit\nend\nif \$trip_high eq 0\n  quit\nend\n\n* without ripple, 1 mV in 7 steps\n"
@@ -706,10 +695,7 @@ proc riot::decision::predict_deck {spec netlist} {
     set low [expr {$vtgt - 0.064}]
     set high [expr {$vtgt + 0.064}]
     set text "$top.control\n"
-    foreach {name value} [list low $low high $high] {
-        append text "alterparam peak = $value\nreset\ntran 80n $stop\nmeas tran level find v(trip) at=$read\n"
-        append text "meas tran supply find v(vdd) at=$read\nlet trip = level gt supply / 2\nset trip_$name = \"\$&trip\"\n"
-    }
+    append text [sense $low $high $stop $read]
     append text [search peak $low $high 0.128 7 $stop $read trip]
     append text "if \$trip_low eq 0\n  if \$trip_high eq 1\n    echo \"thr_v = \$found\"\n  end\nend\n"
     append text "alterparam peak = $vtgt\nreset\ntran 80n $stop\nmeas tran idd avg i(VDD) from=0 to=$read\n"

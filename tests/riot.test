@@ -484,6 +484,13 @@ test schematic-netlist {xschem netlists the schematic to the devices of the SPIC
     list [expr {[llength $drawn] > 30}] [expr {$drawn eq $written}]
 } -result {1 1}
 
+test decision-schematic-netlist {xschem netlists decision's schematic to the devices of its SPICE netlist, once merged} -body {
+    set ports $riot::decision::pins
+    set drawn [merged_devices [xschem_netlist [file join $root xschem decision.sch] [scratch]] $ports]
+    set written [merged_devices [riot::read_file [file join $root spice decision.spice]] $ports]
+    list [expr {[llength $drawn] > 30}] [expr {$drawn eq $written}]
+} -result {1 1}
+
 test merged-devices {parallel devices and series segments merge, in either order; a port stops the merge} -body {
     set one "XA d g s b sg13_hv_pmos w=1u l=1u ng=1 m=1\nXB s g d b sg13_hv_pmos w=1u l=1u ng=1 m=2\n"
     set two "XR2 n1 y VSS rppd w=0.5u l=40u m=1 b=0\nXR1 x n1 VSS rppd w=0.5u l=40u m=1 b=0\n"

@@ -128,7 +128,11 @@ Row peakmem failed after extraction with errors 2 at every corner: in staircase 
 a new peak of 1.49 V in A replaced 1.5 V kept in B, and in the weak staircase a new 63 mV in B
 did not replace 53 mV kept in A; the other four staircases, the 16 ms one among them, kept
 their largest peak. On the schematic every staircase kept its largest at every corner (signoff
-sim of 2026-12-23). Both misses are the layout's bias towards A (see Layout).
+sim of 2026-12-23). Both misses are the layout's bias towards A (see Layout). The same bench
+at the six crossings of architecture section 10 (signoff sim on signoff/crossing_corners.toml,
+the bench that `make crossings` adds for decision; its negres benches were not run again) gave
+errors 2 in the same two staircases at each; the 16 ms staircase kept its peak even at ff, 85 C, where
+the holds leak most (run of 2026-12-23).
 
 No delay of the square, coarse or near the hold and the decision instants, moved the
 threshold by more than 0.5 mV, the search's resolution, at any corner: the followers are off
