@@ -70,11 +70,12 @@ predicts. The figures below are from its run of 2026-12-23.
 | latch pair | half the memory path's variance budget (10 mV / 3) after the followers, Pelgrom coefficients from the kit's mismatch library | 10.5 um x 2 um |
 | sampler and replica holds | the larger of kT/C for 0.1 mV, a droop of 0.5 mV over a dwell at ss, 85 C, and 1 pF | 1.00 pF (25 x 26.6 um) |
 | peak holds | droop of 2 mV over 16 ms at ss, 85 C, from the reset devices' leakage in that corner's table | 1.90 pF (25 x 50.5 um) |
+| latch loads | equal pMOS capacitors on OP, ON, X and Y of each latch (see Layout) | 4 um x 4 um |
 
 Riot also predicts the threshold (1.800 V: the width ratio rounds to 0.01 um), the offsets
 (sigma at LA: 4.20 mV for the threshold path, 2.32 mV for the memory path), the droops (0.03
 mV over a dwell, 2.0 mV over 16 ms at ss, 85 C) and the supply current of one bench decision
-(1.04 uA: the three holds charged to about 1.05 V, the latches' common sources lifted through
+(1.03 uA: the three holds charged to about 1.05 V, the latches' common sources lifted through
 their pairs' gate capacitance, and some twenty logic nodes). The field floor, the smallest
 drive at which the best code's held peak beats the runner-up's by three sigma of the memory
 path plus the droop, is 2.16 uA at lfactor 1.15 and tt, taking the weak-field peaks of design
@@ -82,7 +83,7 @@ review U1 and scaling them with the drive. Below it the sequence still ends, but
 wrong.
 
 `make predict` compares the threshold and the supply current with ngspice on the schematic at
-tt: 1.800 against 1.797 V (+0.2 %) and 1.04 against 1.05 uA (-1.4 %), run of 2026-12-23. A
+tt: 1.800 against 1.797 V (+0.2 %) and 1.03 against 1.09 uA (-5.0 %), run of 2026-12-23. A
 threshold latch of the wrong sense gives no threshold at all, since the bench checks that TRIP
 is low at VTGT - 64 mV and high at VTGT + 64 mV before it searches.
 
@@ -104,12 +105,12 @@ side. The 16 ms staircase lets ngspice take steps of up to 10 us between its fra
 breakpoint every 80 ns inside them, because with coarser steps there the holds read up to
 19 mV off.
 
-On the extracted cell (106 MOS devices and 811 capacitors) one search step at tt takes 2.1 s
-without ripple and 3.2 s with it, ngspice's start and operating point included (one thread,
-measured on 2026-12-23). That is 3.1 to 4.8 s per tank cycle of bench time, because every
+On the extracted cell (114 MOS devices and 807 capacitors) one search step at tt takes 2.4 s
+without ripple and 3.3 s with it, ngspice's start and operating point included (one thread,
+measured on 2026-12-23). That is 3.6 to 4.9 s per tank cycle of bench time, because every
 cycle of these benches is a frame of RESET, TRACK and DECIDE edges, and each ripple edge adds
 about 46 time points. A run of ten further quiet cycles after one frame added 1.9 s, 0.19 s a
-cycle or 1.8 ms per MOS device per cycle, which is what a dwell of the tuner will cost while
+cycle or 1.7 ms per MOS device per cycle, which is what a dwell of the tuner will cost while
 the cell only holds.
 
 ## Results
@@ -161,7 +162,9 @@ memory's sigma from 5.9 to 4.8 mV, doubling the pair as well to 3.8 mV, while la
 cross-coupled devices or holds of twice the capacitance changed nothing.
 
 The memory's mean is the layout's, not the circuit's: on the schematic without mismatch it
-read -0.5 mV at tt, and the threshold's -3.5 mV (signoff sim of 2026-12-23). `make mc-long` runs the same bench over 300 seeds (doc/decision_mc_long.md).
+read -0.5 mV at tt, and the threshold's -3.5 mV (signoff sim of 2026-12-23). `make mc-long` runs the same bench over 300 seeds (doc/decision_mc_long.md): on the extracted
+cell the threshold's offset read -9.2 mV mean and 5.2 mV sigma (-24.9 to +6.5 mV), the
+memory's 15.5 and 3.9 mV (3.9 to 27.2 mV), run of 2026-12-23.
 
 ## Layout
 
