@@ -172,15 +172,19 @@ layout/decision.tcl hands the cell to the row generator layout/cells.tcl that ne
 Three things in it are the decision cell's own, each found on the extracted cell:
 
 - The four holds are quiet nets: each takes the first track of its channel with a free track
-  below, and its spine stands three columns apart from every other. With ordinary tracks,
-  TRACKB sat beside the sampler's hold and kicked it by 28 mV at the hold instant, and the
-  memory latch's common source kicked B by about 22 mV at each decision.
+  below, and its spine stands three columns apart from every other. With ordinary tracks the
+  extraction put 8.4 fF between TRACKB and the sampler's hold, worth about 28 mV at the hold
+  instant, and 17.7 fF between the memory latch's common source and B, worth about 22 mV at
+  each decision (estimates from the coupling and the swing, not simulated apart).
 - Each latch's StrongARM core and its two output inverters are one block in mirror order, so
   that X and Y, and OP and ON, are wired alike (within 1 fF). With every device a block of its
-  own, the extracted latches decided with offsets of 30 to 60 mV.
+  own, the means over 30 samples were -26.5 mV (threshold) and +44 mV (memory); with the holds
+  already apart, the cell read -39.5 and +43.5 mV at tt without mismatch.
 - The latches carry 4 x 4 um pMOS capacitors on OP, ON, X and Y, so that a femtofarad of
-  wiring is a small share of each node. Without them the threshold's mean offset on the
-  extracted cell was -21.7 mV, with them -9.4 mV.
+  wiring is a small share of each node. Without them the threshold's mean offset over 30
+  samples was -21.7 mV, with them -9.4 mV.
+
+All of these are runs of the extracted cell of 2026-12-23 (signoff run and signoff sim).
 
 What is left is the peak holds' unequal coupling to the clock nets: DECB couples into B by
 2.6 fF, and the memory latch's output MOP into A by 2.1 fF, of their 1.9 pF. That favours A by
