@@ -12,6 +12,18 @@ namespace eval riot::decision {
     }
     # the four holds: follower, hold node, gate node, and what it follows
     variable holds {S {HS GS LA} R {HR GR VTGT} A {HA GA LA} B {HB GB LA}}
+    # Latch groups whose weights riot size measures: the memory latch's devices that take the
+    # gate shift, one of each matched pair and all on HA's side, and the devices of the group
+    # that count at LA. The resets and the loads shift both their pairs in one run, so their
+    # sum stands for the two pairs, which errs high while both weights have one sign.
+    variable weighed {
+        pair {MMI2 2}
+        cross_p {MMP2 2}
+        cross_n {MMN2 2}
+        resets {{MMZ2 MMZ4} 2}
+        loads {{MMC2 MMC4} 2}
+        tail {MMT 1}
+    }
 }
 
 # Subthreshold slope factor n of an nMOS of length L, from the table's largest gm/ID.
@@ -40,10 +52,12 @@ proc riot::decision::held_rise {amplitude nut n} {
 }
 
 # Offsets, sigma referred to LA, of the threshold path (sampler and replica followers and the
-# threshold latch's pair) and of the memory path (the two hold followers and the memory latch's
-# pair). A follower's VT error appears whole at LA; a pair's, at the hold nodes, is divided by
-# the follower's gain 1/n.
-proc riot::decision::offsets {pelgrom sizes} {
+# threshold latch) and of the memory path (the two hold followers and the memory latch). A
+# follower's VT error appears whole at LA; a pair's, at the hold nodes, is divided by the
+# follower's gain 1/n. The latch's other devices come in as terms {group weight sigma count}
+# from latch_terms; both latches are drawn by one proc, so the memory latch's terms serve the
+# threshold latch as well.
+proc riot::decision::offsets {pelgrom sizes {terms {}}} {
     set avtn [dict get $pelgrom nmos avt]
     set avtp [dict get $pelgrom pmos avt]
     set n [dict get $sizes n]
@@ -53,16 +67,29 @@ proc riot::decision::offsets {pelgrom sizes} {
     set r [expr {$avtn / sqrt($replica * $length)}]
     set k [expr {$avtn / sqrt($keeper * $length)}]
     set p [expr {sqrt(2) * $avtp / sqrt($pw * $pl * $fingers) * $n}]
-    set threshold [expr {sqrt($s * $s + $r * $r + $p * $p)}]
-    set memory [expr {sqrt(2 * $k * $k + $p * $p)}]
-    return [dict create threshold $threshold memory $memory sampler $s replica $r keeper $k pair $p]
+    set latch [path_sigma $terms]
+    set threshold [expr {sqrt($s * $s + $r * $r + $p * $p + $latch * $latch)}]
+    set memory [expr {sqrt(2 * $k * $k + $p * $p + $latch * $latch)}]
+    return [dict create threshold $threshold memory $memory sampler $s replica $r keeper $k pair $p latch $latch]
 }
 
-# Smallest pair area W L whose share of the memory path's variance leaves the target.
-proc riot::decision::pair_area {pelgrom n follower_sigma target share} {
-    set left [expr {$share * $target * $target - 2 * $follower_sigma * $follower_sigma}]
+# sigma at LA of independent groups {name weight sigma count}: each of count devices moves LA by
+# weight times its own VT error
+proc riot::decision::path_sigma {terms} {
+    set variance 0.0
+    foreach term $terms {
+        lassign $term name weight sigma count
+        set variance [expr {$variance + $count * ($weight * $sigma) ** 2}]
+    }
+    return [expr {sqrt($variance)}]
+}
+
+# Smallest pair area W L whose share of the memory path's variance leaves the target, after
+# the hold followers and the latch's other devices (latch, a sigma at LA).
+proc riot::decision::pair_area {pelgrom n follower_sigma target share {latch 0.0}} {
+    set left [expr {$share * $target * $target - 2 * $follower_sigma * $follower_sigma - $latch * $latch}]
     if {$left <= 0} {
-        riot::fail "impossible target: the hold followers alone spread [format %.2f [expr {sqrt(2) * $follower_sigma * 1e3}]] mV against [format %.2f [expr {sqrt($share) * $target * 1e3}]] mV"
+        riot::fail "impossible target: the hold followers and the latch's other devices alone spread [format %.2f [expr {sqrt(2 * $follower_sigma ** 2 + $latch ** 2) * 1e3}]] mV against [format %.2f [expr {sqrt($share) * $target * 1e3}]] mV"
     }
     set avtp [dict get $pelgrom pmos avt]
     return [expr {2 * $avtp * $avtp * $n * $n / $left}]
@@ -238,21 +265,6 @@ proc riot::decision::size {spec tabledir pelgrom kitdir} {
         cross_n [dict get $decision latch cross_n] latch_reset [dict get $decision latch reset] \
         latch_load [dict get $decision latch load]]
 
-    # latch pair from the memory path's offset, the tighter of the two
-    set offset [dict get $decision offset]
-    set sigma_follower [expr {[dict get $pelgrom nmos avt] / sqrt($keeper * $flength)}]
-    set target [expr {[dict get $offset memory] / 3.0}]
-    set area [pair_area $pelgrom $n $sigma_follower $target [dict get $offset pair_share]]
-    set plength [dict get $decision pair_length]
-    set pwidth [expr {max(1.0, $area / $plength)}]
-    set fingers [expr {int(ceil($pwidth / [dict get $decision pair_finger]))}]
-    set unit [expr {ceil($pwidth / $fingers * 2) / 2.0}]
-    dict set sizes pair [list $unit $plength $fingers]
-    set sigmas [offsets $pelgrom $sizes]
-    if {3 * [dict get $sigmas threshold] > [dict get $offset threshold]} {
-        riot::fail "impossible target: the threshold path spreads [format %.1f [expr {3e3 * [dict get $sigmas threshold]}]] mV (3 sigma)"
-    }
-
     # hold capacitors: kT/C and the droop of a dwell for the sampler and replica, the droop over
     # the kept time for the peak holds
     set droop [dict get $decision droop]
@@ -278,8 +290,29 @@ proc riot::decision::size {spec tabledir pelgrom kitdir} {
     dict set sizes capacitors [capacitors]
     dict set sizes leak [dict create sample $leak_sample keep $leak_keep corner [dict get $decision leak_corner]]
     dict set sizes hold_values $values
-    dict set sizes devices [devices $sizes]
+
+    # latch pair from the memory path's offset, the tighter of the two: first from the
+    # followers alone, then from what the followers and the latch's other devices, at the
+    # weights measured on the first netlist, leave of the budget, measured once more
+    set offset [dict get $decision offset]
+    set target [expr {[dict get $offset memory] / 3.0}]
+    set sizes [size_pair $sizes $pelgrom $decision $target {}]
+    set first [measure_weights $spec $sizes $pelgrom $kitdir {}]
+    set sizes [size_pair $sizes $pelgrom $decision $target [latch_terms $pelgrom $sizes $first]]
+    set final [measure_weights $spec $sizes $pelgrom $kitdir $first]
+    dict set sizes weights [dict create first $first final $final]
+    set terms [latch_terms $pelgrom $sizes $final]
+    set sigmas [offsets $pelgrom $sizes $terms]
+    set pair_sigma [device_sigma $pelgrom [device_row [dict get $sizes devices] MMI1]]
+    dict set sizes memory_terms [concat [list [list "peak holds" 1.0 [dict get $sigmas keeper] 2] \
+        [list pair [dict get $sizes n] $pair_sigma 2]] $terms]
+    foreach path {threshold memory} {
+        if {3 * [dict get $sigmas $path] > [dict get $offset $path]} {
+            riot::fail "impossible target: the $path path spreads [format %.1f [expr {3e3 * [dict get $sigmas $path]}]] mV (3 sigma)"
+        }
+    }
     dict set sizes sigmas $sigmas
+
     dict set sizes droop [dict create \
         sample [expr {$leak_sample * $dwell / [dict get $values sample]}] \
         keep [expr {$leak_keep * $keep / [dict get $values keep]}]]
@@ -289,6 +322,189 @@ proc riot::decision::size {spec tabledir pelgrom kitdir} {
     dict set sizes supply [supply $sizes $spec $pmos]
     dict set sizes floor [field_floor $sizes $spec]
     return $sizes
+}
+
+# The pair from the memory path's budget after the followers and the latch terms, in fingers
+# of at most pair_finger um, and the cell's devices for it.
+proc riot::decision::size_pair {sizes pelgrom decision target terms} {
+    lassign [dict get $sizes follower] flength sampler replica keeper
+    set sigma_follower [expr {[dict get $pelgrom nmos avt] / sqrt($keeper * $flength)}]
+    set area [pair_area $pelgrom [dict get $sizes n] $sigma_follower $target \
+        [dict get $decision offset pair_share] [path_sigma $terms]]
+    set plength [dict get $decision pair_length]
+    set pwidth [expr {max(1.0, $area / $plength)}]
+    set fingers [expr {int(ceil($pwidth / [dict get $decision pair_finger]))}]
+    set unit [expr {ceil($pwidth / $fingers * 2) / 2.0}]
+    dict set sizes pair [list $unit $plength $fingers]
+    dict set sizes devices [devices $sizes]
+    return $sizes
+}
+
+proc riot::decision::device_row {devices name} {
+    set row [lsearch -inline -index 0 $devices $name]
+    if {$row eq ""} {
+        riot::fail "internal: decision has no device $name"
+    }
+    return $row
+}
+
+# sigma of VT of one device row, all its units together
+proc riot::decision::device_sigma {pelgrom row} {
+    lassign $row name model nets width length count
+    set type [expr {$model eq "sg13_hv_nmos" ? "nmos" : "pmos"}]
+    return [expr {[dict get $pelgrom $type avt] / sqrt($width * $length * $count)}]
+}
+
+# Terms {group weight sigma count} of the latch's devices other than the pair, at the weights
+# of a measurement; the pair stays with its weight n in offsets.
+proc riot::decision::latch_terms {pelgrom sizes measured} {
+    variable weighed
+    set terms {}
+    dict for {name group} $weighed {
+        if {$name eq "pair"} {
+            continue
+        }
+        lassign $group shifted count
+        set row [device_row [dict get $sizes devices] [lindex $shifted 0]]
+        lappend terms [list $name [dict get $measured groups $name weight] [device_sigma $pelgrom $row] $count]
+    }
+    return $terms
+}
+
+# The cell's netlist with a source of shift volts in series with the gate of each named device.
+proc riot::decision::shifted_netlist {sizes names shift} {
+    set devices [dict get $sizes devices]
+    set sources ""
+    foreach name $names {
+        set index [lsearch -index 0 $devices $name]
+        if {$index < 0} {
+            riot::fail "internal: decision has no device $name"
+        }
+        set gate [lindex $devices $index 2 1]
+        lset devices $index 2 1 SHIFT_$name
+        append sources "VSHIFT_$name SHIFT_$name $gate [format %.6g $shift]\n"
+    }
+    dict set sizes devices $devices
+    return [string map [list ".ends decision" "$sources.ends decision"] [riot::write::decision_netlist $sizes]]
+}
+
+# Deck of one weight run: the offset bench's memory search, B's peak bisected from low to high
+# against the reference kept in A, on the netlist decision.spice in the run's folder.
+proc riot::decision::weight_deck {spec label low high steps} {
+    set text "* decision latch weight, $label\n[string map {../spice/decision.spice decision.spice} [header]]"
+    append text [two_frames $spec] "\n.control\n"
+    append text [memory_search $spec $low $high $steps]
+    append text "echo \"point = \$found\"\necho \"above = \$above\"\nrusage\n.endc\n.end\n"
+    return $text
+}
+
+# The decision point and ngspice's elapsed seconds from a weight run's output. A point that the
+# search left at an end of its last window, every step on one side, is out of its reach.
+proc riot::decision::read_point {output steps where} {
+    set point [riot::predict::figure $output point $where]
+    set above [riot::predict::figure $output above $where]
+    if {![string is integer -strict $above]} {
+        riot::fail "garbled above in the ngspice output of $where: '$above'"
+    }
+    if {$above == 0 || $above == 2 * $steps + 2} {
+        riot::fail "the decision point of $where is past its search window"
+    }
+    if {![regexp -line {^Total elapsed time \(seconds\) = (\S+)} $output -> seconds]
+            || ![string is double -strict $seconds]} {
+        riot::fail "no elapsed time in the ngspice output of $where"
+    }
+    return [list $point $seconds]
+}
+
+# Weights of the latch's groups: the shift of the memory's decision point at LA per volt on the
+# gate of one device of each matched pair, against a run without shift. Each group's gate
+# takes a number of its own device's sigma, so that its move is its part of the memory's
+# spread at that many sigma. The run without shift goes first, and every group's window is
+# placed from its point. Without a prior, the groups search the spec's window in its steps (a
+# resolution r), and the pair stays out, since its weight n is not measured for the sizing.
+# With the weights of a first measurement, the run without shift searches the first one's
+# point +-2 r and each group its expected point +-3 r, both in as many steps, and the pair is
+# measured as a check. The groups' window is that wide because a group's point moved by over
+# 2 r between the two pairs in our runs, and a search that falls past its window takes two
+# steps more than the whole search again.
+proc riot::decision::measure_weights {spec sizes pelgrom kitdir prior} {
+    variable weighed
+    set settings [dict get $spec decision weights]
+    lassign [dict get $settings window] below above
+    set steps [dict get $settings steps]
+    set resolution [expr {($above - $below) / 2.0 ** $steps}]
+    set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] riot-weights-[pid]]
+    file delete -force $folder
+
+    # the run without shift
+    if {$prior eq ""} {
+        set centre [dict get $spec decision memory_reference]
+        set count [expr {$steps - 1}]
+    } else {
+        set centre [dict get $prior reference]
+        set count $steps
+    }
+    set plan [list [list reference {} 0.0 [expr {$centre - 2 * $resolution}] [expr {$centre + 2 * $resolution}] $count]]
+    lassign [weight_runs $spec $sizes $kitdir $folder $plan] points seconds
+    set reference [dict get $points reference]
+
+    # one run a group
+    set plan {}
+    dict for {name group} $weighed {
+        if {$prior eq "" && $name eq "pair"} {
+            continue
+        }
+        set shifted [lindex $group 0]
+        set row [device_row [dict get $sizes devices] [lindex $shifted 0]]
+        set shift [expr {[dict get $settings shift] * [device_sigma $pelgrom $row]}]
+        if {$prior eq ""} {
+            set low [expr {$reference + $below}]
+            set high [expr {$reference + $above}]
+        } else {
+            set weight [expr {$name eq "pair" ? [dict get $sizes n] : [dict get $prior groups $name weight]}]
+            set low [expr {$reference + $weight * $shift - 3 * $resolution}]
+            set high [expr {$reference + $weight * $shift + 3 * $resolution}]
+        }
+        lappend plan [list $name $shifted $shift $low $high $steps]
+    }
+    lassign [weight_runs $spec $sizes $kitdir $folder $plan] found more
+    set groups {}
+    foreach run $plan {
+        lassign $run name shifted shift
+        set point [dict get $found $name]
+        dict set groups $name [dict create weight [expr {($point - $reference) / $shift}] shift $shift point $point]
+    }
+    file delete -force $folder
+    return [dict create reference $reference groups $groups runs [expr {[llength $plan] + 1}] \
+        seconds [expr {$seconds + $more}] pair [dict get $sizes pair]]
+}
+
+# The runs of a plan {name shifted shift low high steps} in parallel, one folder a run: the
+# decision point of each and ngspice's seconds in all.
+proc riot::decision::weight_runs {spec sizes kitdir folder plan} {
+    set folders {}
+    foreach run $plan {
+        lassign $run name shifted shift low high steps
+        set label [expr {$shifted eq "" ? "no shift" : "[format %.2f [expr {$shift * 1e3}]] mV on [join $shifted {, }]"}]
+        set run_folder [file join $folder $name]
+        riot::prepare_run $kitdir $run_folder [weight_deck $spec $label [format %.6f $low] [format %.6f $high] $steps]
+        riot::write_files [dict create [file join $run_folder decision.spice] [shifted_netlist $sizes $shifted $shift]]
+        lappend folders $run_folder
+    }
+    set failures [riot::run_all [dict get $spec kit] $folders [riot::cores]]
+    if {[llength $failures] > 0} {
+        riot::fail "ngspice failed in [join $failures {, }] (see run.out there)"
+    }
+    set points {}
+    set seconds 0.0
+    foreach run $plan {
+        lassign $run name shifted shift low high steps
+        set path [file join $folder $name run.out]
+        lassign [read_point [riot::read_file $path] $steps $path] point elapsed
+        dict set points $name $point
+        set seconds [expr {$seconds + $elapsed}]
+    }
+    return [list $points $seconds]
 }
 
 # Average VDD current of the bench's single decision: the followers charge the sampler's, the
@@ -555,26 +771,37 @@ proc riot::decision::frame_sources {spec count} {
     return $text
 }
 
+# The top of the offset bench and the weight runs: two frames, A tracking p0 in the first and
+# B tracking p1 in the second.
+proc riot::decision::two_frames {spec} {
+    set reference [dict get $spec decision memory_reference]
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    return ".param vdd=3.3 p0=$reference p1=$reference s0=0 s1=[riot::eng $period]
+VDD vdd 0 {vdd}
+VSS vss 0 0
+VTGT vtgt 0 [dict get $spec decision vtgt]
+[la_source $spec [list 0 $period]][frame_sources $spec 2]Xdut la vtgt track reset decide clear trip load vdd vss decision
+"
+}
+
+# The memory's decision point: A keeps the reference, B's peak is searched until LOAD rises.
+proc riot::decision::memory_search {spec low high steps} {
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    set read2 [expr {$period + $read}]
+    return [search p1 $low $high [format %.6g [expr {$high - $low}]] $steps [riot::eng [expr {$read2 + 0.05e-6}]] [riot::eng $read2] load]
+}
+
 # Offset bench, one mismatch sample a run: the threshold without ripple (offset_mv, against
 # VTGT) and the memory's decision point, with A holding a reference peak and B, the new hold
 # after CLEAR, searched until LOAD rises (mem_offset_mv, against the reference). Both go to
 # offsets.csv for benches/offset_figures.tcl.
 proc riot::decision::offset_bench {spec banner} {
-    set decision [dict get $spec decision]
-    set vtgt [dict get $decision vtgt]
-    set vdc [dict get $spec vdc]
-    set reference [dict get $decision memory_reference]
-    set period [expr {1.0 / [dict get $spec frequency]}]
+    set vtgt [dict get $spec decision vtgt]
+    set reference [dict get $spec decision memory_reference]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
-    set spacing $period
-    set starts [list 0 $spacing]
     set text "* decision offsets of the threshold and of the peak memory: $banner
-[header].param vdd=3.3 p0=$reference p1=$reference s0=0 s1=[riot::eng $spacing]
-VDD vdd 0 {vdd}
-VSS vss 0 0
-VTGT vtgt 0 $vtgt
-[la_source $spec $starts][frame_sources $spec 2]Xdut la vtgt track reset decide clear trip load vdd vss decision
-
+[header][two_frames $spec]
 .control
 echo \"vtgt,$vtgt\" > offsets.csv
 echo \"reference,$reference\" >> offsets.csv
@@ -585,9 +812,7 @@ echo \"reference,$reference\" >> offsets.csv
     append text [search p0 [expr {$vtgt - 0.064}] [expr {$vtgt + 0.064}] 0.128 7 $stop [riot::eng $read] trip]
     append text "echo \"threshold,\$found,\$edge_low,\$edge_high\" >> offsets.csv\n\n"
     append text "* memory: A keeps the reference, B's peak is searched to 1 mV in 5 steps\nalterparam p0 = $reference\n"
-    set read2 [expr {$spacing + $read}]
-    append text [search p1 [expr {$reference - 0.016}] [expr {$reference + 0.016}] 0.032 5 \
-        [riot::eng [expr {$read2 + 0.05e-6}]] [riot::eng $read2] load]
+    append text [memory_search $spec [expr {$reference - 0.016}] [expr {$reference + 0.016}] 5]
     append text "echo \"memory,\$found,\$edge_low,\$edge_high\" >> offsets.csv\n.endc\n.end\n"
     return $text
 }

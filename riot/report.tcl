@@ -2,8 +2,10 @@
 
 namespace eval riot::report {}
 
+# Cores this process may use. nproc follows OMP_NUM_THREADS, which riot::run_all sets to 1
+# for ngspice, so it is asked without it.
 proc riot::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] || ![string is integer -strict $count]} {
         return 2
     }
     return $count
@@ -106,9 +108,10 @@ proc riot::report::decision {sizes} {
         [dict get $cell n] [dict get $cell ratio] $sampler $replica $keeper $length]
     lappend lines [format "  threshold: LA peak %.4f V against VTGT %.3f V" [dict get $cell threshold] \
         [dict get $spec decision vtgt]]
-    lappend lines [format "  offset sigma at LA: threshold %.2f mV (sampler %.2f, replica %.2f, pair %.2f), memory %.2f mV (each peak hold %.2f); latch pair W %g L %g um, %d fingers" \
-        {*}[lmap key {threshold sampler replica pair memory keeper} {expr {1e3 * [dict get $sigmas $key]}}] \
+    lappend lines [format "  offset sigma at LA: threshold %.2f mV (sampler %.2f, replica %.2f, pair %.2f, rest of the latch %.2f), memory %.2f mV (each peak hold %.2f); latch pair W %g L %g um, %d fingers" \
+        {*}[lmap key {threshold sampler replica pair latch memory keeper} {expr {1e3 * [dict get $sigmas $key]}}] \
         {*}[dict get $cell pair]]
+    lappend lines {*}[weight_table $cell]
     lappend lines [format "  holds: sample %s um (%.2f pF), keep %s um (%.2f pF)" \
         [join [dict get $cell caps sample] " x "] [expr {1e12 * [dict get $cell hold_values sample]}] \
         [join [dict get $cell caps keep] " x "] [expr {1e12 * [dict get $cell hold_values keep]}]]
@@ -121,4 +124,38 @@ proc riot::report::decision {sizes} {
     lappend lines [format "  field floor: %.2f uA of drive at lfactor 1.15, tt (the weak-field peaks of design review U1 scaled)" \
         [expr {1e6 * [dict get $cell floor]}]]
     return [join $lines \n]
+}
+
+# The memory path by group: weight at LA per volt on one device's gate, measured at the first
+# and the final pair (followers and the pair analytic), each device's sigma, and the group's
+# share of the path's variance.
+proc riot::report::weight_table {cell} {
+    set first [dict get $cell weights first]
+    set final [dict get $cell weights final]
+    set terms [dict get $cell memory_terms]
+    set total [expr {[riot::decision::path_sigma $terms] ** 2}]
+    set lines [list [format "  memory path by group, weight at LA first (pair %s) / final (pair %s), device sigma, share of the variance:" \
+        [pair_label [dict get $first pair]] [pair_label [dict get $final pair]]]]
+    foreach term $terms {
+        lassign $term name weight sigma count
+        set share [expr {100.0 * $count * ($weight * $sigma) ** 2 / $total}]
+        if {[dict exists $final groups $name] && $name ne "pair"} {
+            set weights [format "%6.3f / %6.3f" [dict get $first groups $name weight] $weight]
+        } else {
+            set weights [format "%6.3f / %6.3f" $weight $weight]
+        }
+        set line [format "    %-11s %s  %5.2f mV x %d  %5.1f %%" $name $weights [expr {1e3 * $sigma}] $count $share]
+        if {$name eq "pair"} {
+            append line [format "  (measured %.3f at the final pair)" [dict get $final groups pair weight]]
+        }
+        lappend lines $line
+    }
+    lappend lines [format "  weight runs: %d at the first pair, %.1f s of ngspice; %d at the final pair, %.1f s" \
+        [dict get $first runs] [dict get $first seconds] [dict get $final runs] [dict get $final seconds]]
+    return $lines
+}
+
+proc riot::report::pair_label {pair} {
+    lassign $pair width length fingers
+    return "[format %g $width] x [format %g $length] um x $fingers"
 }

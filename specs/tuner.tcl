@@ -56,15 +56,15 @@ set spec {
         reset {0.5 1}
         logic {1 1}
         decide_inverter {1 4}
-        latch {tail {2 1} cross_p {2 1} cross_n {2 2} reset {2 2} load {4 4}}
+        latch {tail {2 1} cross_p {4 1} cross_n {2 2} reset {2 2} load {4 4}}
+        weights {shift 6 window {-1e-3 7e-3} steps 3}
         pair_length 2
         pair_finger 12
         offset {threshold 30e-3 memory 10e-3 pair_share 0.5}
         droop {sample 0.5e-3 keep 2e-3}
         ktc 0.1e-3
         cap_min 1e-12
-        cap_width 25
-        row_width 60
+        cap_width 30
         leak_corner {ss 85}
         memory_reference 1.3
         staircases {

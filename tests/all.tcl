@@ -3,6 +3,12 @@ package require tcltest
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0
+
+# sizing runs ngspice for a minute or two, so the test files share one sizing of the slice
+set temporary [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}]
+set slice_sizes [file join $temporary riot-slice-sizes-[pid].tcl]
+exec tclsh [file join $here slice_sizes.tcl] $slice_sizes 2>@1
+set env(RIOT_SLICE_SIZES) $slice_sizes
 foreach file [lsort [glob -directory $here *.test]] {
     set output [exec tclsh $file 2>@1]
     puts $output
@@ -14,5 +20,6 @@ foreach file [lsort [glob -directory $here *.test]] {
     incr passed $pass
     incr failed $fail
 }
+file delete $slice_sizes
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -33,6 +33,10 @@ proc riot_run {args} {
 # runs ngspice to set Q0 and the centre, which takes some seconds.
 proc slice_sizes {} {
     global root slice slice_sizes_made
+    # tests/all.tcl sizes once for every test file
+    if {![info exists slice_sizes_made] && [info exists ::env(RIOT_SLICE_SIZES)]} {
+        set slice_sizes_made [riot::report::read_sizes $::env(RIOT_SLICE_SIZES)]
+    }
     if {![info exists slice_sizes_made]} {
         set spec [riot::size::read_spec [file join $root specs tuner.tcl]]
         set slice_sizes_made [riot::size::negres $spec $slice]

@@ -108,6 +108,68 @@ test pair-area-impossible {followers that alone spread past the target fail} -bo
     string match "impossible target*" $message
 } -result 1
 
+# the latch's weights
+
+test path-sigma {groups add in variance, count devices each, in either order} -body {
+    set terms {{cross 0.5 0.002 2} {tail 1.0 0.001 1}}
+    list [format %.4f [expr {1e3 * [riot::decision::path_sigma $terms]}]] \
+        [format %.4f [expr {1e3 * [riot::decision::path_sigma [lreverse $terms]]}]] \
+        [riot::decision::path_sigma {}]
+} -result {1.7321 1.7321 0.0}
+
+test offsets-latch {the latch's other devices add to both paths} -body {
+    set sizes [dict create n 1.36 follower {4 6 1 12} pair {10 2 1}]
+    set bare [riot::decision::offsets $pelgrom $sizes]
+    set with [riot::decision::offsets $pelgrom $sizes {{cross 0.4 0.002 2}}]
+    set latch [expr {0.4 * 0.002 * sqrt(2)}]
+    list [format %.4f [expr {([dict get $with memory] ** 2 - [dict get $bare memory] ** 2) / $latch ** 2}]] \
+        [format %.4f [expr {([dict get $with threshold] ** 2 - [dict get $bare threshold] ** 2) / $latch ** 2}]] \
+        [format %.4f [expr {1e3 * [dict get $with latch]}]]
+} -result {1.0000 1.0000 1.1314}
+
+test pair-area-latch {the latch's other devices just under the budget leave a pair; just past, none} -body {
+    set left [expr {0.5 * 0.0033 * 0.0033 - 2 * 0.001 * 0.001}]
+    set under [riot::decision::pair_area $pelgrom 1.36 0.001 0.0033 0.5 [expr {sqrt($left * 0.999)}]]
+    set code [catch {riot::decision::pair_area $pelgrom 1.36 0.001 0.0033 0.5 [expr {sqrt($left * 1.001)}]} message]
+    list [expr {$under > 0}] $code [string match "impossible target*" $message]
+} -result {1 1 1}
+
+# a weight run's output: {point seconds}, or the error's first words
+proc weight_point {name} {
+    global cases
+    set path [file join $cases $name]
+    if {[catch {riot::decision::read_point [riot::read_file $path] 3 $path} result]} {
+        return [lrange [split $result] 0 1]
+    }
+    return $result
+}
+
+test weight-point {a point inside its window, and one found past the first window's end} -body {
+    list [weight_point weight_met.out] [weight_point weight_extended.out]
+} -result {{1.3045 8.494} {1.2945 8.494}}
+
+test weight-point-bad {a point past the extended window at either end, a missing, garbled or NaN point and no time fail} -body {
+    lmap name {weight_past_low.out weight_past_high.out weight_no_point.out weight_garbled.out weight_nan.out \
+        weight_no_time.out nofile.out} {weight_point $name}
+} -result {{the decision} {the decision} {no point} {garbled point} {garbled point} {no elapsed} {cannot read}}
+
+test shifted-netlist {the shifted device's gate takes a source from its own net} -body {
+    set sizes [dict create devices {{MMP1 sg13_hv_pmos {MOP MON MMX VDD} 4 1 1} {MMP2 sg13_hv_pmos {MON MOP MMY VDD} 4 1 1}} \
+        capacitors {} caps {}]
+    set text [riot::decision::shifted_netlist $sizes MMP2 0.0135]
+    list [regexp -line {^XMMP1 MOP MON MMX VDD } $text] [regexp -line {^XMMP2 MON SHIFT_MMP2 MMY VDD } $text] \
+        [regexp -line {^VSHIFT_MMP2 SHIFT_MMP2 MOP 0.0135$} $text] [catch {riot::decision::shifted_netlist $sizes MMQ 0.01}]
+} -result {1 1 1 1}
+
+test weight-deck {a weight run searches the memory as the offset bench does, on the netlist beside it} -body {
+    set spec [riot::size::read_spec [file join $root specs tuner.tcl]]
+    set deck [riot::decision::weight_deck $spec "no shift" 1.299 1.307 3]
+    set bench [riot::decision::offset_bench $spec test]
+    list [regexp -line {^\.include decision\.spice$} $deck] [regexp -line {^echo "point = \$found"$} $deck] \
+        [regexp -all {level gt supply / 2} $deck] \
+        [string equal [lindex [regexp -inline -line {^VDECIDE .*$} $deck] 0] [lindex [regexp -inline -line {^VDECIDE .*$} $bench] 0]]
+} -result {1 1 3 1}
+
 test frame-instants {a frame of two crests tracks 1.5 periods and decides 0.5 us after the hold} -body {
     set spec {frequency 125e3 decision {hold_delay 0.5e-6}}
     lmap value [riot::decision::frame $spec 2] {format %.2f [expr {$value * 1e6}]}

@@ -92,3 +92,26 @@ sample mc 2 1 20 0
 sample mc 3 2 30 5
 sample mc_noseed 1 3 10 -5
 sample mc_noseed 2 "" 20 0
+
+# outputs of Riot's latch weight runs (three steps): a point found inside its window, one found
+# after the search went past the window's end, one left past the extended window at either end,
+# and a missing, a garbled and a NaN point
+proc weight_run {name point above {elapsed 8.494}} {
+    set lines [list "Circuit: * decision latch weight, 13.50 mV on MMP2" ""]
+    if {$point ne ""} {
+        lappend lines "point = $point"
+    }
+    lappend lines "above = $above" "Total analysis time (seconds) = 7.9"
+    if {$elapsed ne ""} {
+        lappend lines "Total elapsed time (seconds) = $elapsed "
+    }
+    write $name $lines
+}
+weight_run weight_met.out 1.3045 2
+weight_run weight_extended.out 1.2945 3
+weight_run weight_past_low.out 1.2905 0
+weight_run weight_past_high.out 1.3315 8
+weight_run weight_no_point.out "" 2
+weight_run weight_garbled.out 1.30x5 2
+weight_run weight_nan.out nan 2
+weight_run weight_no_time.out 1.3045 2 ""
