@@ -1,28 +1,13 @@
 # Magic layout of a cell in rows, sourced by the cell's own script in layout/ once it has set
-# cell, cell_sizes (devices, capacitors, caps), pins, probes, quiet (nets kept apart from the
-# switching ones), the procs cell_blocks (device
+# cell, cell_sizes (devices, capacitors, caps), pins, probes, the procs cell_blocks (device
 # groups, one list a block) and row_group, and the resistor row's resistor_chains and
-# resistor_size, or row_width_min without resistors. Devices come from the kit's Magic generators, one cell a
+# resistor_size. Devices come from the kit's Magic generators, one cell a
 # device group. The blocks are packed first-fit into rows of one width, each row with a
 # channel below it holding one metal2 track a net; metal3 stubs drop from the terminals to the
 # tracks, and metal3 spines on the left join the tracks of one net across channels. The
 # cap_cmim capacitors stand in columns above the rows, wired on metal4 to the spines.
 
-# internal units, 200 to the micron
-proc u {microns} {
-    return [expr {int(round($microns * 200))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}i ${y1}i ${x2}i ${y2}i
-    paint $layer
-}
-
-proc fail {message} {
-    puts stderr "layout/$::cell.tcl: $message"
-    quit -noprompt
-    exit 1
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Extent and labels of a cell, read from its .mag file.
 proc cell_info {name} {
@@ -260,7 +245,7 @@ set segments 0
 foreach {from to count} $resistor_chains {
     incr segments $count
 }
-set row_width [expr {$segments > 0 ? $segments * $resistor_pitch + $resistor_gap : [u $row_width_min]}]
+set row_width [expr {$segments * $resistor_pitch + $resistor_gap}]
 set rows {}
 foreach block $blocks {
     set width [block_width $block]
@@ -356,18 +341,11 @@ foreach row $rows {
             lappend order $net
         }
     }
-    # quiet nets take the channel's first tracks, next to the row, each with a free track
-    # below it, so that no switching net runs beside them
-    set quiet_here [lmap net $order {expr {$net in $quiet ? $net : [continue]}}]
-    set order [concat $quiet_here [lmap net $order {expr {$net in $quiet ? [continue] : $net}}]]
     set tracks {}
     set y [expr {$row_bottom - [u 0.8]}]
     foreach net $order {
         dict set tracks $net $y
         incr y [expr {-$track_pitch}]
-        if {$net in $quiet} {
-            incr y [expr {-$track_pitch}]
-        }
     }
     lappend channels [list $first [llength $items] $tracks]
     set row_top [expr {$y + $track_pitch - [u 0.8]}]
@@ -554,10 +532,6 @@ foreach net [lsort [dict keys $uses]] {
         lappend runs [list $net $low $high]
     }
 }
-# quiet nets' spines stand left of all others, three columns apart from each other and from
-# the rest
-set quiet_runs [lmap run $runs {expr {[lindex $run 0] in $quiet ? $run : [continue]}}]
-set runs [lmap run $runs {expr {[lindex $run 0] in $quiet ? [continue] : $run}}]
 set spines {}
 set spine_runs {}
 set column_low {}
@@ -576,13 +550,6 @@ foreach run [lsort -integer -decreasing -index 2 $runs] {
     } else {
         lset column_low $column $low
     }
-    dict set spines $net [expr {-[u 1.5] - $column * $spine_pitch}]
-    dict set spine_runs $net [list $low $high]
-}
-set column [expr {[llength $column_low] - 1}]
-foreach run $quiet_runs {
-    lassign $run net low high
-    incr column 3
     dict set spines $net [expr {-[u 1.5] - $column * $spine_pitch}]
     dict set spine_runs $net [list $low $high]
 }

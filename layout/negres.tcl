@@ -15,7 +15,6 @@ set cell_sizes $sizes
 set pins {LA LB IT0 IT1 IT2 VDD VSS}
 # NB is labelled so that the power-up bench can probe the bias under a layout fault
 set probes {NB}
-set quiet {}
 set resistor_chains [list Q VDD [dict get $sizes rv_segments] RB VDD [dict get $sizes rb_segments]]
 set resistor_size [list [dict get $sizes rwidth] [dict get $sizes segment]]
 
