@@ -15,7 +15,7 @@ COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negre
 	$(addprefix cace/templates/corners/,tt.spice ss_hot.spice ff_cold.spice)
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings powerup-settle layout signoff rc-point mc-long test clean
+.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings powerup-settle layout signoff rc-point mc-long coupling test clean
 
 all: views layout
 
@@ -39,12 +39,20 @@ update-views: $(VIEWS)
 # the committed schematic drawn as SVG for doc/negres.md
 XSCHEM = HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem -q -x \
 	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
-pictures: doc/negres_schematic.svg
+pictures: doc/negres_schematic.svg doc/decision_layout.png doc/decision_devices.png
 doc/negres_schematic.svg: xschem/negres.sch xschem/negres.sym
 	mkdir -p build/xschem-home/.xschem
 	$(XSCHEM) --svg --plotfile $(CURDIR)/build/negres_schematic.svg xschem/negres.sch
 	sed '1s|^<svg |<!-- drawn by make pictures, the svg export of xschem, from xschem/negres.sch -->\n<svg viewBox="0 0 1000 700" |' \
 		build/negres_schematic.svg > $@
+
+# the decision layout drawn in KLayout with the kit's layer colours for doc/decision.md, whole
+# and under Metal5; a PNG has no room for a comment, so the document names this target as its
+# source
+doc/decision_layout.png: build/gds/decision.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/gds/decision.gds $@
+doc/decision_devices.png: build/gds/decision.gds layout/picture.py
+	$(PYTHON_EXE) layout/picture.py build/gds/decision.gds $@ 1200 --under-metal5
 
 # Riot's |Rin| and supply current against ngspice on the netlist it wrote, at tt
 predict: $(SIZES) $(VIEWS)
@@ -73,7 +81,7 @@ datasheet: cace
 	cp build/cace/datasheet.md doc/datasheet.md
 
 layout: build/gds/negres.gds build/gds/decision.gds
-build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/cells.tcl layout/gds_fix.py
+build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/cells.tcl layout/common.tcl layout/gds_fix.py
 	rm -rf build/layout/negres
 	RIOT_LAYOUT=build/layout/negres $(MAGIC) layout/negres.tcl > build/magic-negres.out 2>&1 || { tail -20 build/magic-negres.out; exit 1; }
 	grep -q "magic drc count 0" build/magic-negres.out || { grep "drc count" build/magic-negres.out; exit 1; }
@@ -81,7 +89,7 @@ build/gds/negres.gds: $(SIZES) layout/negres.tcl layout/cells.tcl layout/gds_fix
 	$(PYTHON_EXE) layout/gds_fix.py build/layout/negres/negres.gds $@
 
 # decision has no rppd, so Magic's GDS needs no fix
-build/gds/decision.gds: $(SIZES) layout/decision.tcl layout/cells.tcl
+build/gds/decision.gds: $(SIZES) layout/decision.tcl layout/rows.tcl layout/common.tcl
 	rm -rf build/layout/decision
 	RIOT_LAYOUT=build/layout/decision $(MAGIC) layout/decision.tcl > build/magic-decision.out 2>&1 || { tail -20 build/magic-decision.out; exit 1; }
 	grep -q "magic drc count 0" build/magic-decision.out || { grep "drc count" build/magic-decision.out; exit 1; }
@@ -120,6 +128,13 @@ mc-long: layout
 	signoff sim signoff/tuner.toml offset --samples 300 > build/mc_long.out 2>&1 || { grep '^row' build/mc_long.out; true; }
 	grep -q '^row offset' build/mc_long.out || { tail -20 build/mc_long.out; exit 1; }
 	tclsh benches/mc_long.tcl build/signoff/tuner.sim.offset/spec/offset doc/decision_mc_long.md "the extracted cell"
+
+# wiring capacitance from every net into decision's four holds, HA against HB, on the cell
+# extracted with "c", outside CI
+coupling: layout
+	signoff extract signoff/tuner.toml decision
+	tclsh benches/hold_coupling.tcl build/extracted/decision.spice > build/coupling.md || { rm -f build/coupling.md; exit 1; }
+	cat build/coupling.md
 
 # negres at one point extracted with "c" and "rc", outside CI
 rc-point: layout

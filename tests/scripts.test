@@ -1,4 +1,4 @@
-# The scripts behind make crossings, run with a stand-in signoff, and the mismatch study's netlists.
+# The scripts behind make crossings (run with a stand-in signoff), the mismatch study, CACE's copy of the layout, the holds' coupling table and the layout picture.
 source [file join [file dirname [info script]] common.tcl]
 
 proc crossings_with {config script} {
@@ -120,6 +120,102 @@ test gds-ports-no-file {a missing layout fails} -body {
     set dir [scratch]
     exec $python [file join $root layout gds_ports.py] [file join $dir none.gds] [file join $dir out.gds] LA
 } -returnCodes error -match glob -result {*Unable to open file*}
+
+# the holds' coupling table from an extracted netlist
+
+set coupling_cases [file join $root tests cases coupling]
+proc coupling {name args} {
+    global root coupling_cases
+    exec tclsh [file join $root benches hold_coupling.tcl] [file join $coupling_cases $name] {*}$args
+}
+
+test coupling-b-ahead {B takes more than A: the difference is negative, and the largest |difference| leads} -body {
+    coupling unequal.spice
+} -result {| net | HA (fF) | HB (fF) | HS (fF) | HR (fF) | HA - HB (fF) |
+| --- | --- | --- | --- | --- | --- |
+| decb | 0.00 | 2.60 | 0.00 | 0.00 | -2.60 |
+| mop | 2.50 | 0.50 | 0.00 | 0.00 | +2.00 |
+| CLEAR | 0.00 | 0.00 | 0.30 | 0.00 | +0.00 |
+| gs | 0.00 | 0.00 | 0.20 | 0.00 | +0.00 |
+| VSS | 4.00 | 4.00 | 0.00 | 1.00 | +0.00 |
+| total | 6.50 | 7.10 | 0.50 | 1.00 | -0.60 |}
+
+test coupling-a-ahead {the same couplings with A and B swapped change only the signs} -body {
+    coupling swapped.spice
+} -result {| net | HA (fF) | HB (fF) | HS (fF) | HR (fF) | HA - HB (fF) |
+| --- | --- | --- | --- | --- | --- |
+| decb | 2.60 | 0.00 | 0.00 | 0.00 | +2.60 |
+| mop | 0.50 | 2.50 | 0.00 | 0.00 | -2.00 |
+| CLEAR | 0.00 | 0.00 | 0.30 | 0.00 | +0.00 |
+| gs | 0.00 | 0.00 | 0.20 | 0.00 | +0.00 |
+| VSS | 4.00 | 4.00 | 0.00 | 1.00 | +0.00 |
+| total | 7.10 | 6.50 | 0.50 | 1.00 | +0.60 |}
+
+test coupling-holds {the first two nets of --holds are the pair, in any case} -body {
+    lrange [split [coupling unequal.spice --holds hb,HA] \n] 0 2
+} -result {{| net | hb (fF) | HA (fF) | hb - HA (fF) |} {| --- | --- | --- | --- |} {| decb | 2.60 | 0.00 | +2.60 |}}
+
+test coupling-suffixes {f, p, a and a plain exponent give the same 1.5 fF} -body {
+    lindex [split [coupling suffixes.spice] \n] 2
+} -result {| x | 1.50 | 1.50 | 1.50 | 1.50 | +0.00 |}
+
+test coupling-no-file {a missing netlist fails} -body {
+    coupling none.spice
+} -returnCodes error -match glob -result {hold_coupling: no netlist */none.spice}
+
+test coupling-garbled {a C line without its value fails} -body {
+    coupling garbled.spice
+} -returnCodes error -match glob -result {hold_coupling: cannot parse line 10 of */garbled.spice: C3 mop hb}
+
+test coupling-not-number {a value with a decimal comma fails} -body {
+    coupling not_number.spice
+} -returnCodes error -match glob -result {hold_coupling: value '0,5f' is not a number (line 10 of */not_number.spice)}
+
+test coupling-no-hb {a netlist without HB fails} -body {
+    coupling no_hb.spice
+} -returnCodes error -match glob -result {hold_coupling: hold HB does not occur in any C line of */no_hb.spice}
+
+# the layout drawn as a PNG
+
+proc gds_with_box {path} {
+    exec $::python -c "import klayout.db as db\nl = db.Layout()\nc = l.create_cell('top')\nc.shapes(l.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))\nl.write('$path')"
+}
+proc png_size {path} {
+    set channel [open $path rb]
+    set header [read $channel 24]
+    close $channel
+    binary scan $header a8x8II signature width height
+    if {$signature ne "\x89PNG\r\n\x1a\n"} {
+        error "no PNG signature in $path"
+    }
+    return [list $width $height]
+}
+
+test picture-png {a square cell gives a square PNG, 1200 pixels wide unless told} -body {
+    set dir [scratch]
+    gds_with_box [file join $dir box.gds]
+    exec $python [file join $root layout picture.py] [file join $dir box.gds] [file join $dir wide.png]
+    exec $python [file join $root layout picture.py] [file join $dir box.gds] [file join $dir small.png] 200
+    list [png_size [file join $dir wide.png]] [png_size [file join $dir small.png]]
+} -result {{1200 1200} {200 200}}
+
+test picture-under-metal5 {the view under Metal5 is drawn too, and an unknown option fails} -body {
+    set dir [scratch]
+    exec $python -c "import klayout.db as db\nl = db.Layout()\nl.dbu = 0.001\nc = l.create_cell('top')\nc.shapes(l.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))\nc.shapes(l.layer(67, 0)).insert(db.Box(0, 0, 1000, 1000))\nl.write('[file join $dir box.gds]')"
+    exec $python [file join $root layout picture.py] [file join $dir box.gds] [file join $dir under.png] 100 --under-metal5
+    list [file size [file join $dir under.png]] [catch {exec $python [file join $root layout picture.py] [file join $dir box.gds] [file join $dir x.png] --metal9} message] $message
+} -match glob -result {[1-9]* 1 {picture.py: width must be*}}
+
+test picture-no-file {a missing layout fails} -body {
+    set dir [scratch]
+    exec $python [file join $root layout picture.py] [file join $dir none.gds] [file join $dir none.png]
+} -returnCodes error -match glob -result {picture.py: no file */none.gds}
+
+test picture-empty {an empty top cell fails} -body {
+    set dir [scratch]
+    exec $python -c "import klayout.db as db\nl = db.Layout()\nl.create_cell('top')\nl.write('[file join $dir empty.gds]')"
+    exec $python [file join $root layout picture.py] [file join $dir empty.gds] [file join $dir empty.png]
+} -returnCodes error -match glob -result {picture.py: top cell top of */empty.gds is empty}
 
 foreach dir $scratches {
     file delete -force $dir
