@@ -616,14 +616,5 @@ foreach net $probes {
     label_spine $net
 }
 
-select top cell
-drc catchup
-set errors [drc list count total]
-puts "$cell: magic drc count $errors"
-# select bbox gives the cell's bounding box in microns
-lassign [select bbox] x1 y1 x2 y2
-puts [format "$cell: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-    [expr {($x2 - $x1) * ($y2 - $y1)}]]
-save $cell
-gds write $cell.gds
+finish_cell
 quit -noprompt

@@ -15,3 +15,17 @@ proc fail {message} {
     quit -noprompt
     exit 1
 }
+
+# Magic's DRC count and the cell's size for the Makefile's log, then the .mag and the GDS.
+proc finish_cell {} {
+    global cell
+    select top cell
+    drc catchup
+    puts "$cell: magic drc count [drc list count total]"
+    # select bbox gives the cell's bounding box in microns
+    lassign [select bbox] x1 y1 x2 y2
+    puts [format "$cell: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
+        [expr {($x2 - $x1) * ($y2 - $y1)}]]
+    save $cell
+    gds write $cell.gds
+}

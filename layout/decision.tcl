@@ -195,17 +195,25 @@ foreach {net x y row} $islands {
     lappend route_pins [list $net [list [list 2 {*}[rows::node_of $x $y]]] [list island]]
 }
 
-# VDD rails: any grid point along a rail; the ports: any point of metal3 on the bottom edge
-foreach rail $rails {
-    lassign $rail net y
-    if {$net eq "VDD"} {
-        set candidates {}
-        for {set ix [expr {-$reach + 1}]} {$ix < $reach} {incr ix} {
-            lappend candidates [list 0 $ix [expr {$y / $pitch}]]
+# a supply's rails, each a pin at any grid point along it
+proc rail_pins {supply} {
+    global rails reach pitch
+    set result {}
+    foreach rail $rails {
+        lassign $rail net y
+        if {$net eq $supply} {
+            set candidates {}
+            for {set ix [expr {-$reach + 1}]} {$ix < $reach} {incr ix} {
+                lappend candidates [list 0 $ix [expr {$y / $pitch}]]
+            }
+            lappend result [list $net $candidates [list rail] free]
         }
-        lappend route_pins [list VDD $candidates [list rail] free]
     }
+    return $result
 }
+
+# VDD's rails; the ports: any point of metal3 on the bottom edge
+lappend route_pins {*}[rail_pins VDD]
 foreach net {LA VTGT TRACK RESET DECIDE CLEAR TRIP LOAD} {
     set candidates {}
     for {set ix [expr {-$reach + 1}]} {$ix < $reach} {incr ix} {
@@ -231,17 +239,7 @@ for {set iy [expr {($lower_top + 190) / $pitch + 1}]} {$iy * $pitch <= $upper_bo
         }
     }
 }
-lappend route_pins [list VSS $plate [list plate] free]
-foreach rail $rails {
-    lassign $rail net y
-    if {$net eq "VSS"} {
-        set candidates {}
-        for {set ix [expr {-$reach + 1}]} {$ix < $reach} {incr ix} {
-            lappend candidates [list 0 $ix [expr {$y / $pitch}]]
-        }
-        lappend route_pins [list VSS $candidates [list rail] free]
-    }
-}
+lappend route_pins [list VSS $plate [list plate] free] {*}[rail_pins VSS]
 
 # ---------------------------------------------------------------------------------------
 # routing: the holds first, each in a halo, then VDD, then the rest by extent, a net and its
@@ -365,15 +363,7 @@ foreach net $pins {
     incr number
 }
 
-select top cell
-drc catchup
-set errors [drc list count total]
-puts "$cell: magic drc count $errors"
-lassign [select bbox] x1 y1 x2 y2
-puts [format "$cell: %.2f x %.2f um, %.0f um2" [expr {$x2 - $x1}] [expr {$y2 - $y1}] \
-    [expr {($x2 - $x1) * ($y2 - $y1)}]]
-save $cell
-gds write $cell.gds
+finish_cell
 if {[llength $rows::unrouted] > 0} {
     fail "no route for [join $rows::unrouted {, }]"
 }
