@@ -50,9 +50,9 @@ doc/negres_schematic.svg: xschem/negres.sch xschem/negres.sym
 # and under Metal5; a PNG has no room for a comment, so the document names this target as its
 # source
 doc/decision_layout.png: build/gds/decision.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py build/gds/decision.gds $@
+	$(PYTHON_EXE) layout/picture.py build/gds/decision.gds $@ 600
 doc/decision_devices.png: build/gds/decision.gds layout/picture.py
-	$(PYTHON_EXE) layout/picture.py build/gds/decision.gds $@ 1200 --under-metal5
+	$(PYTHON_EXE) layout/picture.py build/gds/decision.gds $@ 900 --under-metal5
 
 # Riot's |Rin| and supply current against ngspice on the netlist it wrote, at tt
 predict: $(SIZES) $(VIEWS)

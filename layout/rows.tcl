@@ -96,8 +96,8 @@ proc rows::chain {entries {turns ""}} {
     return $result
 }
 
-# A strip placed with its first column at x: columns {x net}, gates {name x left right gate
-# width length}, model, and its extent.
+# A strip placed with its first column at x: columns {x net}, gates {name x1 x2 net width
+# left-column right-column}, its model, width and extent, its entries and the fingers' turns.
 proc rows::strip {entries x even {turns ""}} {
     variable end_region
     set fingers [chain $entries $turns]

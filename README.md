@@ -45,7 +45,9 @@ signoff/crossing_corners.toml),
 `make mismatch-study` (the spread of |Rin| with mismatch in one device group at a time),
 `make powerup-settle` (tank cycles until |Rin| settles after a VDD ramp, on the extracted
 cell) and `make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws the
-committed schematic as doc/negres_schematic.svg.
+committed schematic as doc/negres_schematic.svg and decision's GDS as doc/decision_layout.png
+and doc/decision_devices.png, and `make coupling` prints every net's wiring capacitance into
+decision's four holds from its extracted netlist.
 
 Riot's own commands, from the project's root:
 
@@ -80,7 +82,7 @@ Riot's own commands, from the project's root:
 | riot/ | Riot's Tcl sources |
 | specs/tuner.tcl | Riot's targets and topology constants |
 | spice/, xschem/, benches/, cace/ | views written by `riot write` (do not edit) |
-| layout/ | Magic generators (cells.tcl draws the rows that negres.tcl and decision.tcl set up) and GDS post-processing |
+| layout/ | Magic generators (cells.tcl draws negres's rows, rows.tcl decision's bands and routes) and GDS post-processing and pictures |
 | signoff/ | configuration, the locked specification and the pending list |
 | tests/ | tcltest files, the table slice in tests/cases/, planted faults in tests/faults/ |
 | doc/ | design notes and the design review |

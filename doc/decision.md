@@ -67,23 +67,24 @@ predicts. The figures below are from its run of 2026-12-23.
 | slope factor n | the nMOS table's largest gm/ID at L = 4 um, tt, 27 C | 1.360 |
 | sampler / replica width | sqrt(2 pi Vp / n UT) over half a period, Vp = VTGT - VDC = 1.0 V | 6.68 um / 1 um, L = 4 um |
 | peak-hold followers | chosen for matching (0.96 mV each) | 13.4 um x 4 um |
-| latch pair | half the memory path's variance budget (10 mV / 3) after the followers, Pelgrom coefficients from the kit's mismatch library | 10.5 um x 2 um |
-| sampler and replica holds | the larger of kT/C for 0.1 mV, a droop of 0.5 mV over a dwell at ss, 85 C, and 1 pF | 1.00 pF (25 x 26.6 um) |
-| peak holds | droop of 2 mV over 16 ms at ss, 85 C, from the reset devices' leakage in that corner's table | 1.90 pF (25 x 50.5 um) |
+| latch pair | half the memory path's variance budget (10 mV / 3) after the followers and the latch's other devices (see Mismatch), Pelgrom coefficients from the kit's mismatch library | 3 x 8.5 um x 2 um |
+| cross-coupled pMOS | the largest of the latch's other terms, drawn larger to shrink it (see Mismatch) | 4 um x 1 um |
+| sampler and replica holds | the larger of kT/C for 0.1 mV, a droop of 0.5 mV over a dwell at ss, 85 C, and 1 pF | 1.00 pF (30 x 22.1 um) |
+| peak holds | droop of 2 mV over 16 ms at ss, 85 C, from the reset devices' leakage in that corner's table | 1.90 pF (30 x 42.1 um) |
 | latch loads | equal pMOS capacitors on OP, ON, X and Y of each latch (see Layout) | 4 um x 4 um |
 
 Riot also predicts the threshold (1.800 V: the width ratio rounds to 0.01 um), the offsets
-(sigma at LA: 4.20 mV for the threshold path, 2.32 mV for the memory path), the droops (0.03
+(sigma at LA: 4.09 mV for the threshold path, 2.11 mV for the memory path), the droops (0.03
 mV over a dwell, 2.0 mV over 16 ms at ss, 85 C) and the supply current of one bench decision
-(1.03 uA: the three holds charged to about 1.05 V, the latches' common sources lifted through
+(1.23 uA: the three holds charged to about 1.05 V, the latches' common sources lifted through
 their pairs' gate capacitance, and some twenty logic nodes). The field floor, the smallest
 drive at which the best code's held peak beats the runner-up's by three sigma of the memory
-path plus the droop, is 2.16 uA at lfactor 1.15 and tt, taking the weak-field peaks of design
+path plus the droop, is 2.08 uA at lfactor 1.15 and tt, taking the weak-field peaks of design
 review U1 and scaling them with the drive. Below it the sequence still ends, but the code may be
 wrong.
 
 `make predict` compares the threshold and the supply current with ngspice on the schematic at
-tt: 1.800 against 1.797 V (+0.2 %) and 1.03 against 1.09 uA (-5.0 %), run of 2026-12-23. A
+tt: 1.80 against 1.80 V (+0.2 %) and 1.23 against 1.19 uA (+3.4 %), run of 2026-12-23. A
 threshold latch of the wrong sense gives no threshold at all, since the bench checks that TRIP
 is low at VTGT - 64 mV and high at VTGT + 64 mV before it searches.
 
@@ -105,92 +106,236 @@ side. The 16 ms staircase lets ngspice take steps of up to 10 us between its fra
 breakpoint every 80 ns inside them, because with coarser steps there the holds read up to
 19 mV off.
 
-On the extracted cell (114 MOS devices and 807 capacitors) one search step at tt takes 2.4 s
-without ripple and 3.3 s with it, ngspice's start and operating point included (one thread,
-measured on 2026-12-23). That is 3.6 to 4.9 s per tank cycle of bench time, because every
+On the previous layout's extracted cell (114 MOS devices and 807 capacitors) one search step at
+tt took 2.4 s without ripple and 3.3 s with it, ngspice's start and operating point included
+(one thread, measured on 2026-12-23). That is 3.6 to 4.9 s per tank cycle of bench time, because every
 cycle of these benches is a frame of RESET, TRACK and DECIDE edges, and each ripple edge adds
 about 46 time points. A run of ten further quiet cycles after one frame added 1.9 s, 0.19 s a
 cycle or 1.7 ms per MOS device per cycle, which is what a dwell of the tuner will cost while
-the cell only holds.
+the cell only holds. The present cell extracts to 126 MOS devices and 608 capacitors; in its
+signoff run of 2026-12-23, eight runs at a time on eight cores, the benches took 39.9
+thread-minutes (ripple, five corners), 21.1 (offset, 30 samples) and 7.1 (peakmem, five
+corners), each run's deck to its last line.
 
 ## Results
 
 After extraction with "c", signoff run of 2026-12-23:
 
-| corner | threshold (LA peak) | thr_error_mv (max 50) | thr_shift_mv (max 20) | droop_shift_mv |
-| --- | --- | --- | --- | --- |
-| tt | 1.7915 V | 8.5 | 0.5 | -3.5 |
-| ss_hot | 1.7845 V | 15.5 | 0.5 | -4.5 |
-| ff_cold | 1.7955 V | 4.5 | 0.5 | -2.5 |
-| sf | 1.7905 V | 9.5 | 0.5 | -4.5 |
-| fs | 1.7915 V | 8.5 | 0.5 | -3.5 |
+| corner | threshold (LA peak) | thr_error_mv (max 50) | thr_shift_mv (max 20) | droop_shift_mv | peakmem errors (max 0) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1.7905 V | 9.5 | 2.5 | -3.5 | 0 |
+| ss_hot | 1.7845 V | 15.5 | 2.5 | -4.5 | 0 |
+| ff_cold | 1.7955 V | 4.5 | 2.5 | -4.5 | 0 |
+| sf | 1.7905 V | 9.5 | 2.5 | -4.5 | 0 |
+| fs | 1.7915 V | 8.5 | 2.5 | -4.5 | 0 |
 
-Row peakmem failed after extraction with errors 2 at every corner: in staircase near_after
-a new peak of 1.49 V in A replaced 1.5 V kept in B, and in the weak staircase a new 63 mV in B
-did not replace 53 mV kept in A; the other four staircases, the 16 ms one among them, kept
-their largest peak. On the schematic every staircase kept its largest at every corner (signoff
-sim of 2026-12-23). Both misses are the layout's bias towards A (see Layout). The same bench
-at the six crossings of architecture section 10 (signoff sim on signoff/crossing_corners.toml,
-the bench that `make crossings` adds for decision; its negres benches were not run again) gave
-errors 2 in the same two staircases at each; the 16 ms staircase kept its peak even at ff, 85 C, where
-the holds leak most (run of 2026-12-23).
+Every staircase of row peakmem, the 16 ms one among them, kept its largest peak at every
+corner. `make crossings` ran the same bench at the six crossings of architecture section 10
+(ss at -40 C, ff at 85 C, and the res and cap corners against tt), and every staircase kept its
+largest peak at each (run of 2026-12-23).
 
-No delay of the square, coarse or near the hold and the decision instants, moved the
-threshold by more than 0.5 mV, the search's resolution, at any corner: the followers are off
-when their gates are switched, and the latches are symmetric enough that a common kick of VDD
-does not decide them. Holding a whole dwell before deciding lowers the threshold by 2.5 to
-4.5 mV.
+The largest shift of the threshold under ripple is 2.5 mV at every corner, at the coarse
+delays that leave VDD 50 mV high or low over the whole frame; no edge near the hold or the
+decision instant moved it by more than the search's 0.5 mV. The followers are off when their
+gates are switched, and the latches are symmetric enough that a common kick of VDD does not
+decide them. On the previous layout the coarse delays moved it by 0.5 mV at most; the present
+cell's threshold follows the supply's level by about 5 % of it. Holding a whole dwell before
+deciding lowers the threshold by 3.5 to 4.5 mV.
+
+The planted fault mem_sense_swapped, the memory latch's inputs swapped once Riot has weighed
+them, fails row peakmem and is caught (same run).
 
 ## Mismatch
 
 Row offset takes the threshold's error against VTGT over signoff's 30 fixed-seed samples at tt
-as mean +- 3 sigma; the project's own row mem_offset takes the peak at which a new peak in B
+as mean +- 3 sigma. The project's own row mem_offset takes the peak at which a new peak in B
 beats 1.3 V kept in A, against 1.3 V, the same way. On the extracted cell (signoff run of
 2026-12-23):
 
-| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit | Riot's sigma |
+| figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit | Riot's sigma | measured / Riot |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| offset_mv | -8.20 mV | 5.11 mV | -23.54 mV | 7.14 mV | +-30 | 4.09 mV | 1.25 |
+| mem_offset_mv | 0.07 mV | 1.89 mV | -5.60 mV | 5.73 mV | +-10 | 2.11 mV | 0.89 |
+
+On the schematic the same 30 samples read -3.33 mV mean and 4.53 mV sigma for the threshold,
+0.57 mV and 2.57 mV for the memory (signoff sim of 2026-12-23), 1.11 and 1.22 times Riot's
+sigma. Thirty samples fix a sigma to about 13 % (one sigma), so the two runs of the memory
+path, 1.89 and 2.57 mV, differ by about what their samples allow.
+
+### Riot's model
+
+Riot adds the offset of each device group at LA in variance. A device's VT error moves the
+decision point at LA by its weight times the error, and its Pelgrom sigma comes from the kit's
+mismatch library (7 mV um for the nMOS, 4.5 mV um for the pMOS, over sqrt(W L)). The
+followers have weight 1, because their VT error appears whole on the hold. The pair has weight
+n, since the follower passes LA to the hold with a gain of 1/n. Both stay analytic.
+
+Every other device of the latch is weighed by simulation during `riot size`, on the netlist
+Riot has just written. Each group gets a run of its own, in which a source in series with the
+gate of one device of each matched pair (the side of HA) shifts it by 6 of that device's
+sigma. The run then bisects the memory's decision point as the offset bench does (A keeps
+1.3 V and B's peak is searched until LOAD rises), and the weight is the move of that point
+against a run without shift, divided by the shift. The resets of X, Y and the outputs are one
+group, and so are the four load capacitors; both pairs of such a group are shifted in one run,
+which overstates the group while the two weights have one sign. The threshold latch is drawn
+by the same proc with the same sizes, so the threshold path borrows the memory latch's weights;
+its own were not measured, and its holds sit near 1.05 V rather than 0.55 V.
+
+The pair is sized in two passes. The first pair comes from the followers alone
+(10.5 x 2 um). The weights are measured on that netlist, the pair is sized again from what the
+followers and the other groups leave of half the variance budget ((10 mV / 3)^2, pair_share
+0.5), and the weights are measured once more on the final netlist, whose set gives the
+predicted sigmas. A search step is 1 mV in the first measurement and 0.75 mV in the second,
+which with shifts of 7 to 21 mV is 0.04 to 0.15 in weight, so the loads' and the tail's
+weights below that read as noise.
+
+| group | devices | gate shift | weight, first pair | weight, final pair | device sigma | share |
 | --- | --- | --- | --- | --- | --- | --- |
-| offset_mv | -9.43 mV | 4.95 mV | -24.28 mV | 5.41 mV | +-30 | 4.20 mV |
-| mem_offset_mv | 14.70 mV | 3.97 mV | 2.79 mV | 26.61 mV | +-10 | 2.32 mV |
+| peak-hold followers | MFA, MFB | none | 1 | 1 | 0.96 mV | 41.0 % |
+| pair | MMI1, MMI2 | 3.78 mV | n = 1.36 | n = 1.36 (measured 1.46) | 0.63 mV | 32.9 % |
+| cross-coupled pMOS | MMP1, MMP2 | 13.5 mV | 0.407 | 0.324 | 2.25 mV | 23.9 % |
+| cross-coupled nMOS | MMN1, MMN2 | 21.0 mV | 0.071 | 0.053 | 3.50 mV | 1.6 % |
+| resets of X, Y, OP, ON | MMZ1 to MMZ4 | 21.0 mV | 0.119 | 0.030 | 3.50 mV | 0.5 % |
+| load capacitors | MMC1 to MMC4 | 6.75 mV | 0.074 | 0.019 | 1.12 mV | 0.0 % |
+| tail | MMT | 19.1 mV | 0.026 | 0.007 | 3.18 mV | 0.0 % |
 
-Riot's sigma is the Pelgrom sum of the followers (their VT error appears whole at LA) and the
-latch pair (its VT error at the holds, times n at LA). For the threshold it reads 1.18 times
-low, for the memory 1.7 times low: the memory path's other latch devices and its dynamics
-weigh more than Riot's model allows. Runs of the schematic with the latch sized differently
-showed it (30 samples each, 2026-12-23): doubling the reset devices of the latch took the
-memory's sigma from 5.9 to 4.8 mV, doubling the pair as well to 3.8 mV, while larger
-cross-coupled devices or holds of twice the capacitance changed nothing.
+The weights are from `riot size` of 2026-12-23, with the cross-coupled pMOS at 4 x 1 um; the
+first column is the first pair, the second the final pair (3 x 8.5 x 2 um), and the share is
+each group's part of the memory path's variance at the final pair. The two measurements take 6
+and 7 runs, about 130 s of ngspice together, run two at a time on two cores. The measured pair
+weight is a check only: 7 % above n, about one search step.
 
-The memory's mean is the layout's, not the circuit's: on the schematic without mismatch it
-read -0.5 mV at tt, and the threshold's -3.5 mV (signoff sim of 2026-12-23). `make mc-long` runs the same bench over 300 seeds (doc/decision_mc_long.md): on the extracted
-cell the threshold's offset read -9.2 mV mean and 5.2 mV sigma (-24.9 to +6.5 mV), the
-memory's 15.5 and 3.9 mV (3.9 to 27.2 mV), run of 2026-12-23.
+With the cross-coupled pMOS at 2 x 1 um, as the cell had before, their weight was 0.45 and
+their term 1.43 mV a device, the largest one Riot left out; the old model's 2.32 mV against
+3.43 mV on the schematic (signoff sim of 2026-12-23) was mostly that.
+
+The cross-coupled pMOS are the only latch devices that count, and their weight falls as the
+pair grows. When DECB falls the pair charges X and Y up from VSS, and the difference it builds
+there is gm/ID times the input difference times the swing. The cross-coupled pMOS begin to
+conduct, and regeneration starts, when X and Y reach about 1.5 V, so a VT error of one of them
+counts at the pair's gate as 1 / (gm/ID x 1.5 V), and at LA as n times that. A transient of
+the final schematic at the memory's decision point (2026-12-23) puts the pair at VSG = 1.64 V
+and VDS = 0.9 V there, where Riot's pMOS table (tt, 27 C, L = 2 um) gives gm/ID = 1.9 /V. The
+gain before regeneration is then 1.9 x 1.5 = 2.9, and the weight at LA 1.36 / 2.9 = 0.47,
+against 0.32 measured at the final pair and 0.41 at the first. The hand figure reads 1.5 times
+high but has the right order, and a wider pair, at a lower VSG and a higher gm/ID, lowers the
+weight as measured. The model leaves out the latch's output inverters, the set-reset latch and
+the current-factor mismatch of every device.
+
+`make mc-long` runs the offset bench over 300 seeds (doc/decision_mc_long.md). On the
+extracted cell the threshold's offset read -9.05 mV mean and 4.27 mV sigma (-21.84 to
++3.75 mV), the memory's 0.44 and 2.46 mV (-6.93 to +7.82 mV), 1.17 times Riot's sigma, run of
+2026-12-23. On the previous layout the memory read 15.5 mV mean and 3.9 mV sigma.
 
 ## Layout
 
-layout/decision.tcl hands the cell to the row generator layout/cells.tcl that negres uses.
-Three things in it are the decision cell's own, each found on the extracted cell:
+The cell is drawn by its own generator, layout/decision.tcl, with the bands and the router of
+layout/rows.tcl. It is 61.80 x 69.65 um, 4,314 um2 in signoff's figure, and extracts to 126
+MOS devices (signoff run of 2026-12-23). The picture below is the GDS drawn by `make
+pictures` (doc/decision_layout.png, and doc/decision_devices.png without Via4 and the layers
+above it).
 
-- The four holds are quiet nets: each takes the first track of its channel with a free track
-  below, and its spine stands three columns apart from every other. With ordinary tracks the
-  extraction put 8.4 fF between TRACKB and the sampler's hold, worth about 28 mV at the hold
-  instant, and 17.7 fF between the memory latch's common source and B, worth about 22 mV at
-  each decision (estimates from the coupling and the swing, not simulated apart).
-- Each latch's StrongARM core and its two output inverters are one block in mirror order, so
-  that X and Y, and OP and ON, are wired alike (within 1 fF). With every device a block of its
-  own, the means over 30 samples were -26.5 mV (threshold) and +44 mV (memory); with the holds
-  already apart, the cell read -39.5 and +43.5 mV at tt without mismatch.
-- The latches carry 4 x 4 um pMOS capacitors on OP, ON, X and Y, so that a femtofarad of
-  wiring is a small share of each node. Without them the threshold's mean offset over 30
-  samples was -21.7 mV, with them -9.4 mV.
+![decision layout](decision_layout.png)
 
-All of these are runs of the extracted cell of 2026-12-23 (signoff run and signoff sim).
+![decision under its capacitors](decision_devices.png)
 
-What is left is the peak holds' unequal coupling to the clock nets: DECB couples into B by
-2.6 fF, and the memory latch's output MOP into A by 2.1 fF, of their 1.9 pF. That favours A by
-about 12 mV at LA, which is the memory's mean offset above and fails row peakmem in two
-staircases at every corner (signoff/pending). A hand-drawn, mirrored layout of the two peak
-holds and the memory latch is the next step; so is area, since the cell takes 15,327 um2 (signoff run of 2026-12-23),
-far over the 4,000 um2 that architecture section 9 gives it.
+### Floor plan
 
-DRC, LVS and extraction with "c" pass through `signoff run`.
+The four holds take the whole cell. The sampler's and the replica's (30 x 22.1 um) stand in the
+lower row, the peak holds' (30 x 42.1 um) in the upper one, each pair 0.6 um apart about the
+axis x = 0, on one Metal5 plate that is VSS. Each top plate comes down in the 3.94 um gap
+between the rows: a TopMetal1 tab leaves the plate, TopVia1 takes it onto a Metal5 island cut
+out of the VSS plate, and Via4 onto the hold's metal4. The islands of a pair are mirrored
+about the axis. The gap is what the kit's rules ask for: the hole keeps 0.6 um of plate round
+each MIM, TopVia1 keeps 1.17 um from the MIM's contact, and a tab keeps 1.64 um from the other
+row's TopMetal1. Across the axis the TopMetal1 of two plates would stand 1.0 um apart, so their
+contacts are set 0.52 um further in on that side. The plate reaches VSS through Via4 only in
+the gap, where the MIM is at least 0.9 um away.
+
+The devices stand under the capacitors in eight bands of shared diffusion, from the bottom:
+
+| band | kind, pads | devices |
+| --- | --- | --- |
+| 1 | nMOS, up | threshold latch: cross-coupled nMOS and resets, output inverter; its set-reset latch and TRIP's inverter |
+| 2 | pMOS, down | threshold latch: pair, cross-coupled pMOS, loads, output inverter; the tail on the axis |
+| 3 | pMOS, up | the threshold latch's set-reset latch and TRIP's inverter |
+| 4 | nMOS, down | the followers of all four holds, with their resets and clears, under the islands |
+| 5 | nMOS, up | the pass switches and gate pull-downs of S, A and B, A's and B's gate NOR, memory latch: cross-coupled nMOS, resets, output inverter |
+| 6 | pMOS, down | memory latch: pair, cross-coupled pMOS, loads, output inverter; the tail on the axis |
+| 7 | pMOS, up | A's and B's gate NOR, the clock inverters, SEL, LOAD and the memory's set-reset latch |
+| 8 | nMOS, down | the same logic's nMOS |
+
+Facing bands share a gap for their gate pads, and back-to-back bands one tap. Hold A, the
+sampler and the latches' halves of HA and HS stand left of the axis, hold B, the replica and
+the other halves right of it, each strip the mirror of its partner with the partner's devices;
+each latch's cross-coupled pair stands next to the axis, so that its crossing wires are short.
+The tails and the logic sit on the axis and are not mirrored. The pair halves sit on either
+side of the axis, not interleaved: a process gradient across it is not in the models, and no
+run here shows what it would do. The followers of the peak holds are drawn in two fingers, the
+tails in two, and each pair half in Riot's three, so 126 devices stand for the netlist's 122.
+
+### Routing
+
+Wires run on a grid of 0.46 um on metal2 (across), metal3 (along) and metal4 (either way); a
+node taken by one net keeps the next ones on its layer from every other net, which leaves
+room for the line ends and the minimum areas. The holds are routed first, then the clocks
+DECB and TRACKB, then the latches' inner nodes X, Y, OP and ON of both latches, each hold and
+inner node in a halo of the eight nodes round it that no other net may take. A net and its
+partner across the axis are routed as mirror images where their pins allow; a net whose
+partner is itself (DECB, TRACKB) has its mirrored pins routed as a mirrored tree and the rest
+joined to it; a cross-coupled pair (MOP and MON) has each net's pins on its own side routed as
+mirrors and its crossings added one net at a time. The logic's nets, LA and VTGT and the
+ports are routed as they come. The router starts again with the nets it could not place just
+after the holds, clocks and inner nodes; the build of 2026-12-23 needed three passes.
+
+A femtofarad matters: with 0.66 fF more on X than on Y the memory's decision point moved by
+2.3 mV (a run of the extracted cell of an earlier routing, 2026-12-23), which is why the inner
+nodes keep other nets off. On the present cell, X and Y carry 11.1 and 10.9 fF of wiring, OP
+and ON 14.5 and 14.7 fF (the extraction of `make coupling`, 2026-12-23), and without mismatch
+the memory decides 0.4 mV from the kept peak at tt, as the schematic does.
+
+### Coupling into the holds
+
+Wiring capacitance from the extracted netlist into the peak holds, before (the row generator's
+cell, `signoff extract` of 2026-12-23 on commit 651fdce) and after (this cell, `make coupling`
+of 2026-12-23). The holds' capacitance to each other favours neither and is left out.
+
+| net | A before | B before | A after | B after |
+| --- | --- | --- | --- | --- |
+| DECB | 0.30 fF | 2.64 fF | 0.35 fF | 0.43 fF |
+| SEL | 0.08 fF | 2.11 fF | 0.15 fF | 0.57 fF |
+| MOP | 2.10 fF | 0.24 fF | 0.04 fF | 0.14 fF |
+| MON | 0.07 fF | 0.09 fF | 0.13 fF | 0.04 fF |
+| X (MMX) | 0.13 fF | 0.98 fF | 0.00 fF | 0.96 fF |
+| Y (MMY) | 0.89 fF | 0.00 fF | 0.96 fF | 0.00 fF |
+| GA | 1.29 fF | 0.72 fF | 0.77 fF | 0.00 fF |
+| GB | 0.14 fF | 1.14 fF | 0.00 fF | 0.77 fF |
+| LOAD | 0.02 fF | 0.10 fF | 0.96 fF | 0.00 fF |
+| DECIDE | 0.23 fF | 0.23 fF | 0.27 fF | 0.01 fF |
+| CLEAR | 0.30 fF | 0.57 fF | 0.18 fF | 0.02 fF |
+| VSS | 22.45 fF | 26.50 fF | 10.01 fF | 10.11 fF |
+| all nets | 52.20 fF | 56.72 fF | 26.04 fF | 25.69 fF |
+
+DECB and MOP, which biased the old memory by about 12 mV, now reach A and B alike within
+0.1 fF, and X, Y and the followers' gates are mirror pairs. Three terms are one-sided. LOAD
+puts 0.96 fF on A, but it rises after the decision and falls with DECIDE, so its kick is gone
+again before the next one. DECIDE puts 0.26 fF more on A, about 0.5 mV at the decision instant.
+SEL puts 0.42 fF more on B, about 0.7 mV when SEL falls and B becomes the kept hold. None of
+them showed in the staircases or the memory's offset above.
+
+The old cell took 15,327 um2 for 114 devices, each in a guard ring between wiring channels
+(doc/design_review.rst and the signoff run of 2026-12-23 on commit 651fdce).
+
+### Area
+
+Architecture section 9 gives decision 4,000 um2, which the cell misses by 314 um2. Its holds
+alone are 3,852 um2 of MIM at the capacitance Riot sizes, and even one square MIM of that area
+needs 4,006 um2 with the 0.6 um of Metal5 round it, so the figure cannot be met with these
+holds. The devices and all their wiring lie under the MIM and add nothing. Of the rest, the gap
+where the holds come down takes 244 um2 and the plate's borders and the space between the
+columns about 218 um2. With holds 25 um wide the widest band needs 52.2 um of the 51.8 um the
+holds span and the generator stops, so the holds are 30 um wide. tuner:spec:area in
+signoff/pending keeps the figure.
+
+DRC, LVS and extraction with "c" pass through `signoff run`; the generator's own Magic DRC
+reports no error, and the kit's KLayout deck found none on the GDS (run of 2026-12-23).
