@@ -27,7 +27,10 @@ change.
 
 `make cace` runs the CACE datasheet that `riot write` emits (cace/negres.yaml, its
 templates in cace/templates and one include file a corner). It installs CACE 2.13 from PyPI
-into build/cace-venv if it is missing, checks the datasheet against the specification
+into build/cace-venv if it is missing, on Debian's Python (/usr/bin/python3, 3.13 here; set
+CACE_PYTHON to change it) and never on the first python3 on PATH, because CACE imports
+matplotlib's TkAgg backend at start-up and needs that interpreter's tkinter (python3-tk) and
+venv (python3-venv), which .ci/run installs when they are missing. It checks the datasheet against the specification
 (`riot cace-check`), lets CACE extract a copy of the layout that keeps only the ports' labels and run every row
 of negres at tt, ss_hot and ff_cold that CACE can judge (not rin_sigma, a spread over
 mismatch samples, nor powerup, whose bench probes the net NB inside the cell), and writes build/cace/datasheet.md from the newest run in build/cace/runs. It fails
@@ -70,7 +73,7 @@ Riot's own commands, from the project's root:
 | KLayout's Python module (`$PYTHON_EXE`) | the GDS post-processing step |
 | xschem | netlisting the schematic in the tests |
 | signoff | DRC, LVS, extraction and the specification's rows |
-| CACE 2.13 (PyPI, installed into build/cace-venv by `make cace`) | the datasheet |
+| CACE 2.13 (PyPI, installed into build/cace-venv by `make cace` on /usr/bin/python3 with python3-tk and python3-venv) | the datasheet |
 | matplotlib (PyPI, installed into build/plotenv by `make study`) | the plot of the amplitude study |
 
 `signoff` is the project's sign-off tool and is not part of this repository.
