@@ -61,9 +61,13 @@ predict: $(SIZES) $(VIEWS)
 # The CACE datasheet on CACE's own extraction of the layout. CACE 2.13 goes into a virtual
 # environment under build/ and its runs into build/cace; doc/datasheet.md is copied from a run
 # by make datasheet.
+# CACE runs on Debian's Python (python3-venv and python3-tk, which .ci/run installs), never on
+# whichever python3 comes first on PATH: CACE imports matplotlib's TkAgg backend at start-up.
+CACE_PYTHON ?= /usr/bin/python3
 CACE_VENV = build/cace-venv
 $(CACE_VENV)/bin/cace:
-	python3 -m venv $(CACE_VENV)
+	$(CACE_PYTHON) -c 'import tkinter, venv' || { echo "make cace: $(CACE_PYTHON) lacks tkinter or venv (python3-tk, python3-venv)"; exit 1; }
+	$(CACE_PYTHON) -m venv $(CACE_VENV)
 	$(CACE_VENV)/bin/pip install -q cace==2.13.0
 
 cace: layout $(VIEWS) $(CACE_VENV)/bin/cace
@@ -101,7 +105,7 @@ signoff: layout
 
 # |Rin| over the swing at tt, ss_hot and ff_cold, Riot beside ngspice, outside CI
 build/plotenv/bin/python:
-	python3 -m venv build/plotenv
+	$(CACE_PYTHON) -m venv build/plotenv
 	build/plotenv/bin/pip install -q matplotlib
 
 study: $(SIZES) build/plotenv/bin/python

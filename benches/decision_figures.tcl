@@ -41,18 +41,24 @@ proc single {rows key} {
     return [number [lindex $found 0 1] $key]
 }
 
-# A threshold row's value, which must lie inside its search window by more than the
-# resolution: a threshold at the window's end was not found.
-proc threshold {row resolution} {
-    if {[llength $row] != 5 && [llength $row] != 4} {
+# A threshold row's value. Its search must have simulated both ends of its final bracket, one
+# below the threshold and one above, and the value must lie inside its last window.
+proc threshold {row} {
+    if {[llength $row] != 6 && [llength $row] != 5} {
         fail "garbled row '[join $row ,]'"
     }
-    lassign [lrange $row end-2 end] value low high
+    lassign [lrange $row end-3 end] value low high bracketed
     set value [number $value "threshold of '[join $row ,]'"]
     set low [number $low "window of '[join $row ,]'"]
     set high [number $high "window of '[join $row ,]'"]
-    if {$value - $low < $resolution || $high - $value < $resolution} {
-        fail "threshold $value V of '[lindex $row 0]' is at the end of its window $low..$high V"
+    if {$bracketed ni {0 1}} {
+        fail "garbled row '[join $row ,]'"
+    }
+    if {!$bracketed} {
+        fail "threshold of '[lindex $row 0]' was not bracketed in its window $low..$high V"
+    }
+    if {$value <= $low || $value >= $high} {
+        fail "threshold $value V of '[lindex $row 0]' lies outside its window $low..$high V"
     }
     return $value
 }
@@ -79,7 +85,7 @@ proc ripple {path} {
     if {[llength $sense] != 1 || [lrange [lindex $sense 0] 1 end] ne {0 1}} {
         fail "TRIP does not rise between the ends of the first window: [join [lindex $sense 0] ,]"
     }
-    set counts {none 1 coarse 16 hold 17 decide 17 dwell 1}
+    set counts {none 1 coarse 16 hold 17 decide 17 dwell 1 four 1}
     dict for {name count} $counts {
         set found [lsearch -all -index 0 $rows $name]
         if {[llength $found] != $count} {
@@ -87,23 +93,25 @@ proc ripple {path} {
         }
     }
     foreach row $rows {
-        if {[lindex $row 0] ni {vtgt sense none coarse hold decide dwell}} {
+        if {[lindex $row 0] ni {vtgt sense none coarse hold decide dwell four}} {
             fail "unknown row '[join $row ,]'"
         }
     }
-    set quiet [threshold [lsearch -inline -index 0 $rows none] 0.0005]
+    set quiet [threshold [lsearch -inline -index 0 $rows none]]
     set cases {}
     foreach row $rows {
         if {[lindex $row 0] in {coarse hold decide}} {
-            lappend cases [lindex $row 0] [lindex $row 1] [threshold $row 0.0005]
+            lappend cases [lindex $row 0] [lindex $row 1] [threshold $row]
         }
     }
     lassign [largest_shift $quiet $cases] shift name delay
-    set dwell [threshold [lsearch -inline -index 0 $rows dwell] 0.0005]
-    puts [format "thr_v = %.4f" $quiet]
-    puts [format "thr_error_mv = %.2f" [expr {abs($quiet - $vtgt) * 1e3}]]
+    set dwell [threshold [lsearch -inline -index 0 $rows dwell]]
+    set four [threshold [lsearch -inline -index 0 $rows four]]
+    puts [format "thr_v = %.4f" $four]
+    puts [format "thr_error_mv = %.2f" [expr {abs($four - $vtgt) * 1e3}]]
     puts [format "thr_shift_mv = %.2f" [expr {abs($shift) * 1e3}]]
     puts [format "droop_shift_mv = %.2f" [expr {($dwell - $quiet) * 1e3}]]
+    puts [format "frame_shift_mv = %.2f" [expr {($four - $quiet) * 1e3}]]
     puts "worst ripple case: $name, rising edge at $delay s, shift [format %+.2f [expr {$shift * 1e3}]] mV"
 }
 
@@ -117,7 +125,7 @@ proc offsets {path} {
         if {[llength $found] != 1} {
             fail "[llength $found] rows '$key', expected one"
         }
-        set value($key) [threshold [lindex $found 0] 0.0005]
+        set value($key) [threshold [lindex $found 0]]
     }
     return [list [expr {($value(threshold) - $vtgt) * 1e3}] [expr {($value(memory) - $reference) * 1e3}]]
 }

@@ -35,8 +35,8 @@ proc riot::decision::slope_factor {nmos length temp} {
 
 # Width ratio of the sampler's follower to the replica's. The sampler conducts only near LA's
 # crest, for sqrt(2 pi n UT / Vp) of a period; the replica follows VTGT for the whole tracking
-# window, the given fraction of a period. Both hold the same voltage at the window's end when
-# the sampler is that much wider.
+# window, the given fraction of a period a crest (1 for a window of whole periods). Both hold
+# the same voltage at the window's end when the sampler is that much wider.
 proc riot::decision::window_ratio {amplitude nut fraction} {
     if {$amplitude <= 0 || $nut <= 0 || $fraction <= 0} {
         riot::fail "internal: window ratio of amplitude $amplitude at n UT $nut over $fraction of a period"
@@ -254,7 +254,7 @@ proc riot::decision::size {spec tabledir pelgrom kitdir} {
     set n [slope_factor $nmos $flength $temp]
     set ut [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
     set nut [expr {$n * $ut}]
-    set ratio [window_ratio $amplitude $nut 0.5]
+    set ratio [window_ratio $amplitude $nut 1.0]
     set sampler [expr {round($ratio * $replica * 100) / 100.0}]
     set keeper [dict get $follower peak_width]
 
@@ -394,19 +394,19 @@ proc riot::decision::weight_deck {spec label low high steps} {
     set text "* decision latch weight, $label\n[string map {../spice/decision.spice decision.spice} [header]]"
     append text [two_frames $spec] "\n.control\n"
     append text [memory_search $spec $low $high $steps]
-    append text "echo \"point = \$found\"\necho \"above = \$above\"\nrusage\n.endc\n.end\n"
+    append text "echo \"point = \$found\"\necho \"bracketed = \$bracketed\"\nrusage\n.endc\n.end\n"
     return $text
 }
 
-# The decision point and ngspice's elapsed seconds from a weight run's output. A point that the
-# search left at an end of its last window, every step on one side, is out of its reach.
-proc riot::decision::read_point {output steps where} {
+# The decision point and ngspice's elapsed seconds from a weight run's output. A point whose
+# final bracket was not simulated at both ends is out of the search's reach.
+proc riot::decision::read_point {output where} {
     set point [riot::predict::figure $output point $where]
-    set above [riot::predict::figure $output above $where]
-    if {![string is integer -strict $above]} {
-        riot::fail "garbled above in the ngspice output of $where: '$above'"
+    set bracketed [riot::predict::figure $output bracketed $where]
+    if {$bracketed ni {0 1}} {
+        riot::fail "garbled bracketed in the ngspice output of $where: '$bracketed'"
     }
-    if {$above == 0 || $above == 2 * $steps + 2} {
+    if {!$bracketed} {
         riot::fail "the decision point of $where is past its search window"
     }
     if {![regexp -line {^Total elapsed time \(seconds\) = (\S+)} $output -> seconds]
@@ -500,7 +500,7 @@ proc riot::decision::weight_runs {spec sizes kitdir folder plan} {
     foreach run $plan {
         lassign $run name shifted shift low high steps
         set path [file join $folder $name run.out]
-        lassign [read_point [riot::read_file $path] $steps $path] point elapsed
+        lassign [read_point [riot::read_file $path] $path] point elapsed
         dict set points $name $point
         set seconds [expr {$seconds + $elapsed}]
     }
@@ -550,23 +550,29 @@ proc riot::decision::field_floor {sizes spec} {
 
 # Instants of a decision frame in s: reset on (at the operating point) and off, track on, hold
 # (track off), decide, and the read of TRIP and LOAD. Tracking opens at a rising zero crossing
-# of LA and closes at a falling one, holding that many crests, so the followers are off when
-# their gates are switched.
-proc riot::decision::frame {spec crests} {
+# of LA and closes at one, that many whole periods later, as the controller's frame does. The
+# followers are off at both ends, and the replica, which follows VTGT throughout, tracks for as
+# many whole periods as the sampler sees crests, so the threshold does not move with the
+# number of periods.
+proc riot::decision::frame {spec periods} {
     set period [expr {1.0 / [dict get $spec frequency]}]
     set on 0.6e-6
-    set hold [expr {$on + ($crests - 0.5) * $period}]
+    set hold [expr {$on + $periods * $period}]
     set decide [expr {$hold + [dict get $spec decision hold_delay]}]
     return [list 0 0.5e-6 $on $hold $decide [expr {$decide + 0.2e-6}]]
 }
 
+# The decision benches' simulator options: ngspice's default tolerances but a charge tolerance of
+# 1 fC. With the default 10 fC a latch that decides a near tie stopped ngspice on a timestep too
+# small (doc/decision.md, Simulator settings).
+set riot::decision::options "reltol=1e-3 chgtol=1e-15"
+
 # The first lines of every decision bench after its title. The holds are left without a shunt,
 # since 1 TOhm would drain a kept peak by 16 mV in 16 ms; RESET and CLEAR are high at the
-# operating point, so that no node is left floating there. With the default charge tolerance
-# ngspice stopped on a timestep too small at the sampler's gate in 11 of some 200 runs, each
-# time as a latch decided a near tie; chgtol=1e-16 ran all 11.
+# operating point, so that no node is left floating there.
 proc riot::decision::header {} {
-    return ".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.include ../spice/decision.spice\n.option reltol=3e-4 chgtol=1e-16\n"
+    variable options
+    return ".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.include ../spice/decision.spice\n.option $options\n"
 }
 
 # Control pulses of 10 ns edges at the given instants; one that rises at 0 is high at the
@@ -587,39 +593,64 @@ proc riot::decision::pulses {name node edges} {
     return "$name $node 0 pwl([join $points])\n"
 }
 
+# Steps of a bisection to the resolution over a window of +-3.5 sigma: the window's half-width
+# is the resolution times a power of two.
+proc riot::decision::window_steps {sigma resolution} {
+    if {$sigma <= 0 || $resolution <= 0} {
+        riot::fail "internal: search window of sigma $sigma at resolution $resolution"
+    }
+    set steps 1
+    while {$resolution * 2 ** ($steps - 1) < 3.5 * $sigma} {
+        incr steps
+    }
+    return $steps
+}
+
+# Control lines that set the single-frame benches' LA to a sine of the peak held in a control
+# variable. The source is altered in place, so that a step costs no new parse of the netlist.
+proc riot::decision::la_peak {spec variable} {
+    set vdc [dict get $spec vdc]
+    lassign [frame $spec 1] reset_on reset_off on
+    return "let amp = \$$variable - $vdc\nalter @vla\[sin\] = \[ $vdc \$&amp [format %g [dict get $spec frequency]] [format %g $on] \]\n"
+}
+
 # TRIP at two peaks, into trip_low and trip_high (0 or 1).
-proc riot::decision::sense {low high stop read} {
+proc riot::decision::sense {spec low high run read} {
     set text ""
     foreach {name value} [list low $low high $high] {
-        append text "alterparam peak = $value\nreset\ntran 80n $stop\nmeas tran level find v(trip) at=$read\n"
+        append text "set at = $value\n[la_peak $spec at]$run\nmeas tran level find v(trip) at=$read\n"
         append text "meas tran supply find v(vdd) at=$read\nlet trip = level gt supply / 2\nset trip_$name = \"\$&trip\"\n"
     }
     return $text
 }
 
-# A bisection in the deck's control block: the parameter between two expressions, one
-# transient of the given length a step, the output read at one instant against half the
-# supply. Control variables carry the bracket, because each transient opens a new plot and
-# vectors of the last one are out of reach. When every step fell on one side, the search goes
-# on past that end over four times the window's width, two steps more keeping the resolution.
-# It leaves the threshold in found and the last window's ends in edge_low and edge_high.
-proc riot::decision::search {parameter low high width steps stop read output} {
+# A bisection in the deck's control block between two expressions. Before each step the lines
+# of apply set the searched peak from the control variable mid; then one transient (run), its
+# output read at one instant against half the supply. Control variables carry the bracket,
+# because each transient opens a new plot and vectors of the last one are out of reach. When
+# every step fell on one side, the search goes on from the last step over four times the
+# window's width, two steps more keeping the resolution, so that the part of the window no step
+# reached is searched again. It leaves the threshold in found, the last window's ends in
+# edge_low and edge_high, the steps that saw the output high in above, and 1 in bracketed when
+# both ends of the final bracket were simulated, one low and one high.
+proc riot::decision::search {apply low high width steps run read output} {
     set reach [expr {4 * $width}]
     set more [expr {$steps + 2}]
     set loop "repeat \$count_of_steps
   let mid = (\$lo + \$hi) / 2
   set mid = \"\$&mid\"
-  alterparam $parameter = \$mid
-  reset
-  tran 80n $stop
+[string trimright $apply]
+  $run
   meas tran level find v($output) at=$read
   meas tran supply find v(vdd) at=$read
   if level gt supply / 2
     set hi = \$mid
+    set hi_seen = 1
     let count = \$above + 1
     set above = \"\$&count\"
   else
     set lo = \$mid
+    set lo_seen = 1
   end
 end
 "
@@ -630,6 +661,8 @@ let bound = $high
 set hi = \"\$&bound\"
 set edge_high = \"\$&bound\"
 set above = 0
+set lo_seen = 0
+set hi_seen = 0
 [string map [list \$count_of_steps $steps] $loop]* past the window's end
 set pinned = 0
 if \$above eq 0
@@ -639,131 +672,173 @@ if \$above eq $steps
   set pinned = 2
 end
 if \$pinned eq 1
-  set lo = \$hi
-  let bound = \$hi + $reach
+  set edge_low = \$lo
+  let bound = \$lo + $reach
   set hi = \"\$&bound\"
   set edge_high = \"\$&bound\"
 [string map [list \$count_of_steps $more] $loop]
 end
 if \$pinned eq 2
-  set hi = \$lo
-  let bound = \$lo - $reach
+  set edge_high = \$hi
+  let bound = \$hi - $reach
   set lo = \"\$&bound\"
   set edge_low = \"\$&bound\"
 [string map [list \$count_of_steps $more] $loop]
 end
 let found = (\$lo + \$hi) / 2
 set found = \"\$&found\"
+set bracketed = 0
+if \$lo_seen eq 1
+  if \$hi_seen eq 1
+    set bracketed = 1
+  end
+end
 "
 }
 
-# Ripple bench: one decision a run, LA forced to one period of a sine whose peak is searched.
-# The threshold without ripple first, with the sense of TRIP checked at the ends of its window,
-# then with a 100 mV peak-to-peak square at 1 MHz on VDD, its rising edge at 16 delays over the
-# period and in 0.25 ns steps from 2 ns before to 2 ns after the hold and the decision, and
-# last with the hold kept a whole dwell before the decision. The quiet runs move the square's
-# first edge out of the run, since even a square of no amplitude costs ngspice 16 steps an
-# edge. Each threshold goes to thresholds.csv for benches/ripple_figures.tcl.
-proc riot::decision::ripple_bench {spec banner} {
-    set decision [dict get $spec decision]
-    set vtgt [dict get $decision vtgt]
+# The top of the single-frame benches: LA a sine from the frame's first rising zero crossing,
+# VDD in series with a square of no amplitude whose first edge lies past the run (even a square
+# of no amplitude costs ngspice some 20 steps an edge), and TRACK and DECIDE at instants that
+# the parameters hold and decide move.
+proc riot::decision::single_frame {spec periods} {
+    set vtgt [dict get $spec decision vtgt]
     set vdc [dict get $spec vdc]
-    set frequency [dict get $spec frequency]
-    set period [expr {1.0 / $frequency}]
-    lassign [frame $spec 1] reset_on reset_off on hold decide read
-    set dwell [expr {[dict get $decision dwell] * $period}]
-    set long [riot::eng [expr {$read + 0.05e-6 + $dwell}]]
-    set long_read [riot::eng [expr {$read + $dwell}]]
-    set stop [riot::eng [expr {$read + 0.05e-6}]]
-    set read [riot::eng $read]
-    set dwell [expr {[dict get $decision dwell] * $period}]
-    # the instants are the middles of the 10 ns edges
-    set hold_instant [expr {$hold + 5e-9}]
-    set decide_instant [expr {$decide + 5e-9}]
-    set text "* decision threshold under supply ripple: $banner
-[header].param vdd=3.3 peak=$vtgt ripple=0 delay=1 wait=0
-VDD vdd 0 pulse({vdd - ripple / 2} {vdd + ripple / 2} {delay} 0.2n 0.2n {0.5u - 0.2n} 1u)
+    lassign [frame $spec $periods] reset_on reset_off on hold decide read
+    return ".param vdd=3.3 hold=[riot::eng $hold] decide=[riot::eng $decide]
+VDD vdd rip {vdd}
+VRIP rip 0 pulse(0 0 1 0.2n 0.2n 0.4998u 1u)
 VSS vss 0 0
 VTGT vtgt 0 $vtgt
-VLA la 0 sin($vdc {peak - $vdc} [riot::eng $frequency] [riot::eng $on])
-[pulses VRESET reset [list $reset_on $reset_off]][pulses VCLEAR clear [list $reset_on $reset_off]][pulses VTRACK track [list $on $hold]]VDECIDE decide 0 pwl(0 0 {[riot::eng $decide] + wait} 0 {[riot::eng [expr {$decide + 10e-9}]] + wait} {vdd})
+VLA la 0 sin($vdc [format %g [expr {$vtgt - $vdc}]] [riot::eng [dict get $spec frequency]] [riot::eng $on])
+[pulses VRESET reset [list $reset_on $reset_off]][pulses VCLEAR clear [list $reset_on $reset_off]]VTRACK track 0 pwl(0 0 [riot::eng $on] 0 [riot::eng [expr {$on + 10e-9}]] {vdd} {hold} {vdd} {hold + 10n} 0)
+VDECIDE decide 0 pwl(0 0 {decide} 0 {decide + 10n} {vdd})
 Xdut la vtgt track reset decide clear trip load vdd vss decision
+"
+}
 
+# Ripple bench: one decision a run, LA a sine whose peak is searched. The threshold without
+# ripple over one period of tracking comes first, from Riot's predicted threshold, with the
+# sense of TRIP checked at the ends of a wider window. Then a 100 mV peak-to-peak square at
+# 1 MHz goes on VDD, its rising edge at 16 delays over its period and in 0.25 ns steps from
+# 2 ns before to 2 ns after the hold and the decision; each delay's search starts around the
+# threshold of the delay before it in its scan, the first around the quiet threshold. Then the
+# threshold without ripple with the hold kept a whole dwell before the decision, and last the
+# threshold over four periods of tracking, the controller's frame. Each threshold goes to
+# thresholds.csv for benches/decision_figures.tcl.
+proc riot::decision::ripple_bench {spec banner sizes} {
+    set decision [dict get $spec decision]
+    set vtgt [dict get $decision vtgt]
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    set dwell [expr {[dict get $decision dwell] * $period}]
+    set run "tran 80n [riot::eng [expr {$read + 0.05e-6}]]"
+    set long_run "tran 80n [riot::eng [expr {$read + 0.05e-6 + $dwell}]] 0 400n"
+    set long_read [riot::eng [expr {$read + $dwell}]]
+    set read [riot::eng $read]
+    set apply [la_peak $spec mid]
+    set centre [format %.4f [dict get $sizes threshold]]
+    set steps [window_steps [dict get $sizes sigmas threshold] 1e-3]
+    set half [expr {1e-3 * 2 ** ($steps - 1)}]
+    set text "* decision threshold under supply ripple: $banner
+[header][single_frame $spec 1]
 .control
 echo \"vtgt,$vtgt\" > thresholds.csv
 
-* the sense of TRIP at the ends of the first window
+* the sense of TRIP 64 mV below and above the target
 "
-    set low [expr {$vtgt - 0.064}]
-    set high [expr {$vtgt + 0.064}]
-    append text [sense $low $high $stop $read]
+    append text [sense $spec [expr {$vtgt - 0.064}] [expr {$vtgt + 0.064}] $run $read]
     append text "echo \"sense,\$trip_low,\$trip_high\" >> thresholds.csv\n"
     append text "* a TRIP of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
-    append text "if \$trip_low eq 1\n  quit\nend\nif \$trip_high eq 0\n  quit\nend\n\n* without ripple, 1 mV in 7 steps\n"
-    append text [search peak $low $high 0.128 7 $stop $read trip]
-    append text "set quiet = \$found\necho \"none,0,\$found,\$edge_low,\$edge_high\" >> thresholds.csv\n\n"
+    append text "if \$trip_low eq 1\n  quit\nend\nif \$trip_high eq 0\n  quit\nend\n\n"
+    append text "* without ripple, 1 mV in $steps steps around Riot's threshold\n"
+    append text [search $apply [expr {$centre - $half}] [expr {$centre + $half}] [expr {2 * $half}] $steps $run $read trip]
+    append text "set quiet = \$found\necho \"none,0,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
 
-    # delays of the rising edge: 16 over the period, then around the two instants
-    set cases {}
+    # the instants are the middles of the 10 ns edges
+    set scans [dict create coarse {}]
     for {set k 0} {$k < 16} {incr k} {
-        lappend cases coarse [expr {$k * 1e-6 / 16}]
+        dict lappend scans coarse [expr {$k * 1e-6 / 16}]
     }
-    foreach {name instant} [list hold $hold_instant decide $decide_instant] {
+    foreach {name instant} [list hold [expr {$hold + 5e-9}] decide [expr {$decide + 5e-9}]] {
         for {set k -8} {$k <= 8} {incr k} {
             set at [expr {$instant + $k * 0.25e-9}]
-            lappend cases $name [expr {$at - floor($at / 1e-6) * 1e-6}]
+            dict lappend scans $name [expr {$at - floor($at / 1e-6) * 1e-6}]
         }
     }
-    append text "* with ripple, 1 mV in 2 steps around the quiet threshold\nalterparam ripple = 0.1\n"
-    foreach {name delay} $cases {
-        append text "alterparam delay = [format %.4e $delay]\n"
-        append text [search peak "\$quiet - 0.002" "\$quiet + 0.002" 0.004 2 $stop $read trip]
-        append text "echo \"$name,[format %.4e $delay],\$found,\$edge_low,\$edge_high\" >> thresholds.csv\n"
+    dict for {name delays} $scans {
+        append text "\n* ripple, $name scan: 1 mV in 2 steps around the threshold of the delay before\nset centre = \$quiet\n"
+        foreach delay $delays {
+            set delay [format %.4e $delay]
+            append text "alter @vrip\[pulse\] = \[ -0.05 0.05 $delay 2e-10 2e-10 4.998e-07 1e-06 \]\n"
+            append text [search $apply "\$centre - 0.002" "\$centre + 0.002" 0.004 2 $run $read trip]
+            append text "echo \"$name,$delay,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\nset centre = \$found\n"
+        }
     }
-    append text "\n* without ripple, the hold kept a whole dwell before the decision\nalterparam ripple = 0\nalterparam delay = 1\n"
-    append text "alterparam wait = [riot::eng $dwell]\n"
-    append text [string map [list "tran 80n $long" "tran 80n $long 0 400n"] \
-        [search peak "\$quiet - 0.008" "\$quiet + 0.008" 0.016 4 $long $long_read trip]]
-    append text "echo \"dwell,[riot::eng $dwell],\$found,\$edge_low,\$edge_high\" >> thresholds.csv\n"
+
+    append text "\n* without ripple, the hold kept a whole dwell before the decision\n"
+    append text "alterparam decide = [riot::eng [expr {$decide + $dwell}]]\nreset\n"
+    append text [search $apply "\$quiet - 0.008" "\$quiet + 0.008" 0.016 4 $long_run $long_read trip]
+    append text "echo \"dwell,[riot::eng $dwell],\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
+
+    lassign [frame $spec 4] reset_on reset_off on hold decide read
+    append text "\n* without ripple, TRACK over four periods, 1 mV in $steps steps around Riot's threshold\n"
+    append text "alterparam hold = [riot::eng $hold]\nalterparam decide = [riot::eng $decide]\nreset\n"
+    append text [search $apply [expr {$centre - $half}] [expr {$centre + $half}] [expr {2 * $half}] $steps \
+        "tran 80n [riot::eng [expr {$read + 0.05e-6}]]" [riot::eng $read] trip]
+    append text "echo \"four,0,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
     append text ".endc\n.end\n"
     return $text
 }
 
-# LA for a run of frames: the positive half of a sine in each frame's tracking window, of that
-# frame's peak, and VDC between. Frames start a whole number of periods apart, so that every
-# window opens and closes at a zero crossing.
+# LA for a run of frames: in each frame's tracking window a sine whose peak is the voltage of
+# node PK<k>, set by source VP<k> from parameter p<k>, and VDC between. Frames start a whole
+# number of periods apart, so that every window opens and closes at a rising zero crossing.
 proc riot::decision::la_source {spec starts} {
     set vdc [dict get $spec vdc]
     set frequency [format %g [dict get $spec frequency]]
-    lassign [frame $spec 1] reset_on reset_off on hold
-    set window [expr {$hold - $on}]
+    lassign [frame $spec 1] reset_on reset_off on
     set terms {}
+    set text ""
     set k 0
     foreach start $starts {
-        lappend terms "(time >= {s$k + [format %g $on]} && time < {s$k + [format %g $hold]} ? {p$k - $vdc} : 0)"
+        append text "VP$k pk$k 0 {p$k}\n"
+        lappend terms "(time >= {s$k + [format %g $on]} && time < {s$k + h$k} ? v(pk$k) - $vdc : 0)"
         incr k
     }
-    return "BLA la 0 V = $vdc + ([join $terms " + "]) * sin(2 * pi * $frequency * (time - [format %g $on]))\n"
+    return "${text}BLA la 0 V = $vdc + ([join $terms " + "]) * sin(2 * pi * $frequency * (time - [format %g $on]))\n"
+}
+
+# Parameters h<k> and d<k> of a run of frames: the hold and the decision of frame k after its
+# start, for TRACK over one period.
+proc riot::decision::frame_params {spec count} {
+    lassign [frame $spec 1] reset_on reset_off on hold decide
+    set params {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend params "h$k=[riot::eng $hold]" "d$k=[riot::eng $decide]"
+    }
+    return [join $params]
 }
 
 # The control pulses of frames that start at parameters s0, s1 ...: RESET and TRACK in each,
 # DECIDE high from the decision until 1.5 us later, and CLEAR at the first frame only.
 proc riot::decision::frame_sources {spec count} {
-    lassign [frame $spec 1] reset_on reset_off on hold decide read
+    lassign [frame $spec 1] reset_on reset_off on
     set text ""
-    foreach {name node from to} [list VRESET reset $reset_on $reset_off VTRACK track $on $hold \
-            VDECIDE decide $decide [expr {$decide + 1.5e-6}]] {
+    foreach {name node from to} [list VRESET reset [format %g $reset_on] [format %g $reset_off] \
+            VTRACK track [format %g $on] "h\$k" VDECIDE decide "d\$k" "d\$k + 1.5e-06"] {
         set points {}
         for {set k 0} {$k < $count} {incr k} {
-            if {$k == 0 && $from == 0} {
+            set start [subst $from]
+            set end [subst $to]
+            if {$k == 0 && $start eq "0"} {
                 lappend points 0 "{vdd}"
             } else {
                 if {$k == 0} {
                     lappend points 0 0
                 }
-                lappend points "{s$k + [format %g $from]}" 0 "{s$k + [format %g [expr {$from + 10e-9}]]}" "{vdd}"
+                lappend points "{s$k + $start}" 0 "{s$k + $start + 1e-08}" "{vdd}"
             }
-            lappend points "{s$k + [format %g $to]}" "{vdd}" "{s$k + [format %g [expr {$to + 10e-9}]]}" 0
+            lappend points "{s$k + $end}" "{vdd}" "{s$k + $end + 1e-08}" 0
         }
         append text "$name $node 0 pwl([join $points])\n"
     }
@@ -771,32 +846,41 @@ proc riot::decision::frame_sources {spec count} {
     return $text
 }
 
+# Frames of the multi-frame benches start this many tank periods apart, counted in seconds: a
+# frame with its decision lasts longer than its periods of tracking.
+proc riot::decision::frame_spacing {spec periods} {
+    lassign [frame $spec $periods] reset_on reset_off on hold decide
+    set period [expr {1.0 / [dict get $spec frequency]}]
+    return [expr {ceil(($decide + 1.5e-6 + 0.1e-6) / $period) * $period}]
+}
+
 # The top of the offset bench and the weight runs: two frames, A tracking p0 in the first and
 # B tracking p1 in the second.
 proc riot::decision::two_frames {spec} {
     set reference [dict get $spec decision memory_reference]
-    set period [expr {1.0 / [dict get $spec frequency]}]
-    return ".param vdd=3.3 p0=$reference p1=$reference s0=0 s1=[riot::eng $period]
+    set spacing [frame_spacing $spec 1]
+    return ".param vdd=3.3 p0=$reference p1=$reference s0=0 s1=[riot::eng $spacing] [frame_params $spec 2]
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VTGT vtgt 0 [dict get $spec decision vtgt]
-[la_source $spec [list 0 $period]][frame_sources $spec 2]Xdut la vtgt track reset decide clear trip load vdd vss decision
+[la_source $spec [list 0 $spacing]][frame_sources $spec 2]Xdut la vtgt track reset decide clear trip load vdd vss decision
 "
 }
 
 # The memory's decision point: A keeps the reference, B's peak is searched until LOAD rises.
 proc riot::decision::memory_search {spec low high steps} {
-    set period [expr {1.0 / [dict get $spec frequency]}]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
-    set read2 [expr {$period + $read}]
-    return [search p1 $low $high [format %.6g [expr {$high - $low}]] $steps [riot::eng [expr {$read2 + 0.05e-6}]] [riot::eng $read2] load]
+    set read2 [expr {[frame_spacing $spec 1] + $read}]
+    return [search "alter vp1 dc = \$mid\n" $low $high [format %.6g [expr {$high - $low}]] $steps \
+        "tran 80n [riot::eng [expr {$read2 + 0.05e-6}]]" [riot::eng $read2] load]
 }
 
-# Offset bench, one mismatch sample a run: the threshold without ripple (offset_mv, against
-# VTGT) and the memory's decision point, with A holding a reference peak and B, the new hold
-# after CLEAR, searched until LOAD rises (mem_offset_mv, against the reference). Both go to
-# offsets.csv for benches/offset_figures.tcl.
-proc riot::decision::offset_bench {spec banner} {
+# Offset bench, one mismatch sample a run: the threshold without ripple over four periods of
+# tracking (offset_mv, against VTGT) and the memory's decision point over one, with A holding a reference peak and B, the new hold
+# after CLEAR, searched until LOAD rises (mem_offset_mv, against the reference). Each search
+# starts around Riot's prediction over +-3.5 of Riot's sigma. Both go to offsets.csv for
+# benches/decision_figures.tcl.
+proc riot::decision::offset_bench {spec banner sizes} {
     set vtgt [dict get $spec decision vtgt]
     set reference [dict get $spec decision memory_reference]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
@@ -805,20 +889,30 @@ proc riot::decision::offset_bench {spec banner} {
 .control
 echo \"vtgt,$vtgt\" > offsets.csv
 echo \"reference,$reference\" >> offsets.csv
-
-* threshold: one frame, its peak searched to 1 mV in 7 steps
 "
-    set stop [riot::eng [expr {$read + 0.05e-6}]]
-    append text [search p0 [expr {$vtgt - 0.064}] [expr {$vtgt + 0.064}] 0.128 7 $stop [riot::eng $read] trip]
-    append text "echo \"threshold,\$found,\$edge_low,\$edge_high\" >> offsets.csv\n\n"
-    append text "* memory: A keeps the reference, B's peak is searched to 1 mV in 5 steps\nalterparam p0 = $reference\n"
-    append text [memory_search $spec [expr {$reference - 0.016}] [expr {$reference + 0.016}] 5]
-    append text "echo \"memory,\$found,\$edge_low,\$edge_high\" >> offsets.csv\n.endc\n.end\n"
+    set centre [format %.4f [dict get $sizes threshold]]
+    set steps [window_steps [dict get $sizes sigmas threshold] 1e-3]
+    set half [expr {1e-3 * 2 ** ($steps - 1)}]
+    lassign [frame $spec 4] reset_on reset_off on hold4 decide4 read4
+    append text "\n* threshold: TRACK over four periods in the first frame, B's frame moved past it, its peak\n"
+    append text "* searched to 1 mV in $steps steps around Riot's threshold\n"
+    append text "alterparam h0 = [riot::eng $hold4]\nalterparam d0 = [riot::eng $decide4]\n"
+    append text "alterparam s1 = [riot::eng [frame_spacing $spec 4]]\nreset\n"
+    append text [search "alter vp0 dc = \$mid\n" [expr {$centre - $half}] [expr {$centre + $half}] [expr {2 * $half}] $steps \
+        "tran 80n [riot::eng [expr {$read4 + 0.05e-6}]]" [riot::eng $read4] trip]
+    append text "echo \"threshold,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n"
+    append text "alterparam h0 = [riot::eng $hold]\nalterparam d0 = [riot::eng $decide]\n"
+    append text "alterparam s1 = [riot::eng [frame_spacing $spec 1]]\nreset\n"
+    set steps [window_steps [dict get $sizes sigmas memory] 1e-3]
+    set half [expr {1e-3 * 2 ** ($steps - 1)}]
+    append text "\n* memory: A keeps the reference, B's peak is searched to 1 mV in $steps steps\nalter vp0 dc = $reference\n"
+    append text [memory_search $spec [expr {$reference - $half}] [expr {$reference + $half}] $steps]
+    append text "echo \"memory,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n.endc\n.end\n"
     return $text
 }
 
 # Peak-memory bench: staircases of eight held peaks after CLEAR, LOAD read at each frame's
-# decision into loads.csv for benches/peakmem_figures.tcl, which counts the staircases that
+# decision into loads.csv for benches/decision_figures.tcl, which counts the staircases that
 # leave another code than the largest peak's. The last staircase keeps its largest, first,
 # peak while the others pass and decides the last one, 10 mV lower, 16 ms after it.
 proc riot::decision::peakmem_bench {spec banner} {
@@ -826,7 +920,7 @@ proc riot::decision::peakmem_bench {spec banner} {
     set vtgt [dict get $decision vtgt]
     set period [expr {1.0 / [dict get $spec frequency]}]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
-    set spacing $period
+    set spacing [frame_spacing $spec 1]
     set starts {}
     for {set k 0} {$k < 8} {incr k} {
         lappend starts [expr {$k * $spacing}]
@@ -853,7 +947,7 @@ proc riot::decision::peakmem_bench {spec banner} {
         lappend lines "+ [join [lrange $grid $i [expr {$i + 7}]]]"
     }
     set text "* decision peak memory on staircases of held peaks: $banner
-[header].param vdd=3.3 grid=1 [join $params]
+[header].param vdd=3.3 grid=1 [join $params] [frame_params $spec 8]
 VDD vdd 0 {vdd}
 VSS vss 0 0
 VTGT vtgt 0 $vtgt
@@ -872,18 +966,18 @@ echo \"staircase,frame,peak,load\" > loads.csv
             riot::fail "staircase $name has [llength $peaks] peaks, not 8"
         }
         append text "\n* $name\n"
-        for {set k 0} {$k < 8} {incr k} {
-            append text "alterparam p$k = [lindex $peaks $k]\n"
-        }
         set last [expr {7 * $spacing}]
         set options ""
         if {$name eq "kept"} {
             set last $late
-            append text "alterparam s7 = [riot::eng $late]\nalterparam grid = 0\n"
+            append text "alterparam s7 = [riot::eng $late]\nalterparam grid = 0\nreset\n"
             set options " 0 10u"
         }
+        for {set k 0} {$k < 8} {incr k} {
+            append text "alter vp$k dc = [lindex $peaks $k]\n"
+        }
         # times in full, since the 16 ms run's stop and its last read are 50 ns apart
-        append text "reset\ntran 80n [format %.9g [expr {$last + $read + 0.05e-6}]]$options\n"
+        append text "tran 80n [format %.9g [expr {$last + $read + 0.05e-6}]]$options\n"
         for {set k 0} {$k < 8} {incr k} {
             set at [format %.9g [expr {($k == 7 ? $last : $k * $spacing) + $read}]]
             append text "meas tran load$k find v(load) at=$at\nmeas tran supply$k find v(vdd) at=$at\n"
@@ -900,6 +994,9 @@ echo \"staircase,frame,peak,load\" > loads.csv
             append text "* a LOAD of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
             append text "if \$load1 eq 0\n  quit\nend\n"
         }
+        if {$name eq "kept" && $index != [dict size [dict get $decision staircases]] - 1} {
+            riot::fail "the kept staircase must be the last one"
+        }
         incr index
     }
     append text ".endc\n.end\n"
@@ -910,20 +1007,17 @@ echo \"staircase,frame,peak,load\" > loads.csv
 # after the sense of TRIP is checked (thr_v is left out when TRIP does not rise between the
 # window's ends), and the average VDD current of one decision at a peak of VTGT.
 proc riot::decision::predict_deck {spec netlist} {
-    set bench [ripple_bench $spec "prediction check"]
-    set top [string range $bench 0 [expr {[string first ".control" $bench] - 1}]]
-    set top [string map [list ../spice/decision.spice $netlist] $top]
     set vtgt [dict get $spec decision vtgt]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
-    set stop [riot::eng [expr {$read + 0.05e-6}]]
+    set run "tran 80n [riot::eng [expr {$read + 0.05e-6}]]"
     set read [riot::eng $read]
     set low [expr {$vtgt - 0.064}]
     set high [expr {$vtgt + 0.064}]
-    set text "$top.control\n"
-    append text [sense $low $high $stop $read]
-    append text [search peak $low $high 0.128 7 $stop $read trip]
-    append text "if \$trip_low eq 0\n  if \$trip_high eq 1\n    echo \"thr_v = \$found\"\n  end\nend\n"
-    append text "alterparam peak = $vtgt\nreset\ntran 80n $stop\nmeas tran idd avg i(VDD) from=0 to=$read\n"
+    set text "* decision prediction check\n[string map [list ../spice/decision.spice $netlist] [header]][single_frame $spec 1]\n.control\n"
+    append text [sense $spec $low $high $run $read]
+    append text [search [la_peak $spec mid] $low $high 0.128 7 $run $read trip]
+    append text "if \$trip_low eq 0\n  if \$trip_high eq 1\n    if \$bracketed eq 1\n      echo \"thr_v = \$found\"\n    end\n  end\nend\n"
+    append text "set at = $vtgt\n[la_peak $spec at]$run\nmeas tran idd avg i(VDD) from=0 to=$read\n"
     append text "let idd_ua = -1e6 * idd\necho \"idd_ua = \$&idd_ua\"\n.endc\n.end\n"
     return $text
 }

@@ -104,7 +104,7 @@ proc riot::report::decision {sizes} {
     set sigmas [dict get $cell sigmas]
     lassign [dict get $cell follower] length sampler replica keeper
     set lines [list "decision: predicted at [dict get $spec tables corner], [dict get $spec tables temp] C"]
-    lappend lines [format "  followers: n %.3f, window ratio %.2f over half a period, sampler W %.2f um, replica W %.2f um, peak holds W %.2f um, L %g um" \
+    lappend lines [format "  followers: n %.3f, window ratio %.2f over a whole period, sampler W %.2f um, replica W %.2f um, peak holds W %.2f um, L %g um" \
         [dict get $cell n] [dict get $cell ratio] $sampler $replica $keeper $length]
     lappend lines [format "  threshold: LA peak %.4f V against VTGT %.3f V" [dict get $cell threshold] \
         [dict get $spec decision vtgt]]

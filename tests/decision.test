@@ -17,10 +17,16 @@ proc figure {output name} {
     return $value
 }
 
-test ripple-quiet {no shift prints the quiet threshold's error and a droop} -body {
+test ripple-quiet {no shift prints the four-period threshold's error, a droop and the frame's shift} -body {
     lassign [figures ripple ripple_quiet.csv] code output
-    list $code [figure $output thr_error_mv] [figure $output thr_shift_mv] [figure $output droop_shift_mv]
-} -result {0 6.50 0.00 -1.50}
+    list $code [figure $output thr_error_mv] [figure $output thr_shift_mv] [figure $output droop_shift_mv] \
+        [figure $output frame_shift_mv]
+} -result {0 8.50 0.00 -1.50 2.00}
+
+test ripple-extended {thresholds found past the first window, below and above it, count} -body {
+    lassign [figures ripple ripple_extended.csv] code output
+    list $code [figure $output thr_shift_mv]
+} -result {0 6.00}
 
 test ripple-largest-either-order {the largest |shift| wins, negative and first or positive and last} -body {
     set result {}
@@ -40,20 +46,21 @@ test ripple-limit {a shift just under and just past 20 mV print as such} -body {
     set result
 } -result {19.99 20.01}
 
-test ripple-bad-inputs {wrong sense, a missing delay, a garbled value, a pinned search and no file fail} -body {
+test ripple-bad-inputs {wrong sense, a missing delay, a garbled value, a search that never bracketed, a garbled flag, a value outside its window, no four-period threshold and no file fail} -body {
     set result {}
-    foreach name {ripple_wrong_sense.csv ripple_short.csv ripple_garbled.csv ripple_pinned.csv nofile.csv} {
+    foreach name {ripple_wrong_sense.csv ripple_short.csv ripple_garbled.csv ripple_pinned.csv ripple_bad_flag.csv \
+            ripple_outside.csv ripple_no_four.csv nofile.csv} {
         lappend result [lindex [figures ripple $name] 0]
     }
     set result
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
 test offset-figures {offsets against VTGT and the reference} -body {
     lassign [figures offset offset_met.csv] code output
     list $code [figure $output offset_mv] [figure $output mem_offset_mv]
 } -result {0 26.50 -5.50}
 
-test offset-bad-inputs {a missing memory row and a pinned search fail} -body {
+test offset-bad-inputs {a missing memory row and a search that never bracketed fail} -body {
     list [lindex [figures offset offset_no_memory.csv] 0] [lindex [figures offset offset_pinned.csv] 0]
 } -result {1 1}
 
@@ -138,7 +145,7 @@ test pair-area-latch {the latch's other devices just under the budget leave a pa
 proc weight_point {name} {
     global cases
     set path [file join $cases $name]
-    if {[catch {riot::decision::read_point [riot::read_file $path] 3 $path} result]} {
+    if {[catch {riot::decision::read_point [riot::read_file $path] $path} result]} {
         return [lrange [split $result] 0 1]
     }
     return $result
@@ -148,10 +155,10 @@ test weight-point {a point inside its window, and one found past the first windo
     list [weight_point weight_met.out] [weight_point weight_extended.out]
 } -result {{1.3045 8.494} {1.2945 8.494}}
 
-test weight-point-bad {a point past the extended window at either end, a missing, garbled or NaN point and no time fail} -body {
-    lmap name {weight_past_low.out weight_past_high.out weight_no_point.out weight_garbled.out weight_nan.out \
-        weight_no_time.out nofile.out} {weight_point $name}
-} -result {{the decision} {the decision} {no point} {garbled point} {garbled point} {no elapsed} {cannot read}}
+test weight-point-bad {a point never bracketed at either end, a garbled flag, a missing, garbled or NaN point and no time fail} -body {
+    lmap name {weight_past_low.out weight_past_high.out weight_bad_flag.out weight_no_point.out weight_garbled.out \
+        weight_nan.out weight_no_time.out nofile.out} {weight_point $name}
+} -result {{the decision} {the decision} {garbled bracketed} {no point} {garbled point} {garbled point} {no elapsed} {cannot read}}
 
 test shifted-netlist {the shifted device's gate takes a source from its own net} -body {
     set sizes [dict create devices {{MMP1 sg13_hv_pmos {MOP MON MMX VDD} 4 1 1} {MMP2 sg13_hv_pmos {MON MOP MMY VDD} 4 1 1}} \
@@ -164,19 +171,65 @@ test shifted-netlist {the shifted device's gate takes a source from its own net}
 test weight-deck {a weight run searches the memory as the offset bench does, on the netlist beside it} -body {
     set spec [riot::size::read_spec [file join $root specs tuner.tcl]]
     set deck [riot::decision::weight_deck $spec "no shift" 1.299 1.307 3]
-    set bench [riot::decision::offset_bench $spec test]
+    set bench [riot::decision::offset_bench $spec test {threshold 1.8 sigmas {threshold 0.004 memory 0.002}}]
     list [regexp -line {^\.include decision\.spice$} $deck] [regexp -line {^echo "point = \$found"$} $deck] \
         [regexp -all {level gt supply / 2} $deck] \
         [string equal [lindex [regexp -inline -line {^VDECIDE .*$} $deck] 0] [lindex [regexp -inline -line {^VDECIDE .*$} $bench] 0]]
 } -result {1 1 3 1}
 
-test frame-instants {a frame of two crests tracks 1.5 periods and decides 0.5 us after the hold} -body {
+test frame-instants {a frame of two periods tracks 16 us and decides 0.5 us after the hold} -body {
     set spec {frequency 125e3 decision {hold_delay 0.5e-6}}
     lmap value [riot::decision::frame $spec 2] {format %.2f [expr {$value * 1e6}]}
-} -result {0.00 0.50 0.60 12.60 13.10 13.30}
+} -result {0.00 0.50 0.60 16.60 17.10 17.30}
+
+test window-steps {+-3.5 sigma in steps of 1 mV: 3.97 mV takes 5 steps, 4.58 mV 6} -body {
+    list [riot::decision::window_steps 3.97e-3 1e-3] [riot::decision::window_steps 4.58e-3 1e-3] \
+        [catch {riot::decision::window_steps 0 1e-3}]
+} -result {5 6 1}
+
+# The deck's bisection in ngspice on a comparator of a DC input: found, bracketed and the last
+# window, for a threshold inside the first window, inside its lowest millivolt that no step
+# reached, past either end, and beyond the extension at either end.
+proc search_run {threshold} {
+    set folder [scratch]
+    set deck "* search test
+VDD vdd 0 3.3
+VX x 0 1.8
+BTRIP trip 0 V = v(x) > $threshold ? 3.3 : 0
+RTRIP trip 0 1k
+.control
+[riot::decision::search "alter vx dc = \$mid\n" 1.784 1.816 0.032 5 "tran 1n 10n" 9n trip]echo \"found = \$found\"
+echo \"bracketed = \$bracketed\"
+echo \"window = \$edge_low \$edge_high\"
+.endc
+.end
+"
+    riot::write_files [dict create [file join $folder search.sp] $deck]
+    set output [exec ngspice -b [file join $folder search.sp] 2>@1]
+    regexp -line {^found = (\S+)} $output -> found
+    regexp -line {^bracketed = (\S+)} $output -> bracketed
+    regexp -line {^window = (\S+) (\S+)} $output -> low high
+    return [list [format %.4f $found] $bracketed [format %.3f $low] [format %.3f $high]]
+}
+
+test search-inside {a threshold inside the first window is found to 1 mV} -body {
+    search_run 1.8003
+} -result {1.8005 1 1.784 1.816}
+
+test search-lowest-millivolt {a threshold between the window's end and the last step is searched again and found} -body {
+    list [search_run 1.7843] [search_run 1.8157]
+} -result {{1.7845 1 1.657 1.785} {1.8155 1 1.815 1.943}}
+
+test search-past-either-end {a threshold past either end is found in the extension} -body {
+    list [search_run 1.7702] [search_run 1.8298]
+} -result {{1.7705 1 1.657 1.785} {1.8295 1 1.815 1.943}}
+
+test search-never-brackets {a threshold beyond the extension at either end is not bracketed} -body {
+    list [lindex [search_run 1.6000] 1] [lindex [search_run 1.9600] 1]
+} -result {0 0}
 
 test search-no-redirect {the deck's bisection compares with gt, since > redirects in ngspice's control language} -body {
-    set text [riot::decision::search peak 1.7 1.9 0.2 4 9.35u 9.3u trip]
+    set text [riot::decision::search "alter vx dc = \$mid\n" 1.7 1.9 0.2 4 "tran 80n 9.35u" 9.3u trip]
     list [regexp {[^-]>} $text] [regexp -all {level gt supply / 2} $text]
 } -result {0 3}
 
