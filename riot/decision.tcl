@@ -562,10 +562,10 @@ proc riot::decision::frame {spec periods} {
     return [list 0 0.5e-6 $on $hold $decide [expr {$decide + 0.2e-6}]]
 }
 
-# The decision benches' simulator options: ngspice's default tolerances but a charge tolerance of
-# 1 fC. With the default 10 fC a latch that decides a near tie stopped ngspice on a timestep too
-# small (doc/decision.md, Simulator settings).
-set riot::decision::options "reltol=1e-3 chgtol=1e-15"
+# The decision benches' simulator options. With looser tolerances ngspice stopped on a timestep
+# too small at node MTR2, inside TRIP's NAND, in some runs of every signoff run we made; this
+# pair ran them all (doc/decision.md, Simulator settings).
+set riot::decision::options "reltol=3e-4 chgtol=1e-16"
 
 # The first lines of every decision bench after its title. The holds are left without a shunt,
 # since 1 TOhm would drain a kept peak by 16 mV in 16 ms; RESET and CLEAR are high at the
