@@ -294,3 +294,106 @@ and its schematic and layout were opened. These are the cases that came back.
        run``; the fault startup_leak escapes on the extracted cell and is listed in
        signoff/pending; ``make powerup-settle`` (doc/negres.md, Power-up); tests/scripts.test
        study-stuck.
+   * - W1
+     - ``make cace`` made its venv with the first python3 on PATH. With the plain system PATH
+       that is Debian's python3.13 without tkinter, and CACE stopped at start-up importing
+       matplotlib's TkAgg backend, so CI failed on a fresh machine.
+     - high
+     - The Makefile makes CACE's venv on ``CACE_PYTHON`` (/usr/bin/python3) and checks that it
+       has tkinter and venv; .ci/run installs python3-tk and python3-venv when they are
+       missing.
+     - .ci/run with PATH=/usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin and an
+       empty HOME under ``taskset -c 0,1`` (doc/ci.md).
+   * - W2
+     - The row generator drew every device of decision as an island between wiring channels:
+       15,327 um2 against the 4,000 of architecture section 9.
+     - high
+     - decision is drawn in shared-diffusion bands under its four holds, mirrored about one
+       axis (doc/decision.md, Layout). It takes 4,314 um2; its MIM alone needs 4,006 as one
+       square, so the row stays open with its attempts.
+     - decision.area_um2 in ``signoff run``; tuner:spec:area in signoff/pending.
+   * - W3
+     - DECB and MOP coupled 2.6 and 2.1 fF into holds B and A, so peakmem and mem_offset
+       failed only after extraction.
+     - high
+     - Holds A and B, their switches and the memory latch are drawn as a mirror pair; every
+       clock and output net passes both holds alike (doc/decision.md, Coupling into the
+       holds).
+     - Rows peakmem and mem_offset after extraction at every corner; ``make crossings``;
+       ``make coupling``; the fault mem_sense_swapped is caught.
+   * - W4
+     - The decision benches spent 44 of CI's 62 thread-minutes, every search step a whole
+       frame.
+     - high
+     - Steps alter LA's source in place instead of parsing the netlist again, windows start
+       at Riot's threshold and offset with a width from Riot's sigma, and each ripple delay
+       starts at its neighbour's threshold. Every row, corner, ripple delay, staircase and the
+       full-dwell point stay. The frame grew to a whole period (X2), and looser simulator
+       settings stopped ngspice in some runs, so the benches still take 51.3 thread-minutes
+       against the 15 of section 9 (doc/ci.md); the budget stands open in signoff/pending.
+     - Thread-minutes by bench in doc/ci.md, from one ``signoff run`` under ``taskset -c
+       0,1``; ci:decision-benches in signoff/pending.
+   * - W5
+     - With another fixed seed sigma/mean of \|Rin\| reads 7.2 % at tt and 0.1 V.
+     - medium
+     - None now: the stretch row stays unmet with its three recorded attempts.
+     - stretch:rin_sigma in signoff/pending.
+   * - W6
+     - The controller issue was days of work in one step.
+     - medium
+     - Split into three-hour steps in the order the tuner needs them.
+     - Not built yet (controller).
+   * - W7
+     - No row watches the detector's release: faults of the bleed devices (W of MBLA1 halved;
+       L of MBLA2 or MBLB1 halved) stay inside row rin.
+     - medium
+     - The tuning bench will show it at the tuner level; until then the survivors of both
+       random draws stand in draw:negres.
+     - draw:negres in signoff/pending; tuning.code_err_lsb is not built yet.
+   * - X1
+     - The allotments of section 9 were never multiplied out; tuning, boost and the sequence
+       would each run over their share.
+     - high
+     - Section 9 restated by bench (200 thread-minutes in all); the tuner's own CACE rows run
+       in ``make datasheet`` outside CI.
+     - doc/ci.md gives each bench's thread-minutes against its share; the tuner's benches are
+       not built yet.
+   * - X2
+     - A frame clocked by the time-out holds about four crests where a CLKX frame held one,
+       so the follower's hold rises by n UT ln N and a time-out-framed code can tie a better
+       CLKX-framed one.
+     - high
+     - TRACK spans whole tank periods, from a rising zero crossing of LA to one, as the
+       controller frames it, and Riot sizes the sampler for a window of whole periods, so
+       that sampler and replica charge for the same time a crest. Over four periods the
+       threshold still moves by about 4 mV against one period at tt (the replica's hold
+       rises faster than n UT ln N), so rows threshold and offset are measured with TRACK
+       over four periods.
+     - The ripple bench's four-period threshold (thr_error_mv, frame_shift_mv) and the offset
+       bench's threshold search, at every corner and sample in ``signoff run``.
+   * - X3
+     - With the two-count dwell, RESET fell where the previous frame's DECIDE fell and
+       cleared the hold that had just tracked.
+     - high
+     - RESET starts only after the previous DECIDE has fallen.
+     - Not built yet (controller's sequence bench).
+   * - X4
+     - A ripple dwell counter passes through other states as it wraps, so a decoded RESET
+       glitches on the hold that has just tracked.
+     - high
+     - RESET, TRACK and DECIDE come from flip-flops clocked by the dwell's clock.
+     - Not built yet (controller's sequence bench).
+   * - X5
+     - The power-on reset releases on a voltage level alone, while negres needs up to 50
+       tank cycles after a 1 us ramp before \|Rin\| settles.
+     - medium
+     - After the release the controller keeps every I_T switch off and ignores START for at
+       least 64 counts.
+     - Not built yet (row por on the controller); ``make powerup-settle`` measures the 50
+       cycles.
+   * - X6
+     - The hierarchical-schematic issue would have drawn the controller's logic before the
+       controller step chose it.
+     - low
+     - The schematic issue draws the sub-blocks of negres and decision only.
+     - Not built yet.

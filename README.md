@@ -88,4 +88,4 @@ Riot's own commands, from the project's root:
 | layout/ | Magic generators (cells.tcl draws negres's rows, rows.tcl decision's bands and routes) and GDS post-processing and pictures |
 | signoff/ | configuration, the locked specification and the pending list |
 | tests/ | tcltest files, the table slice in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and CI's cost by bench (doc/ci.md) |

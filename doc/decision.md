@@ -22,7 +22,7 @@ drawn:
 A follower in weak inversion charges its hold logarithmically in time. The sampler conducts
 only near LA's crest, for sqrt(2 pi n UT / Vp) of a period, while the replica sees VTGT the
 whole time, so the sampler is drawn wider than the replica by sqrt(2 pi Vp / n UT) (13.4 at
-Vp = 1.0 V and n = 1.36). Both holds then sit at the same voltage when LA's peak equals VTGT,
+Vp = 1.0 V and n = 1.36), for a tracking window of whole periods. Both holds then sit at the same voltage when LA's peak equals VTGT,
 whatever the process and temperature do to the followers' VT, and the threshold latch
 compares them. Because the holds only rise while tracking, RESET must clear the sampler, the
 replica and the peak hold about to be used before TRACK rises.
@@ -52,10 +52,25 @@ its last decision by about 4 mV.
 | LOAD | out | the new peak beat the kept one; high until DECIDE falls |
 | VDD, VSS | supply | 3.0 to 3.6 V |
 
-A frame of the benches, and of the controller later, is: RESET and CLEAR high at the start,
-RESET low at 0.5 us, TRACK from 0.6 us for one period (8 us), DECIDE 0.5 us after TRACK falls,
-TRIP and LOAD read 0.2 us later. The tracking window opens and closes at zero crossings, so it
-holds exactly one crest of LA and the followers are off when the gates are switched.
+A frame of the benches is: RESET and CLEAR high at the start, RESET low at 0.5 us, TRACK from
+0.6 us for one period (8 us), DECIDE 0.5 us after TRACK falls, TRIP and LOAD read 0.2 us
+later. The controller's frame is the same with TRACK over four periods. The tracking window
+opens and closes at rising zero crossings of LA, so it holds one crest a period and the
+followers are off when the gates are switched.
+
+The window used to close at a falling zero crossing, half a period after the crest, with the
+sampler sized for that half period (6.68 um). A window of N crests then lasts N - 1/2 periods,
+so the replica tracks relatively longer as N grows. At tt on the extracted cell the threshold
+over four periods read 28.5 mV above the one-period threshold (1.8193 against 1.7908 V, 9-step
+searches, ngspice runs of 2026-12-23). With whole periods both followers charge for the same
+time a crest, and with the present sizing the shift is 4 mV at tt and 2 to 7 mV over the
+corners (Results). It is still
+more than the 2 mV that would let one-period frames stand for the controller's, because the
+replica's hold rises faster than n UT ln N: at a 1.8 V peak over one to four periods the
+sampler's hold rose 19.7, 30.8 and 38.6 mV and the replica's 21.9, 33.9 and 42.0 mV, against
+UT ln N of 17.8, 28.2 and 35.6 mV (one transient at tt on the extracted cell, 2026-12-23). The
+threshold rows (threshold, offset) are therefore measured with TRACK over four periods, and the
+ripple bench prints the difference as frame_shift_mv.
 
 ## Sizing
 
@@ -65,7 +80,7 @@ predicts. The figures below are from its run of 2026-12-23.
 | quantity | rule | value |
 | --- | --- | --- |
 | slope factor n | the nMOS table's largest gm/ID at L = 4 um, tt, 27 C | 1.360 |
-| sampler / replica width | sqrt(2 pi Vp / n UT) over half a period, Vp = VTGT - VDC = 1.0 V | 6.68 um / 1 um, L = 4 um |
+| sampler / replica width | sqrt(2 pi Vp / n UT) over a whole period, Vp = VTGT - VDC = 1.0 V | 13.37 um / 1 um, L = 4 um |
 | peak-hold followers | chosen for matching (0.96 mV each) | 13.4 um x 4 um |
 | latch pair | half the memory path's variance budget (10 mV / 3) after the followers and the latch's other devices (see Mismatch), Pelgrom coefficients from the kit's mismatch library | 3 x 8.5 um x 2 um |
 | cross-coupled pMOS | the largest of the latch's other terms, drawn larger to shrink it (see Mismatch) | 4 um x 1 um |
@@ -74,9 +89,9 @@ predicts. The figures below are from its run of 2026-12-23.
 | latch loads | equal pMOS capacitors on OP, ON, X and Y of each latch (see Layout) | 4 um x 4 um |
 
 Riot also predicts the threshold (1.800 V: the width ratio rounds to 0.01 um), the offsets
-(sigma at LA: 4.09 mV for the threshold path, 2.11 mV for the memory path), the droops (0.03
-mV over a dwell, 2.0 mV over 16 ms at ss, 85 C) and the supply current of one bench decision
-(1.23 uA: the three holds charged to about 1.05 V, the latches' common sources lifted through
+(sigma at LA: 3.97 mV for the threshold path, 2.10 mV for the memory path), the droops (0.03
+mV over a dwell, 2.0 mV over 16 ms at ss, 85 C) and the average supply current of one bench
+decision over its 9.3 us frame (0.70 uA: the three holds charged to about 1.05 V, the latches' common sources lifted through
 their pairs' gate capacitance, and some twenty logic nodes). The field floor, the smallest
 drive at which the best code's held peak beats the runner-up's by three sigma of the memory
 path plus the droop, is 2.08 uA at lfactor 1.15 and tt, taking the weak-field peaks of design
@@ -84,7 +99,8 @@ review U1 and scaling them with the drive. Below it the sequence still ends, but
 wrong.
 
 `make predict` compares the threshold and the supply current with ngspice on the schematic at
-tt: 1.80 against 1.80 V (+0.2 %) and 1.23 against 1.19 uA (+3.4 %), run of 2026-12-23. A
+tt over a one-period frame: 1.80 against 1.81 V (-0.4 %) and 0.70 against 0.67 uA (+4.4 %),
+run of 2026-12-23 with the sampler sized for whole periods. A
 threshold latch of the wrong sense gives no threshold at all, since the bench checks that TRIP
 is low at VTGT - 64 mV and high at VTGT + 64 mV before it searches.
 
@@ -95,72 +111,125 @@ benches/decision_figures.tcl turns what it writes into the figures that signoff 
 
 | bench | what it does | figures |
 | --- | --- | --- |
-| ripple | threshold to 1 mV without ripple, then with a 100 mV peak-to-peak square at 1 MHz on VDD, its rising edge at 16 delays over 1 us and every 0.25 ns from 2 ns before to 2 ns after the hold and the decision instants (50 thresholds), and once with the hold kept a whole dwell (256 us) before the decision | thr_error_mv, thr_shift_mv, droop_shift_mv |
-| offset | one mismatch sample a run: the threshold against VTGT, and the peak at which a new peak in B beats a reference of 1.3 V kept in A | offset_mv, mem_offset_mv |
-| peakmem | six staircases of eight held peaks after CLEAR: rising, falling, two 10 mV apart in either order, a weak field of 53 and 63 mV above VDC, and the largest kept 16 ms before one 10 mV lower | errors |
+| ripple | the sense of TRIP at VTGT +- 64 mV; the threshold to 1 mV without ripple over one period; then with a 100 mV peak-to-peak square at 1 MHz on VDD, its rising edge at 16 delays over 1 us and every 0.25 ns from 2 ns before to 2 ns after the hold and the decision instants (50 thresholds); once with the hold kept a whole dwell (256 us) before the decision; and once with TRACK over four periods | thr_error_mv (four periods), thr_shift_mv, droop_shift_mv, frame_shift_mv |
+| offset | one mismatch sample a run: the threshold over four periods against VTGT, and the peak at which a new peak in B beats a reference of 1.3 V kept in A, over one-period frames | offset_mv, mem_offset_mv |
+| peakmem | six staircases of eight held peaks after CLEAR, frames two periods apart: rising, falling, two 10 mV apart in either order, a weak field of 53 and 63 mV above VDC, and the largest kept 16 ms before one 10 mV lower | errors |
 
-The frame is one tank cycle, so a search step costs one transient of 5.35 us. Without ripple
-the threshold takes seven steps from a window of +-64 mV; with ripple, two steps from +-2 mV
-around it, going on past either end over four times the window when every step falls on one
-side. The 16 ms staircase lets ngspice take steps of up to 10 us between its frames, with a
+A search step is one transient. The step alters LA's sine source, or the DC source that sets
+a frame's peak, in place, so ngspice parses the netlist once a run and again only where a
+frame changes (the dwell point, the four-period frame, and the offset bench's change from the
+four-period threshold to the memory's frames). The quiet thresholds start at Riot's predicted
+threshold over +-3.5 of Riot's threshold-path sigma, rounded up to 1 mV times a power of two
+(+-16 mV in 5 steps for 3.97 mV); the memory starts at the reference over +-8 mV in 4 steps
+(Riot's sigma 2.10 mV). With ripple each delay takes two steps over +-2 mV around the
+threshold found at the delay before it in its scan, the first around the quiet threshold.
+When every step of a search falls on one side, it goes on from its last step over four times
+the window with two steps more, so the part of the window that no step reached is searched
+again. Each threshold is written with a flag that says whether both ends of its final bracket
+were simulated, one below and one above, and the figures script fails on any that was not.
+The earlier search restarted at the window's end instead, so it never tested the window's
+last millivolt: at tt its ripple scan reported 1.797 V at delay 0, the lower end of what its
+steps had bracketed, 1.797 to 1.7985 V (first signoff sim of these benches, 2026-12-23).
+
+The 16 ms staircase lets ngspice take steps of up to 10 us between its frames, with a
 breakpoint every 80 ns inside them, because with coarser steps there the holds read up to
 19 mV off.
 
-On the previous layout's extracted cell (114 MOS devices and 807 capacitors) one search step at
-tt took 2.4 s without ripple and 3.3 s with it, ngspice's start and operating point included
-(one thread, measured on 2026-12-23). That is 3.6 to 4.9 s per tank cycle of bench time, because every
-cycle of these benches is a frame of RESET, TRACK and DECIDE edges, and each ripple edge adds
-about 46 time points. A run of ten further quiet cycles after one frame added 1.9 s, 0.19 s a
-cycle or 1.7 ms per MOS device per cycle, which is what a dwell of the tuner will cost while
-the cell only holds. The present cell extracts to 126 MOS devices and 608 capacitors; in its
-signoff run of 2026-12-23, eight runs at a time on eight cores, the benches took 39.9
-thread-minutes (ripple, five corners), 21.1 (offset, 30 samples) and 7.1 (peakmem, five
-corners), each run's deck to its last line.
+Most of a step's time goes into time points that ngspice places after breakpoints. After each
+edge of the ripple square it restarts at about 10 ps and doubles the step back to 80 ns, about
+20 points an edge, and a one-period frame holds 19 such edges; the frame's own RESET, TRACK and
+DECIDE edges and the latch's regeneration take some 200 points more. A search step of the
+ripple scan therefore costs about twice a quiet one. CI's cost by bench is in doc/ci.md.
+
+### Simulator settings
+
+The decision benches run with `reltol=3e-4 chgtol=1e-16`. ngspice limits each step by the
+truncation error of every stored charge, allowing about trtol x reltol x max(|q|, chgtol).
+The inverters and the set-reset latch behind each StrongARM latch are 1 um x 1 um devices
+whose nodes hold 1 to 4 fF, so with the default chgtol of 10 fC their allowance does not
+shrink with their own charge. When the latch resolves a near tie its outputs rise together for
+some 15 ns, the step grows to nearly 1 ns, and the next step lands in the fast flip of the
+set-reset latch, where Newton fails and ngspice cuts the step to its floor and stops ("Timestep
+too small", at node MTR2 between the two nMOS of the NAND that makes TRIP). With chgtol 1e-16
+the small nodes are judged against their own charge and the step stays short as the latch
+leaves the tie.
+
+At one such tie (tt, half-period frame, ripple edge at 937.5 ns, peak 31 uV from the tie) the
+default run's steps grew to 397, 717 and 835 ps while the latch outputs climbed from 1.20 to
+1.34 V, and the next step failed. With chgtol 1e-16 they stayed at 220 to 340 ps while the
+outputs parted and fell to 15 to 85 ps while the set-reset latch flipped. We did not find why
+Newton never converges at the stop, even at the smallest step, and a nodeset on the two NAND
+nodes alone also let that tie finish, so any change to the step sequence can rescue a given
+run. What decides the setting is therefore how many runs stop:
+
+| runs (extracted cell, 2026-12-23) | setting | stopped at MTR2 |
+| --- | --- | --- |
+| 1,492 TRIP searches at tt, half-period frame: 402 without ripple at three corners, 1,090 with ripple | reltol 3e-4, default chgtol | 2, both near ties with ripple |
+| those two ties | chgtol 1e-16 or 1e-15, method=gear, trtol=2, or reltol 1e-3 | none |
+| signoff run, whole-period frames (45 decision runs) | reltol 1e-3, default chgtol | 2 (ripple ff_cold, offset sample 20) |
+| CI's signoff run (45 decision runs) | reltol 1e-3, chgtol 1e-15 | 3 (ripple fs at TRACK's rise, offset sample 20, peakmem sf at DECIDE's fall) |
+| signoff run (45 decision runs) | reltol 1e-3, chgtol 1e-15, rshunt=1e15 | 2 (ripple sf, offset sample 23) |
+| the decks of the three CI stops | reltol 3e-4, chgtol 1e-16 | none |
+| every signoff run of the earlier half-period benches, and 300 seeds of `make mc-long` | reltol 3e-4, chgtol 1e-16 | none |
+
+The looser settings stopped not only at near ties but also at clock edges, so none of them
+replaces chgtol 1e-16 here. It costs about twice the time points of ngspice's defaults: one
+frame at tt took 505 accepted points with these settings, 356 with chgtol 1e-15, 285 with
+reltol 1e-3 and chgtol 1e-16, and 156 with ngspice's defaults. On the ff_cold ripple deck,
+chgtol 1e-15 gave the same 55 thresholds as 1e-16, while method=gear moved 17 of them by 1 mV
+and the full-dwell point by 16 mV.
 
 ## Results
 
-After extraction with "c", signoff run of 2026-12-23:
+After extraction with "c", in the signoff run of CI on commit 7951a10 (2026-12-23, two cores).
+The threshold is the one over four periods; thr_shift_mv and droop_shift_mv are against the
+one-period threshold, and frame_shift_mv is the four-period threshold less the one-period one.
 
-| corner | threshold (LA peak) | thr_error_mv (max 50) | thr_shift_mv (max 20) | droop_shift_mv | peakmem errors (max 0) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 1.7905 V | 9.5 | 2.5 | -3.5 | 0 |
-| ss_hot | 1.7845 V | 15.5 | 2.5 | -4.5 | 0 |
-| ff_cold | 1.7955 V | 4.5 | 2.5 | -4.5 | 0 |
-| sf | 1.7905 V | 9.5 | 2.5 | -4.5 | 0 |
-| fs | 1.7915 V | 8.5 | 2.5 | -4.5 | 0 |
+| corner | threshold (LA peak) | thr_error_mv (max 50) | thr_shift_mv (max 20) | droop_shift_mv | frame_shift_mv | peakmem errors (max 0) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 1.8035 V | 3.5 | 1.5 | -4.5 | 4.0 | 0 |
+| ss_hot | 1.8015 V | 1.5 | 1.5 | -4.5 | 7.0 | 0 |
+| ff_cold | 1.8045 V | 4.5 | 2.0 | -4.5 | 2.0 | 0 |
+| sf | 1.8035 V | 3.5 | 2.0 | -4.5 | 4.0 | 0 |
+| fs | 1.8035 V | 3.5 | 1.5 | -4.5 | 4.0 | 0 |
 
-Every staircase of row peakmem, the 16 ms one among them, kept its largest peak at every
-corner. `make crossings` ran the same bench at the six crossings of architecture section 10
-(ss at -40 C, ff at 85 C, and the res and cap corners against tt), and every staircase kept its
-largest peak at each (run of 2026-12-23).
+With the sampler sized for whole periods the threshold sits within 4.5 mV of VTGT at every
+corner, against 4.5 to 15.5 mV for the half-period frame and its sampler. Every staircase of
+row peakmem, the 16 ms one among them, kept its largest peak at every corner. `make crossings`
+was not run again on this cell; its last run (2026-12-23) was on the half-period frame.
 
-The largest shift of the threshold under ripple is 2.5 mV at every corner, at the coarse
-delays that leave VDD 50 mV high or low over the whole frame; no edge near the hold or the
-decision instant moved it by more than the search's 0.5 mV. The followers are off when their
-gates are switched, and the latches are symmetric enough that a common kick of VDD does not
-decide them. On the previous layout the coarse delays moved it by 0.5 mV at most; the present
-cell's threshold follows the supply's level by about 5 % of it. Holding a whole dwell before
-deciding lowers the threshold by 3.5 to 4.5 mV.
+The largest shift of the threshold under ripple is 1.5 to 2 mV, at the coarse delays that leave
+VDD 50 mV high or low over the decision; no edge near the hold or the decision instant moved it
+by more than a search step. Holding a whole dwell before deciding lowers the threshold by
+4.5 mV.
+
+At tt the benches agree with the earlier search to within one step on the same cell. The
+earlier ripple deck, with its frame set to one whole period and run at tt with the same options
+(2026-12-23), read a quiet threshold of 1.7995 V, a largest shift of 2.5 mV and a droop shift of
+-4.5 mV, against 1.7995 V, 1.5 mV and -4.5 mV here. Its 2.5 mV was the reading at delay 0 that
+the earlier search left at the lower end of its bracket (see Benches). The earlier offset deck,
+with its frames two periods apart, read 1.7995 V for the one-period threshold and 1.3005 V for
+the memory's decision point, and the present deck 1.3015 V for the latter (signoff sim at tt
+without mismatch).
 
 The planted fault mem_sense_swapped, the memory latch's inputs swapped once Riot has weighed
 them, fails row peakmem and is caught (same run).
 
 ## Mismatch
 
-Row offset takes the threshold's error against VTGT over signoff's 30 fixed-seed samples at tt
-as mean +- 3 sigma. The project's own row mem_offset takes the peak at which a new peak in B
-beats 1.3 V kept in A, against 1.3 V, the same way. On the extracted cell (signoff run of
-2026-12-23):
+Row offset takes the four-period threshold's error against VTGT over signoff's 30 fixed-seed
+samples at tt as mean +- 3 sigma. The project's own row mem_offset takes the peak at which a
+new peak in B beats 1.3 V kept in A, against 1.3 V, the same way. On the extracted cell (CI's
+signoff run on commit 7951a10, 2026-12-23):
 
 | figure | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit | Riot's sigma | measured / Riot |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| offset_mv | -8.20 mV | 5.11 mV | -23.54 mV | 7.14 mV | +-30 | 4.09 mV | 1.25 |
-| mem_offset_mv | 0.07 mV | 1.89 mV | -5.60 mV | 5.73 mV | +-10 | 2.11 mV | 0.89 |
+| offset_mv | 4.43 mV | 3.27 mV | -5.37 mV | 14.24 mV | +-30 | 3.97 mV | 0.82 |
+| mem_offset_mv | 0.67 mV | 2.60 mV | -7.14 mV | 8.47 mV | +-10 | 2.10 mV | 1.24 |
 
-On the schematic the same 30 samples read -3.33 mV mean and 4.53 mV sigma for the threshold,
-0.57 mV and 2.57 mV for the memory (signoff sim of 2026-12-23), 1.11 and 1.22 times Riot's
-sigma. Thirty samples fix a sigma to about 13 % (one sigma), so the two runs of the memory
-path, 1.89 and 2.57 mV, differ by about what their samples allow.
+The half-period cell read -8.20 +- 5.11 mV and 0.07 +- 1.89 mV in its signoff run of the same
+day. Thirty samples fix a sigma to about 13 % (one sigma), so the memory path's 1.89 and
+2.60 mV differ by about what their samples allow.
 
 ### Riot's model
 
@@ -191,19 +260,23 @@ weights below that read as noise.
 
 | group | devices | gate shift | weight, first pair | weight, final pair | device sigma | share |
 | --- | --- | --- | --- | --- | --- | --- |
-| peak-hold followers | MFA, MFB | none | 1 | 1 | 0.96 mV | 41.0 % |
-| pair | MMI1, MMI2 | 3.78 mV | n = 1.36 | n = 1.36 (measured 1.46) | 0.63 mV | 32.9 % |
-| cross-coupled pMOS | MMP1, MMP2 | 13.5 mV | 0.407 | 0.324 | 2.25 mV | 23.9 % |
-| cross-coupled nMOS | MMN1, MMN2 | 21.0 mV | 0.071 | 0.053 | 3.50 mV | 1.6 % |
+| peak-hold followers | MFA, MFB | none | 1 | 1 | 0.96 mV | 41.6 % |
+| pair | MMI1, MMI2 | 3.78 mV | n = 1.36 | n = 1.36 (measured 1.26) | 0.63 mV | 33.4 % |
+| cross-coupled pMOS | MMP1, MMP2 | 13.5 mV | 0.407 | 0.324 | 2.25 mV | 24.3 % |
+| cross-coupled nMOS | MMN1, MMN2 | 21.0 mV | 0.071 | 0.018 | 3.50 mV | 0.2 % |
 | resets of X, Y, OP, ON | MMZ1 to MMZ4 | 21.0 mV | 0.119 | 0.030 | 3.50 mV | 0.5 % |
 | load capacitors | MMC1 to MMC4 | 6.75 mV | 0.074 | 0.019 | 1.12 mV | 0.0 % |
 | tail | MMT | 19.1 mV | 0.026 | 0.007 | 3.18 mV | 0.0 % |
 
-The weights are from `riot size` of 2026-12-23, with the cross-coupled pMOS at 4 x 1 um; the
-first column is the first pair, the second the final pair (3 x 8.5 x 2 um), and the share is
-each group's part of the memory path's variance at the final pair. The two measurements take 6
-and 7 runs, about 130 s of ngspice together, run two at a time on two cores. The measured pair
-weight is a check only: 7 % above n, about one search step.
+The weights are from `riot size` of 2026-12-23 with the frame over a whole period and the
+benches' search (steps that alter the source in place), with the cross-coupled pMOS at 4 x
+1 um; the first column is the first pair, the second the final pair (3 x 8.5 x 2 um), and the
+share is each group's part of the memory path's variance at the final pair. The two
+measurements take 6 and 7 runs, 53 and 69 s of ngspice, run side by side on the machine's
+cores. The measured pair weight is a check only: 7 % below n, about one search step. With the
+looser simulator settings tried for the benches (reltol 1e-3, chgtol 1e-15) the same
+measurement gave weights that left the pair at two fingers instead of three, so the pair's
+finger count sits near a step of Riot's rounding.
 
 With the cross-coupled pMOS at 2 x 1 um, as the cell had before, their weight was 0.45 and
 their term 1.43 mV a device, the largest one Riot left out; the old model's 2.32 mV against
@@ -222,10 +295,12 @@ high but has the right order, and a wider pair, at a lower VSG and a higher gm/I
 weight as measured. The model leaves out the latch's output inverters, the set-reset latch and
 the current-factor mismatch of every device.
 
-`make mc-long` runs the offset bench over 300 seeds (doc/decision_mc_long.md). On the
-extracted cell the threshold's offset read -9.05 mV mean and 4.27 mV sigma (-21.84 to
+`make mc-long` runs the offset bench over 300 seeds (doc/decision_mc_long.md). It was not run
+again on the present cell (sampler for whole periods, threshold over four periods), whose
+bench costs about 33 s a seed on one thread. On the previous extracted cell the threshold's
+offset read -9.05 mV mean and 4.27 mV sigma (-21.84 to
 +3.75 mV), the memory's 0.44 and 2.46 mV (-6.93 to +7.82 mV), 1.17 times Riot's sigma, run of
-2026-12-23. On the previous layout the memory read 15.5 mV mean and 3.9 mV sigma.
+2026-12-23. On the row generator's layout before it the memory read 15.5 mV mean and 3.9 mV sigma.
 
 ## Layout
 
