@@ -606,6 +606,18 @@ proc riot::decision::window_steps {sigma resolution} {
     return $steps
 }
 
+# A search window at 1 mV over +-3.5 sigma around the centre: {low high width steps}.
+proc riot::decision::sigma_window {centre sigma} {
+    set steps [window_steps $sigma 1e-3]
+    set half [expr {1e-3 * 2 ** ($steps - 1)}]
+    return [list [expr {$centre - $half}] [expr {$centre + $half}] [expr {2 * $half}] $steps]
+}
+
+# The transient of one search step, 50 ns past the instant its output is read.
+proc riot::decision::run_to {read} {
+    return "tran 80n [riot::eng [expr {$read + 0.05e-6}]]"
+}
+
 # Control lines that set the single-frame benches' LA to a sine of the peak held in a control
 # variable. The source is altered in place, so that a step costs no new parse of the netlist.
 proc riot::decision::la_peak {spec variable} {
@@ -731,14 +743,13 @@ proc riot::decision::ripple_bench {spec banner sizes} {
     set period [expr {1.0 / [dict get $spec frequency]}]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
     set dwell [expr {[dict get $decision dwell] * $period}]
-    set run "tran 80n [riot::eng [expr {$read + 0.05e-6}]]"
-    set long_run "tran 80n [riot::eng [expr {$read + 0.05e-6 + $dwell}]] 0 400n"
+    set run [run_to $read]
+    set long_run "[run_to [expr {$read + $dwell}]] 0 400n"
     set long_read [riot::eng [expr {$read + $dwell}]]
     set read [riot::eng $read]
     set apply [la_peak $spec mid]
-    set centre [format %.4f [dict get $sizes threshold]]
-    set steps [window_steps [dict get $sizes sigmas threshold] 1e-3]
-    set half [expr {1e-3 * 2 ** ($steps - 1)}]
+    set window [sigma_window [format %.4f [dict get $sizes threshold]] [dict get $sizes sigmas threshold]]
+    set steps [lindex $window 3]
     set text "* decision threshold under supply ripple: $banner
 [header][single_frame $spec 1]
 .control
@@ -751,7 +762,7 @@ echo \"vtgt,$vtgt\" > thresholds.csv
     append text "* a TRIP of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
     append text "if \$trip_low eq 1\n  quit\nend\nif \$trip_high eq 0\n  quit\nend\n\n"
     append text "* without ripple, 1 mV in $steps steps around Riot's threshold\n"
-    append text [search $apply [expr {$centre - $half}] [expr {$centre + $half}] [expr {2 * $half}] $steps $run $read trip]
+    append text [search $apply {*}$window $run $read trip]
     append text "set quiet = \$found\necho \"none,0,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
 
     # the instants are the middles of the 10 ns edges
@@ -783,8 +794,7 @@ echo \"vtgt,$vtgt\" > thresholds.csv
     lassign [frame $spec 4] reset_on reset_off on hold decide read
     append text "\n* without ripple, TRACK over four periods, 1 mV in $steps steps around Riot's threshold\n"
     append text "alterparam hold = [riot::eng $hold]\nalterparam decide = [riot::eng $decide]\nreset\n"
-    append text [search $apply [expr {$centre - $half}] [expr {$centre + $half}] [expr {2 * $half}] $steps \
-        "tran 80n [riot::eng [expr {$read + 0.05e-6}]]" [riot::eng $read] trip]
+    append text [search $apply {*}$window [run_to $read] [riot::eng $read] trip]
     append text "echo \"four,0,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
     append text ".endc\n.end\n"
     return $text
@@ -872,7 +882,7 @@ proc riot::decision::memory_search {spec low high steps} {
     lassign [frame $spec 1] reset_on reset_off on hold decide read
     set read2 [expr {[frame_spacing $spec 1] + $read}]
     return [search "alter vp1 dc = \$mid\n" $low $high [format %.6g [expr {$high - $low}]] $steps \
-        "tran 80n [riot::eng [expr {$read2 + 0.05e-6}]]" [riot::eng $read2] load]
+        [run_to $read2] [riot::eng $read2] load]
 }
 
 # Offset bench, one mismatch sample a run: the threshold without ripple over four periods of
@@ -890,23 +900,19 @@ proc riot::decision::offset_bench {spec banner sizes} {
 echo \"vtgt,$vtgt\" > offsets.csv
 echo \"reference,$reference\" >> offsets.csv
 "
-    set centre [format %.4f [dict get $sizes threshold]]
-    set steps [window_steps [dict get $sizes sigmas threshold] 1e-3]
-    set half [expr {1e-3 * 2 ** ($steps - 1)}]
+    set window [sigma_window [format %.4f [dict get $sizes threshold]] [dict get $sizes sigmas threshold]]
     lassign [frame $spec 4] reset_on reset_off on hold4 decide4 read4
     append text "\n* threshold: TRACK over four periods in the first frame, B's frame moved past it, its peak\n"
-    append text "* searched to 1 mV in $steps steps around Riot's threshold\n"
+    append text "* searched to 1 mV in [lindex $window 3] steps around Riot's threshold\n"
     append text "alterparam h0 = [riot::eng $hold4]\nalterparam d0 = [riot::eng $decide4]\n"
     append text "alterparam s1 = [riot::eng [frame_spacing $spec 4]]\nreset\n"
-    append text [search "alter vp0 dc = \$mid\n" [expr {$centre - $half}] [expr {$centre + $half}] [expr {2 * $half}] $steps \
-        "tran 80n [riot::eng [expr {$read4 + 0.05e-6}]]" [riot::eng $read4] trip]
+    append text [search "alter vp0 dc = \$mid\n" {*}$window [run_to $read4] [riot::eng $read4] trip]
     append text "echo \"threshold,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n"
     append text "alterparam h0 = [riot::eng $hold]\nalterparam d0 = [riot::eng $decide]\n"
     append text "alterparam s1 = [riot::eng [frame_spacing $spec 1]]\nreset\n"
-    set steps [window_steps [dict get $sizes sigmas memory] 1e-3]
-    set half [expr {1e-3 * 2 ** ($steps - 1)}]
+    lassign [sigma_window $reference [dict get $sizes sigmas memory]] low high width steps
     append text "\n* memory: A keeps the reference, B's peak is searched to 1 mV in $steps steps\nalter vp0 dc = $reference\n"
-    append text [memory_search $spec [expr {$reference - $half}] [expr {$reference + $half}] $steps]
+    append text [memory_search $spec $low $high $steps]
     append text "echo \"memory,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n.endc\n.end\n"
     return $text
 }
@@ -1009,7 +1015,7 @@ echo \"staircase,frame,peak,load\" > loads.csv
 proc riot::decision::predict_deck {spec netlist} {
     set vtgt [dict get $spec decision vtgt]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
-    set run "tran 80n [riot::eng [expr {$read + 0.05e-6}]]"
+    set run [run_to $read]
     set read [riot::eng $read]
     set low [expr {$vtgt - 0.064}]
     set high [expr {$vtgt + 0.064}]
