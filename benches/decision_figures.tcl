@@ -63,6 +63,22 @@ proc threshold {row} {
     return $value
 }
 
+# The rows of a bench's run without its closing end row, which must be there once, after every
+# other row: a run that ngspice left before it wrote it did not finish. A stopped row, written
+# when a transient stopped before the instant its bench reads, fails.
+proc run_rows {rows} {
+    foreach row $rows {
+        if {[lindex $row 0] eq "stopped"} {
+            fail "a transient stopped at [lindex $row 1] s"
+        }
+    }
+    set found [lsearch -all -index 0 $rows end]
+    if {$found ne [list [expr {[llength $rows] - 1}]] || [llength [lindex $rows end]] != 1} {
+        fail "[llength $found] rows 'end', expected one alone at the end: the run did not finish"
+    }
+    return [lrange $rows 0 end-1]
+}
+
 # Largest |shift| from the quiet threshold, with its case; both signs count.
 proc largest_shift {quiet cases} {
     set worst ""
@@ -79,7 +95,7 @@ proc largest_shift {quiet cases} {
 }
 
 proc ripple {path} {
-    set rows [read_rows $path]
+    set rows [run_rows [read_rows $path]]
     set vtgt [single $rows vtgt]
     set sense [lsearch -all -inline -index 0 $rows sense]
     if {[llength $sense] != 1 || [lrange [lindex $sense 0] 1 end] ne {0 1}} {
@@ -117,7 +133,7 @@ proc ripple {path} {
 
 # The two offsets of one run in mV: {threshold memory}.
 proc offsets {path} {
-    set rows [read_rows $path]
+    set rows [run_rows [read_rows $path]]
     set vtgt [single $rows vtgt]
     set reference [single $rows reference]
     foreach key {threshold memory} {
@@ -167,7 +183,7 @@ proc largest {frames} {
 }
 
 proc peakmem {path} {
-    set rows [read_rows $path]
+    set rows [run_rows [read_rows $path]]
     if {[lindex $rows 0] ne {staircase frame peak load}} {
         fail "no header in $path"
     }

@@ -575,6 +575,20 @@ proc riot::decision::header {} {
     return ".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.include ../spice/decision.spice\n.option $options\n"
 }
 
+# A transient of a signoff bench, guarded: ngspice's control block goes on after a transient
+# stops, and a search would read the stopped step as a low one. When the transient ends before
+# the instant that is read, the run writes a stopped row with the time it reached to the
+# bench's CSV file and quits, and benches/decision_figures.tcl fails on that row. A run that
+# ends by its own control, at its last line or at a check of the sense, writes an end row last.
+proc riot::decision::guarded {run read csv} {
+    return "$run
+let tend = time\[length(time) - 1\]
+if tend lt $read
+  echo \"stopped,\$&tend\" >> $csv
+  quit
+end"
+}
+
 # Control pulses of 10 ns edges at the given instants; one that rises at 0 is high at the
 # operating point.
 proc riot::decision::pulses {name node edges} {
@@ -743,10 +757,11 @@ proc riot::decision::ripple_bench {spec banner sizes} {
     set period [expr {1.0 / [dict get $spec frequency]}]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
     set dwell [expr {[dict get $decision dwell] * $period}]
-    set run [run_to $read]
-    set long_run "[run_to [expr {$read + $dwell}]] 0 400n"
     set long_read [riot::eng [expr {$read + $dwell}]]
+    set long_run [guarded "[run_to [expr {$read + $dwell}]] 0 400n" $long_read thresholds.csv]
+    set run [run_to $read]
     set read [riot::eng $read]
+    set run [guarded $run $read thresholds.csv]
     set apply [la_peak $spec mid]
     set window [sigma_window [format %.4f [dict get $sizes threshold]] [dict get $sizes sigmas threshold]]
     set steps [lindex $window 3]
@@ -760,7 +775,7 @@ echo \"vtgt,$vtgt\" > thresholds.csv
     append text [sense $spec [expr {$vtgt - 0.064}] [expr {$vtgt + 0.064}] $run $read]
     append text "echo \"sense,\$trip_low,\$trip_high\" >> thresholds.csv\n"
     append text "* a TRIP of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
-    append text "if \$trip_low eq 1\n  quit\nend\nif \$trip_high eq 0\n  quit\nend\n\n"
+    append text "if \$trip_low eq 1\n  echo end >> thresholds.csv\n  quit\nend\nif \$trip_high eq 0\n  echo end >> thresholds.csv\n  quit\nend\n\n"
     append text "* without ripple, 1 mV in $steps steps around Riot's threshold\n"
     append text [search $apply {*}$window $run $read trip]
     append text "set quiet = \$found\necho \"none,0,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
@@ -794,9 +809,11 @@ echo \"vtgt,$vtgt\" > thresholds.csv
     lassign [frame $spec 4] reset_on reset_off on hold decide read
     append text "\n* without ripple, TRACK over four periods, 1 mV in $steps steps around Riot's threshold\n"
     append text "alterparam hold = [riot::eng $hold]\nalterparam decide = [riot::eng $decide]\nreset\n"
-    append text [search $apply {*}$window [run_to $read] [riot::eng $read] trip]
+    set run [run_to $read]
+    set read [riot::eng $read]
+    append text [search $apply {*}$window [guarded $run $read thresholds.csv] $read trip]
     append text "echo \"four,0,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
-    append text ".endc\n.end\n"
+    append text "echo end >> thresholds.csv\n.endc\n.end\n"
     return $text
 }
 
@@ -878,11 +895,16 @@ VTGT vtgt 0 [dict get $spec decision vtgt]
 }
 
 # The memory's decision point: A keeps the reference, B's peak is searched until LOAD rises.
-proc riot::decision::memory_search {spec low high steps} {
+proc riot::decision::memory_search {spec low high steps {csv ""}} {
     lassign [frame $spec 1] reset_on reset_off on hold decide read
     set read2 [expr {[frame_spacing $spec 1] + $read}]
+    set run [run_to $read2]
+    set read2 [riot::eng $read2]
+    if {$csv ne ""} {
+        set run [guarded $run $read2 $csv]
+    }
     return [search "alter vp1 dc = \$mid\n" $low $high [format %.6g [expr {$high - $low}]] $steps \
-        [run_to $read2] [riot::eng $read2] load]
+        $run $read2 load]
 }
 
 # Offset bench, one mismatch sample a run: the threshold without ripple over four periods of
@@ -906,14 +928,17 @@ echo \"reference,$reference\" >> offsets.csv
     append text "* searched to 1 mV in [lindex $window 3] steps around Riot's threshold\n"
     append text "alterparam h0 = [riot::eng $hold4]\nalterparam d0 = [riot::eng $decide4]\n"
     append text "alterparam s1 = [riot::eng [frame_spacing $spec 4]]\nreset\n"
-    append text [search "alter vp0 dc = \$mid\n" {*}$window [run_to $read4] [riot::eng $read4] trip]
+    set run [run_to $read4]
+    set read4 [riot::eng $read4]
+    append text [search "alter vp0 dc = \$mid\n" {*}$window [guarded $run $read4 offsets.csv] $read4 trip]
     append text "echo \"threshold,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n"
     append text "alterparam h0 = [riot::eng $hold]\nalterparam d0 = [riot::eng $decide]\n"
     append text "alterparam s1 = [riot::eng [frame_spacing $spec 1]]\nreset\n"
     lassign [sigma_window $reference [dict get $sizes sigmas memory]] low high width steps
     append text "\n* memory: A keeps the reference, B's peak is searched to 1 mV in $steps steps\nalter vp0 dc = $reference\n"
-    append text [memory_search $spec $low $high $steps]
-    append text "echo \"memory,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n.endc\n.end\n"
+    append text [memory_search $spec $low $high $steps offsets.csv]
+    append text "echo \"memory,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n"
+    append text "echo end >> offsets.csv\n.endc\n.end\n"
     return $text
 }
 
@@ -983,7 +1008,8 @@ echo \"staircase,frame,peak,load\" > loads.csv
             append text "alter vp$k dc = [lindex $peaks $k]\n"
         }
         # times in full, since the 16 ms run's stop and its last read are 50 ns apart
-        append text "tran 80n [format %.9g [expr {$last + $read + 0.05e-6}]]$options\n"
+        append text [guarded "tran 80n [format %.9g [expr {$last + $read + 0.05e-6}]]$options" \
+            [format %.9g [expr {$last + $read}]] loads.csv] \n
         for {set k 0} {$k < 8} {incr k} {
             set at [format %.9g [expr {($k == 7 ? $last : $k * $spacing) + $read}]]
             append text "meas tran load$k find v(load) at=$at\nmeas tran supply$k find v(vdd) at=$at\n"
@@ -998,14 +1024,14 @@ echo \"staircase,frame,peak,load\" > loads.csv
                 riot::fail "the first staircase must be the rising one"
             }
             append text "* a LOAD of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
-            append text "if \$load1 eq 0\n  quit\nend\n"
+            append text "if \$load1 eq 0\n  echo end >> loads.csv\n  quit\nend\n"
         }
         if {$name eq "kept" && $index != [dict size [dict get $decision staircases]] - 1} {
             riot::fail "the kept staircase must be the last one"
         }
         incr index
     }
-    append text ".endc\n.end\n"
+    append text "echo end >> loads.csv\n.endc\n.end\n"
     return $text
 }
 

@@ -40,8 +40,13 @@ proc riot::predict::decision {sizes netlist} {
     return [list $runs $rows]
 }
 
-# A figure printed by ngspice as "name = number"; anything else is a failure.
+# A figure printed by ngspice as "name = number"; anything else is a failure, and so is an
+# output in which a transient stopped, since the control block goes on after a stop and a
+# search would read the stopped step as a low one.
 proc riot::predict::figure {output name where} {
+    if {[regexp -line {^.*Timestep too small.*$|^.*simulation\(s\) aborted.*$} $output line]} {
+        riot::fail "ngspice stopped in $where: [string trim $line]"
+    }
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $output -> value]} {
         riot::fail "no $name in the ngspice output of $where"
     }

@@ -79,6 +79,16 @@ test peakmem-bad-inputs {a tie, a load of 2 and a missing header fail} -body {
         [lindex [figures peakmem peakmem_no_header.csv] 0]
 } -result {1 1 1}
 
+test run-stopped {a run whose transient stopped, one without its closing end row, one with it before other rows and a garbled one fail} -body {
+    set result {}
+    foreach {kind name} {ripple ripple_stopped.csv ripple ripple_unfinished.csv offset offset_stopped.csv \
+            offset offset_end_first.csv peakmem peakmem_end_garbled.csv} {
+        lassign [figures $kind $name] code output
+        lappend result $code
+    }
+    lappend result [regexp {stopped at 5.2146e-06 s} [lindex [figures ripple ripple_stopped.csv] 1]]
+} -result {1 1 1 1 1 1}
+
 # sizing equations
 
 test window-ratio {a 1 V peak at n UT 35 mV conducts for 1/13.4 of a period, 1/6.7 of a half} -body {
@@ -155,10 +165,10 @@ test weight-point {a point inside its window, and one found past the first windo
     list [weight_point weight_met.out] [weight_point weight_extended.out]
 } -result {{1.3045 8.494} {1.2945 8.494}}
 
-test weight-point-bad {a point never bracketed at either end, a garbled flag, a missing, garbled or NaN point and no time fail} -body {
+test weight-point-bad {a point never bracketed at either end, a garbled flag, a missing, garbled or NaN point, no time, a stopped transient and no file fail} -body {
     lmap name {weight_past_low.out weight_past_high.out weight_bad_flag.out weight_no_point.out weight_garbled.out \
-        weight_nan.out weight_no_time.out nofile.out} {weight_point $name}
-} -result {{the decision} {the decision} {garbled bracketed} {no point} {garbled point} {garbled point} {no elapsed} {cannot read}}
+        weight_nan.out weight_no_time.out weight_stopped.out nofile.out} {weight_point $name}
+} -result {{the decision} {the decision} {garbled bracketed} {no point} {garbled point} {garbled point} {no elapsed} {ngspice stopped} {cannot read}}
 
 test shifted-netlist {the shifted device's gate takes a source from its own net} -body {
     set sizes [dict create devices {{MMP1 sg13_hv_pmos {MOP MON MMX VDD} 4 1 1} {MMP2 sg13_hv_pmos {MON MOP MMY VDD} 4 1 1}} \
@@ -227,6 +237,34 @@ test search-past-either-end {a threshold past either end is found in the extensi
 test search-never-brackets {a threshold beyond the extension at either end is not bracketed} -body {
     list [lindex [search_run 1.6000] 1] [lindex [search_run 1.9600] 1]
 } -result {0 0}
+
+# The guard of a bench transient in ngspice: a run that ends before its read instant (here one
+# that stops at 5 ns, standing in for a stopped transient) writes a stopped row and quits
+# before the next line; one that reaches it goes on.
+proc guarded_run {run} {
+    set folder [scratch]
+    set csv [file join $folder out.csv]
+    set deck "* guard test
+VX x 0 1
+RX x 0 1k
+.control
+echo start > $csv
+[riot::decision::guarded $run 9n $csv]
+echo after >> $csv
+.endc
+.end
+"
+    riot::write_files [dict create [file join $folder guard.sp] $deck]
+    exec ngspice -b [file join $folder guard.sp] 2>@1
+    set channel [open $csv]
+    set rows [split [string trim [read $channel]] \n]
+    close $channel
+    return [regsub -all {stopped,\S+} $rows stopped]
+}
+
+test guarded-stop {a transient that ends before its read instant writes stopped and quits; one that reaches it goes on} -body {
+    list [guarded_run "tran 1n 5n"] [guarded_run "tran 1n 10n"]
+} -result {{start stopped} {start after}}
 
 test search-no-redirect {the deck's bisection compares with gt, since > redirects in ngspice's control language} -body {
     set text [riot::decision::search "alter vx dc = \$mid\n" 1.7 1.9 0.2 4 "tran 80n 9.35u" 9.3u trip]

@@ -3,8 +3,13 @@
 set here [file join [file dirname [file normalize [info script]]] decision]
 file mkdir $here
 
-proc write {name lines} {
+# A bench's CSV file ends with an end row once its run has ended by its own control; close ""
+# leaves it out.
+proc write {name lines {close end}} {
     global here
+    if {$close ne "" && [string match *.csv $name]} {
+        lappend lines $close
+    }
     set channel [open [file join $here $name] w]
     puts $channel "# made by tests/cases/make_decision.tcl"
     puts $channel [join $lines \n]
@@ -61,7 +66,13 @@ lset lines 12 "coarse,1.2500e-07,1.8015,1.7885,1.8045,1"
 lset lines 13 "coarse,1.8750e-07,1.8125,1.8085,1.8245,1"
 write ripple_extended.csv $lines
 
+# a run whose transient stopped, and a run that did not finish
+write ripple_stopped.csv [concat [lrange [ripple_lines {}] 0 20] stopped,5.2146e-06] ""
+write ripple_unfinished.csv [ripple_lines {}] ""
+
 write offset_met.csv {vtgt,1.8 reference,1.3 threshold,1.8265,1.784,1.848,1 memory,1.2945,1.292,1.308,1}
+write offset_stopped.csv {vtgt,1.8 reference,1.3 threshold,1.8265,1.784,1.848,1 stopped,3.2604e-05} ""
+write offset_end_first.csv {vtgt,1.8 reference,1.3 end threshold,1.8265,1.784,1.848,1 memory,1.2945,1.292,1.308,1} ""
 write offset_no_memory.csv {vtgt,1.8 reference,1.3 threshold,1.8265,1.784,1.848,1}
 write offset_pinned.csv {vtgt,1.8 reference,1.3 threshold,1.8265,1.784,1.848,1 memory,1.2925,1.292,1.308,0}
 
@@ -84,6 +95,8 @@ write peakmem_two_errors.csv [concat $header \
 write peakmem_tie.csv [concat $header [staircase tie {1.5 1.2 1.1 1.0 1.3 1.2 1.1 1.5} {1 0 0 0 0 0 0 0}]]
 write peakmem_garbled.csv [concat $header [staircase bad {1.5 1.2 1.1 1.0 1.3 1.2 1.1 1.4} {1 0 0 2 0 0 0 0}]]
 write peakmem_no_header.csv [staircase first {1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0} {1 0 0 0 0 0 0 0}]
+write peakmem_end_garbled.csv [concat $header \
+    [staircase first {1.7 1.6 1.5 1.4 1.3 1.2 1.1 1.0} {1 0 0 0 0 0 0 0}]] end,1
 
 # three samples of the offset bench for benches/mc_long.tcl: offsets of 10, 20 and 30 mV
 # (threshold) and -5, 0 and 5 mV (memory), seeds 3, 1 and 2; and a set whose deck has no seed
@@ -93,7 +106,7 @@ proc sample {set index seed threshold memory} {
     file mkdir $folder
     set channel [open [file join $folder offsets.csv] w]
     puts $channel "# made by tests/cases/make_decision.tcl"
-    puts $channel [format "vtgt,1.8\nreference,1.3\nthreshold,%.4f,1.736,1.864,1\nmemory,%.4f,1.292,1.308,1" \
+    puts $channel [format "vtgt,1.8\nreference,1.3\nthreshold,%.4f,1.736,1.864,1\nmemory,%.4f,1.292,1.308,1\nend" \
         [expr {1.8 + $threshold / 1e3}] [expr {1.3 + $memory / 1e3}]]
     close $channel
     set channel [open [file join $folder run.sp] w]
@@ -113,8 +126,8 @@ sample mc_noseed 2 "" 20 0
 # outputs of Riot's latch weight runs: a point found inside its window, one found after the
 # search went past the window's end, one left past the extended window at either end (never
 # bracketed), a bracket flag that is neither 0 nor 1, and a missing, a garbled and a NaN point
-proc weight_run {name point bracketed {elapsed 8.494}} {
-    set lines [list "Circuit: * decision latch weight, 13.50 mV on MMP2" ""]
+proc weight_run {name point bracketed {elapsed 8.494} {stop ""}} {
+    set lines [list "Circuit: * decision latch weight, 13.50 mV on MMP2" "" {*}$stop]
     if {$point ne ""} {
         lappend lines "point = $point"
     }
@@ -133,3 +146,5 @@ weight_run weight_no_point.out "" 1
 weight_run weight_garbled.out 1.30x5 1
 weight_run weight_nan.out nan 1
 weight_run weight_no_time.out 1.3045 1 ""
+# a transient that stopped before the search went on: its point still reads as bracketed
+weight_run weight_stopped.out 1.3045 1 8.494 {{doAnalyses: TRAN:  Timestep too small; time = 1.72e-05, timestep = 1e-19: trouble with node "mtr2"} {tran simulation(s) aborted}}

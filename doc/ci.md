@@ -42,5 +42,31 @@ takes 5 corners x 50 delays x 2 steps, about 3 s a step.
 | whole-period frames, searches as now, reltol 3e-4, chgtol 1e-16 (this table) | 51.3 | 0 of 45 |
 
 The setting with reltol 1e-3 and chgtol 1e-16 ran one signoff run without a stop; one run is too
-few to trust it in CI, where a stop fails the build, so it is not used yet. The decision benches'
-budget stands open in signoff/pending.
+few to trust it in CI, where signoff fails a run whose log holds a stopped transient.
+
+Attempts of 2026-12-24, each run as one ngspice thread on an eight-core machine with signoff's
+own ngspice settings (one thread a run), thread-minutes from each run's user time:
+
+| attempt | decision runs | thread-minutes | runs stopped at MTR2 |
+| --- | --- | --- | --- |
+| ngspice's defaults (reltol 1e-3, chgtol 1e-14) on the 40 runs of one signoff run | 40 | 21.4 | 2: offset sample 20 at 32.604 us (TRACK's fall, a step at 1.805 V), ripple ff_cold at 9.115 us (the decision) |
+| defaults with xmu=0.4 (damped trapezoidal rule), the 40 runs and offset seeds 31 to 60 | 70 | 33.5 | 20, most during the four-period frame's decision |
+| defaults with rshunt=1e14 | first 24 of the 70 | not kept | 1, ripple ff_cold at the same instant; stopped there |
+| defaults on a cell whose TRIP NAND stacks CLEARB next to VSS and QT next to QTB, so that its inner nodes are held at VSS between decisions | 40 (one signoff run) | not kept | all 5 ripple runs, at the four-period decision (33.125 us); the order was put back |
+| reltol 3e-4 and chgtol 1e-16, as committed, on one signoff run | 40 | 45.2 | 0 |
+
+At ngspice's defaults the thresholds moved by at most one search step against the committed
+setting: 301 of 325 were equal and 24 moved by 1 mV (23 up); the peak memory's loads were equal.
+
+Why the budget is out of reach with every row, corner and delay kept: a ripple threshold needs
+a step below it and one above it at its own delay, so the scan takes at least 5 corners x 50
+delays x 2 steps. A one-period frame with the square on VDD takes 480 time points even on
+ngspice's defaults, some 290 of them after the ripple's edges, where ngspice restarts its step
+at about 2 ps and doubles it back to 80 ns; neither reltol up to 5e-3 nor a larger maximum step
+changes that. That is 1.06 s a step on one thread, 8.8 thread-minutes for the scan alone, and
+2.59 s (21.6 thread-minutes) with the committed setting, before the offset bench's 30 samples
+of 9 steps each. Riot's sizes do not move with the benches' setting, since Riot's own runs keep
+the tighter pair.
+
+The locked list of open items holds no row for CI's budget, so the decision benches' overrun is
+recorded here and in the design review (W4), and not in signoff/pending.

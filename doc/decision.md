@@ -172,8 +172,27 @@ run. What decides the setting is therefore how many runs stop:
 | the decks of the three CI stops | reltol 3e-4, chgtol 1e-16 | none |
 | every signoff run of the earlier half-period benches, and 300 seeds of `make mc-long` | reltol 3e-4, chgtol 1e-16 | none |
 
+| signoff run's 40 decision runs (2026-12-24, eight cores) | ngspice's defaults | 2 (offset sample 20 at TRACK's fall, ripple ff_cold at the decision) |
+| those 40 runs and 30 more offset seeds | defaults with xmu=0.4 | 20 of 70 |
+| the first 24 of those 70 | defaults with rshunt=1e14 | 1 |
+| signoff run, TRIP's NAND with CLEARB next to VSS and QT next to QTB | ngspice's defaults | all 5 ripple runs |
+
 The looser settings stopped not only at near ties but also at clock edges, so none of them
-replaces chgtol 1e-16 here. It costs about twice the time points of ngspice's defaults: one
+replaces chgtol 1e-16 here. Stacking the NAND the other way round, so that its inner nodes sit
+at VSS between decisions instead of near VDD - VT, made it worse: every ripple run stopped at
+the four-period frame's decision, with MTR2 now between the nMOS of TONB and QT, so the cell
+keeps its order. In offset sample 20 on the defaults, a step at 1.800 V that ran to TRACK's fall
+showed QT and MTR1 alternating in sign by 0.3 uV from one 80 ns step to the next all through
+the tracking, the trapezoidal rule's ringing on nodes that only leakage holds; the step at 1.805
+V stopped 4.4 ns into that edge. We did not find what makes Newton fail there.
+
+A stopped transient does not end ngspice's control block: the next lines read no value, and a
+search took the stopped step as a low one (offset sample 20 on the defaults printed a bracketed
+threshold of 1.8055 V). Signoff fails a run whose log holds a stop, but `make mc-long` and
+anything else that reads the CSV files did not. Every transient of the three benches is now
+guarded: when it ends before the instant its bench reads, the run writes a stopped row and
+quits, and the figures script fails on it; a run that ends by its own control writes an end row
+last, and the figures script fails without it. It costs about twice the time points of ngspice's defaults: one
 frame at tt took 505 accepted points with these settings, 356 with chgtol 1e-15, 285 with
 reltol 1e-3 and chgtol 1e-16, and 156 with ngspice's defaults. On the ff_cold ripple deck,
 chgtol 1e-15 gave the same 55 thresholds as 1e-16, while method=gear moved 17 of them by 1 mV
