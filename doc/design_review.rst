@@ -329,11 +329,12 @@ and its schematic and layout were opened. These are the cases that came back.
        at Riot's threshold and offset with a width from Riot's sigma, and each ripple delay
        starts at its neighbour's threshold. Every row, corner, ripple delay, staircase and the
        full-dwell point stay. The frame grew to a whole period (X2), and looser simulator
-       settings stopped ngspice in some runs, so the benches still take 51.3 thread-minutes
-       against the 15 of section 9 (doc/ci.md). Not met: even on ngspice's defaults the ripple
-       scan alone, 5 corners x 50 delays x 2 steps of at least 1.06 s, takes 8.8
-       thread-minutes, and those defaults stop at node MTR2. The locked list of open items has
-       no row for CI's budget, so it is recorded in doc/ci.md, not in signoff/pending.
+       settings stopped ngspice in some runs, so the benches still take 45 to 51
+       thread-minutes against the 15 of section 9 (CI runs of 2026-12-23 and 2026-12-24,
+       doc/ci.md). Not met: even on ngspice's defaults the ripple scan alone, 5 corners x 50
+       delays x 2 steps of at least 1.06 s, takes 8.8 thread-minutes, and those defaults stop
+       ngspice in some runs. The locked list of open items has no row for CI's budget, so it
+       is recorded in doc/ci.md, not in signoff/pending.
      - Thread-minutes by bench and the attempts in doc/ci.md, from one ``signoff run`` under
        ``taskset -c 0,1``.
    * - W5

@@ -563,8 +563,8 @@ proc riot::decision::frame {spec periods} {
 }
 
 # The decision benches' simulator options. With looser tolerances ngspice stopped on a timestep
-# too small at node MTR2, inside TRIP's NAND, in some runs of every signoff run we made; this
-# pair ran them all (doc/decision.md, Simulator settings).
+# too small in some runs of every signoff run we made, always naming node MTR2, the extracted
+# netlist's first internal node; this pair ran them all (doc/decision.md, Simulator settings).
 set riot::decision::options "reltol=3e-4 chgtol=1e-16"
 
 # The first lines of every decision bench after its title. The holds are left without a shunt,

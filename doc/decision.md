@@ -179,12 +179,19 @@ run. What decides the setting is therefore how many runs stop:
 
 The looser settings stopped not only at near ties but also at clock edges, so none of them
 replaces chgtol 1e-16 here. Stacking the NAND the other way round, so that its inner nodes sit
-at VSS between decisions instead of near VDD - VT, made it worse: every ripple run stopped at
-the four-period frame's decision, with MTR2 now between the nMOS of TONB and QT, so the cell
-keeps its order. In offset sample 20 on the defaults, a step at 1.800 V that ran to TRACK's fall
+at VSS between decisions instead of near VDD - VT, did not help: every ripple run stopped at
+the four-period frame's decision, again naming MTR2, now between the nMOS of TONB and QT, so
+the cell keeps its order. In offset sample 20 on the defaults, a step at 1.800 V that ran to TRACK's fall
 showed QT and MTR1 alternating in sign by 0.3 uV from one 80 ns step to the next all through
 the tracking, the trapezoidal rule's ringing on nodes that only leakage holds; the step at 1.805
-V stopped 4.4 ns into that edge. We did not find what makes Newton fail there.
+V stopped 4.4 ns into that edge. We did not find what makes Newton fail there, and the node's
+name does not say where: ngspice names the first node, in its own order, that fails the
+convergence test, and MTR2 is the first internal node of the extracted netlist (its first
+device, X0, is the NAND's middle nMOS). Every stop we saw named MTR2, at TRACK's rise and fall
+as well as at the decisions, though TRACK does not reach that NAND; a Newton step that fails at
+every node at once, as one with a device evaluation gone wrong would, is reported there too.
+Moving X0 to the end of a copy of the netlist let that run finish, which, like every other
+change to the step sequence, neither proves nor disproves it.
 
 A stopped transient does not end ngspice's control block: the next lines read no value, and a
 search took the stopped step as a low one (offset sample 20 on the defaults printed a bracketed
@@ -215,7 +222,10 @@ one-period threshold, and frame_shift_mv is the four-period threshold less the o
 With the sampler sized for whole periods the threshold sits within 4.5 mV of VTGT at every
 corner, against 4.5 to 15.5 mV for the half-period frame and its sampler. Every staircase of
 row peakmem, the 16 ms one among them, kept its largest peak at every corner. `make crossings`
-was not run again on this cell; its last run (2026-12-23) was on the half-period frame.
+of 2026-12-24 ran the peak-memory bench on this cell at the six crossings of
+signoff/crossing_corners.toml (ss at -40 C, ff at 85 C, and the res and cap corners against
+the transistor corner; doc/negres.md, Corner crossings): row peakmem read 0 errors at each. The
+ripple and offset benches are not run at the crossings.
 
 The largest shift of the threshold under ripple is 1.5 to 2 mV, at the coarse delays that leave
 VDD 50 mV high or low over the decision; no edge near the hold or the decision instant moved it

@@ -202,7 +202,8 @@ port conductance in Riot. Riot then sizes a cell of about twice the |Rin| it pre
 
 `make crossings` runs negres's benches on the extracted cell at the corners of
 signoff/crossing_corners.toml, which cross the ranges that the specification's five corners
-do not reach. The run of 2026-12-23 met rows rin, still and powerup at every crossing:
+do not reach. The run of 2026-12-23 met rows rin, still and powerup at every crossing, and the
+run of 2026-12-24 printed the same figures to the digits below:
 
 | corner | process, temperature, res, cap | \|Rin\| (kOhm) | still ring ratio | powerup bias ratio |
 | --- | --- | --- | --- | --- |
