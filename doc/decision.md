@@ -324,12 +324,15 @@ high but has the right order, and a wider pair, at a lower VSG and a higher gm/I
 weight as measured. The model leaves out the latch's output inverters, the set-reset latch and
 the current-factor mismatch of every device.
 
-`make mc-long` runs the offset bench over 300 seeds (doc/decision_mc_long.md). It was not run
-again on the present cell (sampler for whole periods, threshold over four periods), whose
-bench costs about 33 s a seed on one thread. On the previous extracted cell the threshold's
-offset read -9.05 mV mean and 4.27 mV sigma (-21.84 to
-+3.75 mV), the memory's 0.44 and 2.46 mV (-6.93 to +7.82 mV), 1.17 times Riot's sigma, run of
-2026-12-23. On the row generator's layout before it the memory read 15.5 mV mean and 3.9 mV sigma.
+`make mc-long` runs the offset bench over 300 seeds (doc/decision_mc_long.md). On the present
+cell (sampler for whole periods, threshold over four periods), run of 2026-12-24, the
+threshold's offset read 3.75 mV mean and 3.77 mV sigma (-7.55 to +15.04 mV), 0.95 times Riot's
+3.97 mV, and the memory's 0.79 and 2.52 mV (-6.78 to +8.36 mV), 1.20 times Riot's 2.10 mV;
+both rows are met over the 300 seeds as over signoff's 30. The run took 120 minutes of user
+time, 24 s a seed on one thread, with six seeds at a time. On the previous extracted cell the
+threshold's offset read -9.05 mV mean and 4.27 mV sigma and the memory's 0.44 and 2.46 mV (run
+of 2026-12-23); on the row generator's layout before it the memory read 15.5 mV mean and 3.9
+mV sigma.
 
 ## Layout
 
