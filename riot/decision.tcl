@@ -589,6 +589,22 @@ if tend lt $read
 end"
 }
 
+# A guarded search step to the instant read (in s) and that instant as written in the deck:
+# {text instant}. max is the transient's largest step, if it has one.
+proc riot::decision::guarded_step {read csv {max ""}} {
+    set at [riot::eng $read]
+    set run [run_to $read]
+    if {$max ne ""} {
+        append run " 0 $max"
+    }
+    return [list [guarded $run $at $csv] $at]
+}
+
+# The end row of a run that ends by its own control.
+proc riot::decision::end_row {csv} {
+    return "echo end >> $csv\n"
+}
+
 # Control pulses of 10 ns edges at the given instants; one that rises at 0 is high at the
 # operating point.
 proc riot::decision::pulses {name node edges} {
@@ -757,11 +773,8 @@ proc riot::decision::ripple_bench {spec banner sizes} {
     set period [expr {1.0 / [dict get $spec frequency]}]
     lassign [frame $spec 1] reset_on reset_off on hold decide read
     set dwell [expr {[dict get $decision dwell] * $period}]
-    set long_read [riot::eng [expr {$read + $dwell}]]
-    set long_run [guarded "[run_to [expr {$read + $dwell}]] 0 400n" $long_read thresholds.csv]
-    set run [run_to $read]
-    set read [riot::eng $read]
-    set run [guarded $run $read thresholds.csv]
+    lassign [guarded_step [expr {$read + $dwell}] thresholds.csv 400n] long_run long_read
+    lassign [guarded_step $read thresholds.csv] run read
     set apply [la_peak $spec mid]
     set window [sigma_window [format %.4f [dict get $sizes threshold]] [dict get $sizes sigmas threshold]]
     set steps [lindex $window 3]
@@ -775,7 +788,7 @@ echo \"vtgt,$vtgt\" > thresholds.csv
     append text [sense $spec [expr {$vtgt - 0.064}] [expr {$vtgt + 0.064}] $run $read]
     append text "echo \"sense,\$trip_low,\$trip_high\" >> thresholds.csv\n"
     append text "* a TRIP of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
-    append text "if \$trip_low eq 1\n  echo end >> thresholds.csv\n  quit\nend\nif \$trip_high eq 0\n  echo end >> thresholds.csv\n  quit\nend\n\n"
+    append text "if \$trip_low eq 1\n  [end_row thresholds.csv]  quit\nend\nif \$trip_high eq 0\n  [end_row thresholds.csv]  quit\nend\n\n"
     append text "* without ripple, 1 mV in $steps steps around Riot's threshold\n"
     append text [search $apply {*}$window $run $read trip]
     append text "set quiet = \$found\necho \"none,0,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
@@ -809,11 +822,10 @@ echo \"vtgt,$vtgt\" > thresholds.csv
     lassign [frame $spec 4] reset_on reset_off on hold decide read
     append text "\n* without ripple, TRACK over four periods, 1 mV in $steps steps around Riot's threshold\n"
     append text "alterparam hold = [riot::eng $hold]\nalterparam decide = [riot::eng $decide]\nreset\n"
-    set run [run_to $read]
-    set read [riot::eng $read]
-    append text [search $apply {*}$window [guarded $run $read thresholds.csv] $read trip]
+    lassign [guarded_step $read thresholds.csv] run read
+    append text [search $apply {*}$window $run $read trip]
     append text "echo \"four,0,\$found,\$edge_low,\$edge_high,\$bracketed\" >> thresholds.csv\n"
-    append text "echo end >> thresholds.csv\n.endc\n.end\n"
+    append text "[end_row thresholds.csv].endc\n.end\n"
     return $text
 }
 
@@ -898,10 +910,11 @@ VTGT vtgt 0 [dict get $spec decision vtgt]
 proc riot::decision::memory_search {spec low high steps {csv ""}} {
     lassign [frame $spec 1] reset_on reset_off on hold decide read
     set read2 [expr {[frame_spacing $spec 1] + $read}]
-    set run [run_to $read2]
-    set read2 [riot::eng $read2]
     if {$csv ne ""} {
-        set run [guarded $run $read2 $csv]
+        lassign [guarded_step $read2 $csv] run read2
+    } else {
+        set run [run_to $read2]
+        set read2 [riot::eng $read2]
     }
     return [search "alter vp1 dc = \$mid\n" $low $high [format %.6g [expr {$high - $low}]] $steps \
         $run $read2 load]
@@ -928,9 +941,8 @@ echo \"reference,$reference\" >> offsets.csv
     append text "* searched to 1 mV in [lindex $window 3] steps around Riot's threshold\n"
     append text "alterparam h0 = [riot::eng $hold4]\nalterparam d0 = [riot::eng $decide4]\n"
     append text "alterparam s1 = [riot::eng [frame_spacing $spec 4]]\nreset\n"
-    set run [run_to $read4]
-    set read4 [riot::eng $read4]
-    append text [search "alter vp0 dc = \$mid\n" {*}$window [guarded $run $read4 offsets.csv] $read4 trip]
+    lassign [guarded_step $read4 offsets.csv] run read4
+    append text [search "alter vp0 dc = \$mid\n" {*}$window $run $read4 trip]
     append text "echo \"threshold,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n"
     append text "alterparam h0 = [riot::eng $hold]\nalterparam d0 = [riot::eng $decide]\n"
     append text "alterparam s1 = [riot::eng [frame_spacing $spec 1]]\nreset\n"
@@ -938,7 +950,7 @@ echo \"reference,$reference\" >> offsets.csv
     append text "\n* memory: A keeps the reference, B's peak is searched to 1 mV in $steps steps\nalter vp0 dc = $reference\n"
     append text [memory_search $spec $low $high $steps offsets.csv]
     append text "echo \"memory,\$found,\$edge_low,\$edge_high,\$bracketed\" >> offsets.csv\n"
-    append text "echo end >> offsets.csv\n.endc\n.end\n"
+    append text "[end_row offsets.csv].endc\n.end\n"
     return $text
 }
 
@@ -1024,14 +1036,14 @@ echo \"staircase,frame,peak,load\" > loads.csv
                 riot::fail "the first staircase must be the rising one"
             }
             append text "* a LOAD of the wrong sense ends the run, and benches/decision_figures.tcl fails on it\n"
-            append text "if \$load1 eq 0\n  echo end >> loads.csv\n  quit\nend\n"
+            append text "if \$load1 eq 0\n  [end_row loads.csv]  quit\nend\n"
         }
         if {$name eq "kept" && $index != [dict size [dict get $decision staircases]] - 1} {
             riot::fail "the kept staircase must be the last one"
         }
         incr index
     }
-    append text "echo end >> loads.csv\n.endc\n.end\n"
+    append text "[end_row loads.csv].endc\n.end\n"
     return $text
 }
 

@@ -64,13 +64,14 @@ setting: 301 of 325 were equal and 24 moved by 1 mV (23 up); the peak memory's l
 
 Why the budget is out of reach with every row, corner and delay kept: a ripple threshold needs
 a step below it and one above it at its own delay, so the scan takes at least 5 corners x 50
-delays x 2 steps. A one-period frame with the square on VDD takes 480 time points even on
-ngspice's defaults, some 290 of them after the ripple's edges, where ngspice restarts its step
-at about 2 ps and doubles it back to 80 ns; neither reltol up to 5e-3 nor a larger maximum step
-changes that. That is 1.06 s a step on one thread, 8.8 thread-minutes for the scan alone, and
-2.59 s (21.6 thread-minutes) with the committed setting, before the offset bench's 30 samples
-of 9 steps each. Riot's sizes do not move with the benches' setting, since Riot's own runs keep
-the tighter pair.
+delays x 2 steps. A one-period frame with the square on VDD takes 499 accepted time points on
+ngspice's defaults, 291 more than the same frame without the square, after the ripple's edges,
+where ngspice restarts its step at about 2 ps and doubles it back to 80 ns; reltol up to 5e-3
+or a larger maximum step leave 460 to 477. That is 1.06 s a step on one thread, 8.8
+thread-minutes for the scan alone, and 2.59 s (21.6 thread-minutes) with the committed
+setting, before the offset bench's 30 samples of 9 steps each. These figures are ngspice's own
+counts and analysis times for one frame at tt, peak 1.80 V, the square's rising edge at 300 ns,
+on the cell extracted by the signoff run of 2026-12-24, one thread, nothing else running.
 
 The locked list of open items holds no row for CI's budget, so the decision benches' overrun is
 recorded here and in the design review (W4), and not in signoff/pending.
