@@ -7,12 +7,15 @@ export PYTHON_EXE
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 RIOT = tclsh riot/riot
 JOBS ?= $(shell nproc)
+comma = ,
 TABLES = build/tables/sg13_hv_pmos_tt_27.csv
 SIZES = build/riot/sizes.tcl
 COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp benches/powerup.sp \
 	spice/decision.spice xschem/decision.sch xschem/decision.sym benches/ripple.sp benches/offset.sp benches/peakmem.sp \
 	cace/negres.yaml cace/templates/negres_rin.sch cace/templates/negres_still.sch \
-	$(addprefix cace/templates/corners/,tt.spice ss_hot.spice ff_cold.spice)
+	cace/decision.yaml cace/templates/decision_ripple.sch cace/templates/decision_offset.sch \
+	cace/templates/decision_peakmem.sch \
+	$(addprefix cace/templates/corners/,tt.spice ss_hot.spice ff_cold.spice tt_mismatch.spice)
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
 .PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings powerup-settle layout signoff rc-point mc-long coupling test clean
@@ -58,9 +61,8 @@ doc/decision_devices.png: build/gds/decision.gds layout/picture.py
 predict: $(SIZES) $(VIEWS)
 	$(RIOT) predict $(SIZES) --netlist build/views/spice/negres.spice
 
-# The CACE datasheet on CACE's own extraction of the layout. CACE 2.13 goes into a virtual
-# environment under build/ and its runs into build/cace; doc/datasheet.md is copied from a run
-# by make datasheet.
+# The CACE datasheets of negres and decision on CACE's own extraction of the layouts. CACE 2.13
+# goes into a virtual environment under build/ and its runs into build/cace/runs/CELL.
 # CACE runs on Debian's Python (python3-venv and python3-tk, which .ci/run installs), never on
 # whichever python3 comes first on PATH: CACE imports matplotlib's TkAgg backend at start-up.
 CACE_PYTHON ?= /usr/bin/python3
@@ -70,18 +72,40 @@ $(CACE_VENV)/bin/cace:
 	$(CACE_PYTHON) -m venv $(CACE_VENV)
 	$(CACE_VENV)/bin/pip install -q cace==2.13.0
 
+# make cace runs every row of negres and, of decision, the parameters in DECISION_PARAMETERS
+# (comma-separated; empty runs them all). CI runs peakmem alone: ripple with threshold and the
+# Monte Carlo of offset with mem_offset cost 27 thread-minutes, against the 10 that
+# architecture section 9 gives decision's CACE rows, so they run in make datasheet
+# (signoff/pending, cace:tuner).
+DECISION_PARAMETERS ?= peakmem
+# make datasheet compares the Monte Carlo's statistics with signoff's last run on the same layout
+SIGNOFF_RUN ?= none
+CACE_RUN = PDK_ROOT=$(PDK_ROOT) $(CACE_VENV)/bin/cace
 cace: layout $(VIEWS) $(CACE_VENV)/bin/cace
 	$(RIOT) cace-check cace/negres.yaml
+	$(RIOT) cace-check cace/decision.yaml
 	rm -rf build/cace
-	# CACE extracts every text of the top cell as a port, so it reads a copy without the probe label
+	# CACE extracts every text of the top cell as a port, so it reads copies that keep only the ports' labels
 	mkdir -p build/cace/gds
 	$(PYTHON_EXE) layout/gds_ports.py build/gds/negres.gds build/cace/gds/negres.gds LA LB IT0 IT1 IT2 VDD VSS
+	$(PYTHON_EXE) layout/gds_ports.py build/gds/decision.gds build/cace/gds/decision.gds LA VTGT TRACK RESET DECIDE CLEAR TRIP LOAD VDD VSS
+	# CACE's netlists, its extraction with the MOS devices marked post-layout (layout/cace_netlists.py)
+	$(CACE_VENV)/bin/python layout/cace_netlists.py cace/negres.yaml > build/cace/netlists.out 2>&1 || { tail -20 build/cace/netlists.out; exit 1; }
+	$(CACE_VENV)/bin/python layout/cace_netlists.py cace/decision.yaml >> build/cace/netlists.out 2>&1 || { tail -20 build/cace/netlists.out; exit 1; }
+	grep "marked pre_layout=0" build/cace/netlists.out
 	# CACE exits with 2 when a row misses its limits, which riot datasheet then judges
-	PDK_ROOT=$(PDK_ROOT) $(CACE_VENV)/bin/cace cace/negres.yaml -s pex --no-plot -j $(JOBS) > build/cace.out 2>&1; \
-		status=$$?; [ $$status -eq 0 ] || [ $$status -eq 2 ] || { tail -30 build/cace.out; echo "make cace: CACE exited with $$status"; exit 1; }
-	PYTHON_EXE=$(CACE_VENV)/bin/python $(RIOT) datasheet cace/negres.yaml --out build/cace/datasheet.md
+	$(CACE_RUN) cace/negres.yaml -s pex --no-plot -j $(JOBS) > build/cace/negres.out 2>&1; \
+		status=$$?; [ $$status -eq 0 ] || [ $$status -eq 2 ] || { tail -30 build/cace/negres.out; echo "make cace: CACE exited with $$status on negres"; exit 1; }
+	$(CACE_RUN) cace/decision.yaml -s pex --no-plot -j $(JOBS) $(if $(DECISION_PARAMETERS),-p $(subst $(comma), ,$(DECISION_PARAMETERS))) \
+		> build/cace/decision.out 2>&1; \
+		status=$$?; [ $$status -eq 0 ] || [ $$status -eq 2 ] || { tail -30 build/cace/decision.out; echo "make cace: CACE exited with $$status on decision"; exit 1; }
+	PYTHON_EXE=$(CACE_VENV)/bin/python $(RIOT) datasheet cace/negres.yaml \
+		cace/decision.yaml$(if $(DECISION_PARAMETERS),:$(DECISION_PARAMETERS)) --signoff $(SIGNOFF_RUN) --out build/cace/datasheet.md
 
-datasheet: cace
+# Every row of both datasheets, the Monte Carlo compared with signoff's last run, which must have
+# been on the same layout (run signoff first), into doc/datasheet.md
+datasheet: $(CACE_VENV)/bin/cace
+	$(MAKE) cace DECISION_PARAMETERS= SIGNOFF_RUN=build/signoff/tuner
 	cp build/cace/datasheet.md doc/datasheet.md
 
 layout: build/gds/negres.gds build/gds/decision.gds

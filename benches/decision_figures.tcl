@@ -1,11 +1,22 @@
 #!/usr/bin/env tclsh
 # Figures of the decision benches from the CSV files their decks write:
-#   tclsh benches/decision_figures.tcl ripple|offset|peakmem ?FILE?
-# Without FILE the deck's file is read in $SIGNOFF_DIR, or else in the working folder.
+#   tclsh benches/decision_figures.tcl ripple|offset|peakmem ?FILE? ?--cace DATA NAME FACTOR ...?
+# Without FILE the deck's file is read in $SIGNOFF_DIR, or else in the working folder. Each
+# figure is printed as "name = value". With --cace the figures NAME go, as printed and times
+# FACTOR (to CACE's base unit), space-separated on one line to the file DATA that CACE reads.
 
 proc fail {message} {
     puts stderr "decision_figures: $message"
     exit 1
+}
+
+# A figure printed as "name = value" and kept, as printed, for --cace.
+set printed {}
+proc figure {name pattern value} {
+    global printed
+    set text [format $pattern $value]
+    puts "$name = $text"
+    dict set printed $name $text
 }
 
 proc number {value what} {
@@ -123,11 +134,11 @@ proc ripple {path} {
     lassign [largest_shift $quiet $cases] shift name delay
     set dwell [threshold [lsearch -inline -index 0 $rows dwell]]
     set four [threshold [lsearch -inline -index 0 $rows four]]
-    puts [format "thr_v = %.4f" $four]
-    puts [format "thr_error_mv = %.2f" [expr {abs($four - $vtgt) * 1e3}]]
-    puts [format "thr_shift_mv = %.2f" [expr {abs($shift) * 1e3}]]
-    puts [format "droop_shift_mv = %.2f" [expr {($dwell - $quiet) * 1e3}]]
-    puts [format "frame_shift_mv = %.2f" [expr {($four - $quiet) * 1e3}]]
+    figure thr_v %.4f $four
+    figure thr_error_mv %.2f [expr {abs($four - $vtgt) * 1e3}]
+    figure thr_shift_mv %.2f [expr {abs($shift) * 1e3}]
+    figure droop_shift_mv %.2f [expr {($dwell - $quiet) * 1e3}]
+    figure frame_shift_mv %.2f [expr {($four - $quiet) * 1e3}]
     puts "worst ripple case: $name, rising edge at $delay s, shift [format %+.2f [expr {$shift * 1e3}]] mV"
 }
 
@@ -148,8 +159,8 @@ proc offsets {path} {
 
 proc offset {path} {
     lassign [offsets $path] threshold memory
-    puts [format "offset_mv = %.2f" $threshold]
-    puts [format "mem_offset_mv = %.2f" $memory]
+    figure offset_mv %.2f $threshold
+    figure mem_offset_mv %.2f $memory
 }
 
 # The code the memory keeps: the last frame whose LOAD rose, or 0 when none did, since CLEAR
@@ -217,22 +228,45 @@ proc peakmem {path} {
             puts "staircase $name keeps code $kept, its largest peak is at $best"
         }
     }
-    puts "errors = $errors"
+    figure errors %d $errors
+}
+
+# The figures NAME FACTOR ... as CACE reads them: one line, space-separated, in its base unit.
+proc cace_data {path pairs} {
+    global printed
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        fail "--cace needs a file and pairs of figure and factor"
+    }
+    set values {}
+    foreach {name factor} $pairs {
+        if {![dict exists $printed $name]} {
+            fail "no figure $name to write for CACE"
+        }
+        lappend values [format %.6g [expr {[dict get $printed $name] * [number $factor "factor of $name"]}]]
+    }
+    set channel [open $path w]
+    puts $channel [join $values " "]
+    close $channel
 }
 
 # run as a script, not when sourced by benches/mc_long.tcl
 if {[info exists argv0] && [file tail $argv0] eq "decision_figures.tcl"} {
     set command [lindex $argv 0]
     set defaults {ripple thresholds.csv offset offsets.csv peakmem loads.csv}
-    if {![dict exists $defaults $command] || [llength $argv] > 2} {
-        fail "usage: decision_figures.tcl ripple|offset|peakmem ?FILE?"
+    set cace [lsearch -exact $argv --cace]
+    set args [expr {$cace < 0 ? $argv : [lrange $argv 0 [expr {$cace - 1}]]}]
+    if {![dict exists $defaults $command] || [llength $args] > 2 || ($cace >= 0 && [llength $argv] < $cace + 4)} {
+        fail "usage: decision_figures.tcl ripple|offset|peakmem ?FILE? ?--cace DATA NAME FACTOR ...?"
     }
-    if {[llength $argv] == 2} {
-        set path [lindex $argv 1]
+    if {[llength $args] == 2} {
+        set path [lindex $args 1]
     } elseif {[info exists env(SIGNOFF_DIR)]} {
         set path [file join $env(SIGNOFF_DIR) [dict get $defaults $command]]
     } else {
         set path [dict get $defaults $command]
     }
     $command $path
+    if {$cace >= 0} {
+        cace_data [lindex $argv [expr {$cace + 1}]] [lrange $argv [expr {$cace + 2}] end]
+    }
 }

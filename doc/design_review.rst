@@ -401,3 +401,14 @@ and its schematic and layout were opened. These are the cases that came back.
      - low
      - The schematic issue draws the sub-blocks of negres and decision only.
      - Not built yet.
+   * - Y1
+     - CACE's extracted netlist left every MOS device at the kit's default pre_layout=1, so the
+       models added their own overlap and fringe capacitance to Magic's: decision's offset
+       read 8.83 mV mean on it against signoff's 4.43 mV on the same layout and seeds.
+     - medium
+     - ``make cace`` has CACE make its netlists first and marks their MOS devices
+       pre_layout=0 (layout/cace_netlists.py); CACE's Monte Carlo then reads every offset
+       sample as signoff does (doc/decision.md, Mismatch).
+     - ``make datasheet`` compares CACE's mean and sigma of offset and mem_offset with
+       ``signoff run``'s on the same layout (2 % or one search step); tests/cace.test
+       same-statistic covers a factor of 2 and a swapped sign in either figure.

@@ -2,6 +2,8 @@
 
 namespace eval riot::decision {
     variable pins {LA VTGT TRACK RESET DECIDE CLEAR TRIP LOAD VDD VSS}
+    # the last step of a bench's threshold and offset searches, in V
+    variable resolution 1e-3
     # schematic groups by function, each a list of patterns on the device names
     variable groups {
         "sampler and replica" {{^M[FPQR][SR][0-9]*$} {^C[SR]$}}
@@ -638,8 +640,9 @@ proc riot::decision::window_steps {sigma resolution} {
 
 # A search window at 1 mV over +-3.5 sigma around the centre: {low high width steps}.
 proc riot::decision::sigma_window {centre sigma} {
-    set steps [window_steps $sigma 1e-3]
-    set half [expr {1e-3 * 2 ** ($steps - 1)}]
+    variable resolution
+    set steps [window_steps $sigma $resolution]
+    set half [expr {$resolution * 2 ** ($steps - 1)}]
     return [list [expr {$centre - $half}] [expr {$centre + $half}] [expr {2 * $half}] $steps]
 }
 

@@ -303,6 +303,33 @@ test mc-long-no-seed {a sample whose deck names no seed fails} -body {
 test mc-long-no-samples {a folder without samples fails} -body {
     lindex [mc_long nothing_here] 0
 } -result 1
+# the figures as CACE reads them
+
+# figures script with --cace into a scratch file: {exit-code output data}
+proc cace_figures {kind name args} {
+    global root cases
+    set data [file join [scratch] out.data]
+    set code [catch {exec tclsh [file join $root benches decision_figures.tcl] $kind [file join $cases $name] \
+        --cace $data {*}$args 2>@1} output]
+    set text [expr {[file exists $data] ? [string trim [riot::read_file $data]] : "none"}]
+    return [list $code $text]
+}
+
+test cace-data {the figures named go, as printed and times their factor, on one line in the order given} -body {
+    list [cace_figures offset offset_met.csv offset_mv 0.001 mem_offset_mv 0.001] \
+        [cace_figures offset offset_met.csv mem_offset_mv 1 offset_mv 1] [cace_figures peakmem peakmem_two_errors.csv errors 1]
+} -result {{0 {0.0265 -0.0055}} {0 {-5.5 26.5}} {0 2}}
+
+test cace-data-bad {no file for a figure the bench does not print, a factor that is no number, a missing factor} -body {
+    list [lindex [cace_figures offset offset_met.csv thr_shift_mv 0.001] 1] [lindex [cace_figures offset offset_met.csv offset_mv x] 1] \
+        [lindex [cace_figures offset offset_met.csv offset_mv 0.001 mem_offset_mv] 1]
+} -result {none none none}
+
+test cace-data-failed-run {a run whose figures fail writes no file for CACE} -body {
+    lassign [cace_figures offset offset_stopped.csv offset_mv 0.001] code text
+    list $code $text
+} -result {1 none}
+
 foreach dir $scratches {
     file delete -force $dir
 }

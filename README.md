@@ -25,18 +25,39 @@ the committed ones in spice/, xschem/, benches/ and cace/. After a change to Rio
 specs/tuner.tcl, `make update-views` copies the new views over, to be committed with the
 change.
 
-`make cace` runs the CACE datasheet that `riot write` emits (cace/negres.yaml, its
-templates in cace/templates and one include file a corner). It installs CACE 2.13 from PyPI
-into build/cace-venv if it is missing, on Debian's Python (/usr/bin/python3, 3.13 here; set
-CACE_PYTHON to change it) and never on the first python3 on PATH, because CACE imports
+`make cace` runs the CACE datasheets that `riot write` emits, cace/negres.yaml and
+cace/decision.yaml, with their templates in cace/templates and one include file a corner (and
+tt_mismatch.spice, the kit's mismatch sections at tt, for the Monte Carlo). It installs CACE
+2.13 from PyPI into build/cace-venv if it is missing, on Debian's Python (/usr/bin/python3, 3.13
+here; set CACE_PYTHON to change it) and never on the first python3 on PATH, because CACE imports
 matplotlib's TkAgg backend at start-up and needs that interpreter's tkinter (python3-tk) and
-venv (python3-venv), which .ci/run installs when they are missing. It checks the datasheet against the specification
-(`riot cace-check`), lets CACE extract a copy of the layout that keeps only the ports' labels and run every row
-of negres at tt, ss_hot and ff_cold that CACE can judge (not rin_sigma, a spread over
-mismatch samples, nor powerup, whose bench probes the net NB inside the cell), and writes build/cace/datasheet.md from the newest run in build/cace/runs. It fails
-when CACE cannot complete, when a row that CACE fails is not in signoff/pending, or when CACE's
-|Rin| and the negres bench disagree by more than 2 % on the same netlist. `make datasheet`
-copies the result to doc/datasheet.md, which names the run it came from. CI runs `make cace`.
+venv (python3-venv), which .ci/run installs when they are missing. It checks both datasheets
+against the specification (`riot cace-check`) and lets CACE extract copies of the layouts that
+keep only the ports' labels. layout/cace_netlists.py has CACE make its netlists before its runs
+and marks each MOS device of the extracted netlist post-layout (pre_layout=0): left at the
+kit's default of 1, the models add their own overlap and fringe capacitance to Magic's, which
+moved decision's offset by +4.4 mV (doc/datasheet.md). CACE then runs every row of negres at
+tt, ss_hot and ff_cold that it can judge (not rin_sigma, whose statistic sigma/mean Riot does
+not take from CACE's samples, nor powerup, whose bench probes the net NB inside the cell) and,
+of decision, the parameters in DECISION_PARAMETERS, by default peakmem alone. A bench with a
+control block of its own (decision's) keeps it in its template, and the bench's figures script,
+benches/decision_figures.tcl, writes the figures that CACE reads. Rows under mismatch (offset and
+mem_offset) run as a Monte Carlo of 30 samples at tt, the seed of each taken from its iteration
+as signoff's sample of that number has it; `riot datasheet` takes mean, sigma and mean +- 3
+sigma from CACE's per-sample data files, since CACE reports only the least, median and greatest.
+It writes build/cace/datasheet.md from each cell's newest run in build/cace/runs/CELL and fails
+when CACE cannot complete, when a row that CACE fails (or a statistic outside its limit) is not in
+signoff/pending, when a sample is missing or garbled, or when CACE's |Rin| and the negres bench
+disagree by more than 2 % on the same netlist.
+
+CI runs `make cace`. decision's rows ripple and threshold (one parameter, 15 thread-minutes at
+the three corners) and its Monte Carlo (12 thread-minutes) exceed the 10 thread-minutes that
+architecture section 9 gives decision's CACE rows, so they run in `make datasheet`, which runs
+every row of both datasheets, compares CACE's mean and sigma of each row under mismatch with
+`signoff run`'s (within 2 % or one search step of 1 mV, whichever is larger) and copies the
+result to doc/datasheet.md. It needs a `signoff run` on the same layout first (it compares the
+layout's SHA-256 with signoff's report); on six cores it took 12 minutes (41 minutes of user
+time) on 2026-12-24.
 
 `make predict` compares Riot's |Rin| and supply current of negres, and the threshold and
 supply current of decision, with ngspice on Riot's netlists at tt and fails outside 20 %; CI
@@ -59,8 +80,11 @@ Riot's own commands, from the project's root:
     tclsh riot/riot write build/riot/sizes.tcl [--root DIR]                  # spice/, xschem/, benches/, cace/
     tclsh riot/riot predict build/riot/sizes.tcl [--netlist FILE]            # build/predict/report.txt
     tclsh riot/riot curve build/riot/sizes.tcl [--res wcs] [--temp 85]       # the law at a corner, as CSV
-    tclsh riot/riot cace-check cace/negres.yaml                              # the datasheet against the specification
-    tclsh riot/riot datasheet cace/negres.yaml                               # build/cace/datasheet.md from CACE's newest run
+    tclsh riot/riot cace-check cace/decision.yaml                            # a datasheet against the specification
+    tclsh riot/riot datasheet cace/negres.yaml cace/decision.yaml:peakmem    # build/cace/datasheet.md from each cell's newest
+                                                                             # CACE run (:PARAMETER,... the parameters it ran)
+                                                                             # [--signoff build/signoff/tuner] compares the
+                                                                             # Monte Carlo with signoff's run
 
 ## What it needs
 

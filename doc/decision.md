@@ -260,6 +260,19 @@ The half-period cell read -8.20 +- 5.11 mV and 0.07 +- 1.89 mV in its signoff ru
 day. Thirty samples fix a sigma to about 13 % (one sigma), so the memory path's 1.89 and
 2.60 mV differ by about what their samples allow.
 
+The CACE datasheet runs the same 30 samples as a Monte Carlo on CACE's own extraction, each
+with the seed of signoff's sample of its number (doc/datasheet.md). In `make datasheet` of
+2026-12-24 (CACE run RUN_2026-12-24_05-32-25) offset read 4.433 +- 3.269 mV and mem_offset
+0.733 +- 2.582 mV; signoff's run of the same day on the same layout read 4.433 +- 3.269 mV and
+0.667 +- 2.601 mV. Every offset sample equals signoff's; the memory path's differ by at most a
+search step. Before that, CACE's netlist as Magic wrote it left the MOS devices at the kit's
+default pre_layout=1, so the models added their own overlap and fringe capacitance to the
+extracted: offset then read 8.833 +- 3.262 mV and mem_offset 1.200 +- 2.602 mV (CACE run
+RUN_2026-12-24_05-01-33, per-sample figures read from its data files before build/cace was
+removed), each offset sample 4 to 5 mV above signoff's. The same template on that netlist with
+pre_layout=0 added read sample 1 at 3.50 mV and -1.50 mV, signoff's figures. `make cace` has
+marked CACE's extracted devices post-layout since (layout/cace_netlists.py).
+
 ### Riot's model
 
 Riot adds the offset of each device group at LA in variance. A device's VT error moves the
