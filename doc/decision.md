@@ -264,8 +264,8 @@ The CACE datasheet runs the same 30 samples as a Monte Carlo on CACE's own extra
 with the seed of signoff's sample of its number (doc/datasheet.md). In `make datasheet` of
 2026-12-24 (CACE run RUN_2026-12-24_05-32-25) offset read 4.433 +- 3.269 mV and mem_offset
 0.733 +- 2.582 mV; signoff's run of the same day on the same layout read 4.433 +- 3.269 mV and
-0.667 +- 2.601 mV. Every offset sample equals signoff's; the memory path's differ by at most a
-search step. Before that, CACE's netlist as Magic wrote it left the MOS devices at the kit's
+0.667 +- 2.601 mV: offset's mean and sigma agree to the third decimal, the memory path's
+within a tenth of a search step. Before that, CACE's netlist as Magic wrote it left the MOS devices at the kit's
 default pre_layout=1, so the models added their own overlap and fringe capacitance to the
 extracted: offset then read 8.833 +- 3.262 mV and mem_offset 1.200 +- 2.602 mV (CACE run
 RUN_2026-12-24_05-01-33, per-sample figures read from its data files before build/cace was
