@@ -24,6 +24,17 @@ build/signoff/tuner/spec and build/signoff/tuner/faults. Each run is one ngspice
 | everything else: installs, `make test`, `make`, `make predict`, `make cace`, the faults' layouts, DRC, LVS and extraction (the user time less the benches) | | 18.7 | build, tests and CACE 20; DRC, LVS, extraction and layout faults 20 |
 | total (user time) | | 74.7 | 200 |
 
+CI's run of commit 80c7102 (2026-12-24, the same conditions, with other work on the machine's
+other six cores) took 3,102 s (51.7 minutes; 92.9 minutes of user time) and ended in SIGNOFF
+OPEN. It added decision's CACE datasheet to `make cace`: CACE ran decision's peakmem at tt,
+ss_hot and ff_cold in 116, 114 and 116 s of ngspice a run, 5.8 thread-minutes of the 10 that
+architecture section 9 gives decision's CACE rows (each run's time from its deck to ngspice's
+last output, read from the files' times under build/cace/runs/decision; the third run waited
+for a core, so its own time is taken as the others'). The whole of `make cace`, negres's 39
+runs included, took 4 minutes 50 seconds of wall time on the two cores. decision's ripple with
+threshold and its Monte Carlo run in `make datasheet` only (signoff/pending, cace:tuner): on six
+cores it took 12 minutes and 41 minutes of user time on 2026-12-24.
+
 The run of commit 7951a10 (2026-12-23) took 2,821 s with the same benches and settings: ripple
 30.6, offset 12.7 and peakmem 8.0 thread-minutes; the two runs differ by the machine's load,
 not by the benches.
