@@ -10,8 +10,11 @@ JOBS ?= $(shell nproc)
 comma = ,
 TABLES = build/tables/sg13_hv_pmos_tt_27.csv
 SIZES = build/riot/sizes.tcl
+# the sub-blocks that riot write draws as cells of their own
+SUBBLOCKS = negres_weight negres_detector decision_hold_s decision_hold_r decision_hold_m decision_strongarm decision_srlatch
 COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp benches/powerup.sp \
 	spice/decision.spice xschem/decision.sch xschem/decision.sym benches/ripple.sp benches/offset.sp benches/peakmem.sp \
+	$(foreach cell,$(SUBBLOCKS),xschem/$(cell).sch xschem/$(cell).sym) \
 	cace/negres.yaml cace/templates/negres_rin.sch cace/templates/negres_still.sch \
 	cace/decision.yaml cace/templates/decision_ripple.sch cace/templates/decision_offset.sch \
 	cace/templates/decision_peakmem.sch \
@@ -39,15 +42,17 @@ $(VIEWS) &: $(SIZES) riot/*.tcl signoff/tuner.limits.toml signoff/tuner.toml
 update-views: $(VIEWS)
 	for view in $(COMMITTED); do mkdir -p $$(dirname $$view); cp build/views/$$view $$view; done
 
-# the committed schematic drawn as SVG for doc/negres.md
+# every committed schematic, the two cells and their sub-blocks, drawn as SVG for doc/negres.md
+# and doc/decision.md
 XSCHEM = HOME=$(CURDIR)/build/xschem-home PDK=ihp-sg13g2 xschem -q -x \
-	--rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
-pictures: doc/negres_schematic.svg doc/decision_layout.png doc/decision_devices.png
-doc/negres_schematic.svg: xschem/negres.sch xschem/negres.sym
-	mkdir -p build/xschem-home/.xschem
-	$(XSCHEM) --svg --plotfile $(CURDIR)/build/negres_schematic.svg xschem/negres.sch
-	sed '1s|^<svg |<!-- drawn by make pictures, the svg export of xschem, from xschem/negres.sch -->\n<svg viewBox="0 0 1000 700" |' \
-		build/negres_schematic.svg > $@
+	--rcfile $(CURDIR)/xschem/xschemrc --tcl 'set undo_type memory; set dark_colorscheme 0'
+SCHEMATICS = $(addprefix doc/schematics/,$(addsuffix .svg,negres decision $(SUBBLOCKS)))
+pictures: $(SCHEMATICS) doc/decision_layout.png doc/decision_devices.png
+doc/schematics/%.svg: xschem/%.sch xschem/xschemrc $(foreach cell,$(SUBBLOCKS),xschem/$(cell).sym)
+	mkdir -p build/xschem-home/.xschem build/schematics doc/schematics
+	$(XSCHEM) --svg --plotfile $(CURDIR)/build/schematics/$*.svg xschem/$*.sch
+	sed '1s|^<svg |<!-- drawn by make pictures, the svg export of xschem, from xschem/$*.sch -->\n<svg viewBox="0 0 1000 700" |' \
+		build/schematics/$*.svg > $@
 
 # the decision layout drawn in KLayout with the kit's layer colours for doc/decision.md, whole
 # and under Metal5; a PNG has no room for a comment, so the document names this target as its

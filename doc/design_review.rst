@@ -258,14 +258,20 @@ and its schematic and layout were opened. These are the cases that came back.
    * - V8
      - The written schematic is 109 single devices joined by labels and cannot be read.
      - medium
-     - ``riot write`` draws one instance a device group, with m for parallel devices, in
-       five groups by function, joined by wires within a group and by labels between
-       groups. The symbol has its supplies on top and bottom and LA and LB facing each
-       other.
-     - tests/riot.test: xschem's netlist of the schematic equals spice/negres.spice after
-       merging parallel devices and series segments; the placement tests (no two groups
-       overlap, every wire ends on its own net, groups of 1 and 28 devices); the symbol's
-       pin order. doc/negres_schematic.svg (``make pictures``).
+     - ``riot write`` draws both cells as hierarchies: the tail weight, the detector half,
+       the follower holds, the StrongARM latch with its output inverters and the set-reset
+       latch are cells of their own (.sch and .sym), each drawn by a rule of its kind, pMOS
+       above nMOS, stacks drain to source, cross-coupled pairs crossed, supplies on rails.
+       The top sheets place those instances and the other devices in groups by function,
+       and each resistor string is one vector instance. The symbols have their supplies on
+       top and bottom and their inputs on the left.
+     - tests/riot.test: netgen finds xschem's netlist of each hierarchical schematic and the
+       SPICE netlist equal (flattened, parallel devices and series segments merged, no
+       property error), and a changed width, a short and a missing device each fail; every
+       sub-block with no two instances overlapping, every wire ending on its own net and no
+       pin on another net's wire, drawn with its fewest and its most devices; each
+       sub-block symbol's pins in the order of its subcircuit line; the placement tests of
+       the top sheets. doc/schematics/ (``make pictures``).
    * - V9
      - The cell meets row rin at ff_cold, 3.6 V, 2.0 V only through the 39 to 48 fF that its
        wiring puts on XA and XB; the schematic reads 191.9 kOhm.

@@ -4,13 +4,39 @@ namespace eval riot::decision {
     variable pins {LA VTGT TRACK RESET DECIDE CLEAR TRIP LOAD VDD VSS}
     # the last step of a bench's threshold and offset searches, in V
     variable resolution 1e-3
-    # schematic groups by function, each a list of patterns on the device names
+    # the sub-blocks of the schematic: cell, kind, instance, its devices {device local-name} and
+    # its nets {net local-name}; instances of one cell must have equal local devices
+    variable blocks {
+        decision_hold_s hold XHS {MPS MP MQS MQ MFS MF MRS1 MR1 MRS2 MR2 CS C}
+            {LA IN TRACK PASS GS G TRACKB DUMP HS H RESET RESET RXS RX VDD VDD VSS VSS}
+        decision_hold_r hold XHR {MPR MP MQR MQ MFR MF MRR1 MR1 MRR2 MR2 CR C}
+            {VTGT IN TRACK PASS GR G TRACKB DUMP HR H RESET RESET RXR RX VDD VDD VSS VSS}
+        decision_hold_m hold XHA {MPA MP MQA1 MQ MQA2 MQ2 MFA MF MRA1 MR1 MRA2 MR2 MKA1 MK1 MKA2 MK2 CA C}
+            {LA IN TA PASS GA G TRACKB DUMP SEL DUMP2 HA H RESET RESET SELB RESET2 CLEAR CLEAR RXA RX KXA KX VDD VDD VSS VSS}
+        decision_hold_m hold XHB {MPB MP MQB1 MQ MQB2 MQ2 MFB MF MRB1 MR1 MRB2 MR2 MKB1 MK1 MKB2 MK2 CB C}
+            {LA IN TB PASS GB G TRACKB DUMP SELB DUMP2 HB H RESET RESET SEL RESET2 CLEAR CLEAR RXB RX KXB KX VDD VDD VSS VSS}
+        decision_strongarm strongarm XLT {MTT MT MTI1 MI1 MTI2 MI2 MTP1 MP1 MTP2 MP2 MTN1 MN1 MTN2 MN2 MTZ1 MZ1 MTZ2 MZ2
+            MTZ3 MZ3 MTZ4 MZ4 MTC1 MC1 MTC2 MC2 MTC3 MC3 MTC4 MC4 MTBPN MBPN MTBPP MBPP MTBNN MBNN MTBNP MBNP}
+            {HR INP HS INN DECB CLKB TOPB OUTP TONB OUTN MTCS CS MTX X MTY Y TOP OP TON ON VDD VDD VSS VSS}
+        decision_strongarm strongarm XLM {MMT MT MMI1 MI1 MMI2 MI2 MMP1 MP1 MMP2 MP2 MMN1 MN1 MMN2 MN2 MMZ1 MZ1 MMZ2 MZ2
+            MMZ3 MZ3 MMZ4 MZ4 MMC1 MC1 MMC2 MC2 MMC3 MC3 MMC4 MC4 MMBPN MBPN MMBPP MBPP MMBNN MBNN MMBNP MBNP}
+            {HB INP HA INN DECB CLKB MOPB OUTP MONB OUTN MMCS CS MMX X MMY Y MOP OP MON ON VDD VDD VSS VSS}
+        decision_srlatch srlatch XST {MTSP1 MSP1 MTSN1 MSN1 MTSP2 MSP2 MTSN2 MSN2 MTRP1 MRP1 MTRN1 MRN1 MTRP2 MRP2
+            MTRN2 MRN2 MTRP3 MRP3 MTRN3 MRN3}
+            {TOPB S TONB R CLEARB CLRB QT Q QTB QB MTS1 NS MTR1 NR1 MTR2 NR2 VDD VDD VSS VSS}
+        decision_srlatch srlatch XSM {MMSP1 MSP1 MMSN1 MSN1 MMSP2 MSP2 MMSN2 MSN2 MMRP1 MRP1 MMRN1 MRN1 MMRP2 MRP2
+            MMRN2 MRN2 MMRP3 MRP3 MMRN3 MRN3}
+            {MOPB S MONB R CLEARB CLRB Q Q QB QB MMS1 NS MMR1 NR1 MMR2 NR2 VDD VDD VSS VSS}
+    }
+    # the top sheet's groups by function, each a list of patterns on the device and instance
+    # names, drawn left to right
     variable groups {
-        "sampler and replica" {{^M[FPQR][SR][0-9]*$} {^C[SR]$}}
-        "peak holds" {{^M[FPQRK][AB][0-9]*$} {^MG[AB]} {^C[AB]$}}
-        "threshold latch" {{^MT}}
-        "memory latch" {{^MM}}
-        "clocks, select and load" {{^MI[TDC][NP]$} {^ML} {^MO}}
+        "holds" {{^XH[SRAB]$}}
+        "pass gates of holds A and B" {{^MG[AB]}}
+        "latches" {{^XL[TM]$} {^XS[TM]$}}
+        "clocks" {{^MI[TDC][NP]$}}
+        "select latch" {{^MLT} {^MLI}}
+        "load and trip" {{^MLM} {^MO}}
     }
     # the four holds: follower, hold node, gate node, and what it follows
     variable holds {S {HS GS LA} R {HR GR VTGT} A {HA GA LA} B {HB GB LA}}

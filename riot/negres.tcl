@@ -5,11 +5,21 @@ namespace eval riot::negres {
     variable pins {LA LB IT0 IT1 IT2 VDD VSS}
     # schematic groups by function, each a list of patterns on the device names
     variable groups {
-        "bias" {{^MB[0-9]+$} {^RB} {^MSU}}
-        "replica stack and envelope detector" {{^MR} {^MC[AB]$} {^MF[AB]$} {^MBL} {^MPU} {^C[12][AB]$} {^CH$}}
-        "V-to-I and mirror" {{^MV$} {^RV} {^MN[0-9]$} {^MPD$}}
-        "tail weights" {{^MW} {^MS[0-9]} {^MIN} {^MIP}}
+        "bias" {{^MB[0-9]+$} {^XRB} {^MSU}}
+        "replica stack and envelope detector" {{^MR} {^XD[AB]$} {^MPU} {^CH$}}
+        "V-to-I and mirror" {{^MV$} {^XRV} {^MN[0-9]$} {^MPD$}}
+        "tail weights" {{^XW[0-9]$}}
         "pair" {{^M[12]$}}
+    }
+    # the sub-blocks of the schematic, as decision's
+    variable blocks {
+        negres_weight weight XW0 {MW0 MW MS0 MS MIN0 MIN MIP0 MIP} {IT0 IT PK PK T T TW0 TW ITN0 ITN VDD VDD VSS VSS}
+        negres_weight weight XW1 {MW1 MW MS1 MS MIN1 MIN MIP1 MIP} {IT1 IT PK PK T T TW1 TW ITN1 ITN VDD VDD VSS VSS}
+        negres_weight weight XW2 {MW2 MW MS2 MS MIN2 MIN MIP2 MIP} {IT2 IT PK PK T T TW2 TW ITN2 ITN VDD VDD VSS VSS}
+        negres_detector detector XDA {MCA MC MFA MF MBLA1 MBL1 MBLA2 MBL2 C1A C1 C2A C2}
+            {LA L NR NR P P PB PB XA X MBLA_N1 N1 VDD VDD VSS VSS}
+        negres_detector detector XDB {MCB MC MFB MF MBLB1 MBL1 MBLB2 MBL2 C1B C1 C2B C2}
+            {LB L NR NR P P PB PB XB X MBLB_N1 N1 VDD VDD VSS VSS}
     }
 }
 

@@ -53,11 +53,18 @@ proc riot::schematic::place_group {parts labelled} {
     set origins {}
     set x 0
     set index 0
+    set stubbed {}
     foreach part $parts {
         set symbol [dict get $symbols [dict get $part symbol]]
         lappend origins $x
+        # a sub-block's symbol has pins close together on a side: each gets a stub and a label
+        set alone [expr {[dict exists $symbol stubs] && [dict get $symbol stubs]}]
         foreach {pin dx dy side} [dict get $symbol pins] net [dict get $part nets] {
             lappend pins [list [expr {$x + $dx}] $dy $net $side $index]
+            if {$alone} {
+                dict set stubbed $index 1
+                continue
+            }
             dict incr counts $net
             if {$side in {top bottom}} {
                 dict incr counts $net,$side
@@ -74,7 +81,7 @@ proc riot::schematic::place_group {parts labelled} {
         dict lappend by_net [lindex $pin 2] $pin
     }
     dict for {net members} $by_net {
-        if {[llength $members] != 2} {
+        if {[llength $members] != 2 || [dict exists $stubbed [lindex $members 0 4]] || [dict exists $stubbed [lindex $members 1 4]]} {
             continue
         }
         lassign [lsort -integer -index 4 $members] first second
@@ -112,11 +119,11 @@ proc riot::schematic::place_group {parts labelled} {
         }
     }
     foreach pin $pins {
-        lassign $pin x y net side
+        lassign $pin x y net side index
         if {[dict exists $joined $net]} {
             continue
         }
-        if {[dict exists $tracks $net]} {
+        if {[dict exists $tracks $net] && ![dict exists $stubbed $index]} {
             lassign [dict get $tracks $net] channel ty
             if {$side eq $channel} {
                 lappend wires [list $x $y $x $ty $net]
@@ -156,11 +163,18 @@ proc riot::schematic::place_group {parts labelled} {
     set instances {}
     foreach part $parts x $origins {
         set symbol [dict get $symbols [dict get $part symbol]]
-        lappend instances [list [dict get $symbol model] $x 0 [dict get $symbol rotation] [dict get $part name] \
+        set path [expr {[dict exists $symbol path] ? [dict get $symbol path] : "sg13g2_pr/[dict get $symbol model].sym"}]
+        lappend instances [list $path $x 0 [dict get $symbol rotation] [dict get $part name] \
             [dict get $part attributes]]
     }
-    set top [expr {-60 - max(1, [dict get $depth top]) * $track_step - 20}]
-    set bottom [expr {60 + max(1, [dict get $depth bottom]) * $track_step + 20}]
+    # room for the tracks, and for a tall symbol's stubs and their labels
+    set reach 0
+    foreach pin $pins {
+        set reach [expr {max($reach, abs([lindex $pin 1]))}]
+    }
+    set tall [expr {$reach > 30 ? $reach + $stub + 50 : 0}]
+    set top [expr {-max(60 + max(1, [dict get $depth top]) * $track_step + 20, $tall)}]
+    set bottom [expr {max(60 + max(1, [dict get $depth bottom]) * $track_step + 20, $tall)}]
     set right [expr {[lindex $origins end] + 100}]
     return [dict create instances $instances wires $wires labels $labels \
         pins [lmap pin $pins {lrange $pin 0 2}] box [list -120 $top $right $bottom]]
@@ -263,7 +277,7 @@ proc riot::schematic::text {placed pins header} {
         append text "T {[dict get $group title]} [expr {$left + 10}] [expr {$top - 10}] 0 0 0.4 0.4 {}\n"
         foreach item [dict get $group instances] {
             lassign $item model x y rotation name attributes
-            append text "C {sg13g2_pr/$model.sym} $x $y $rotation {name=$name $attributes}\n"
+            append text "C {$model} $x $y $rotation {name=$name[expr {$attributes eq "" ? "" : " $attributes"}]}\n"
         }
         foreach item [dict get $group wires] {
             lassign $item x1 y1 x2 y2 net

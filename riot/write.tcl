@@ -92,13 +92,20 @@ proc riot::write::device_parts {devices capacitors caps} {
     return $parts
 }
 
-# negres's parts: its devices and capacitors, and one part a resistor segment.
+# negres's parts: its devices and capacitors, and each resistor string as one vector instance
+# of its segments on bus nets, showing a segment's resistance.
 proc riot::write::parts {sizes} {
     set parts [device_parts [dict get $sizes devices] {} {}]
-    foreach instance [instances $sizes] {
-        lassign $instance name model nets params body
-        if {$model eq "rppd"} {
-            lappend parts [riot::schematic::part $name rppd $nets "$params model=rppd body=$body spiceprefix=X"]
+    set width [dict get $sizes rwidth]
+    set segment [dict get $sizes segment]
+    set value [format %.4gk [expr {[dict get $sizes rsegment] / 1e3}]]
+    foreach {name first last count} [list RV Q VDD [dict get $sizes rv_segments] RB RB VDD [dict get $sizes rb_segments]] {
+        set params [format "w=%gu l=%gu m=1 b=0 model=rppd body=VSS spiceprefix=X value=%s" $width $segment $value]
+        if {$count == 1} {
+            lappend parts [riot::schematic::part $name rppd [list $first $last] $params]
+        } else {
+            set bus "${name}N\[1:[expr {$count - 1}]\]"
+            lappend parts [riot::schematic::part "X$name\[1:$count\]" rppd [list "$first,$bus" "$bus,$last"] $params]
         }
     }
     lappend parts {*}[device_parts {} [dict get $sizes capacitors] [dict get $sizes caps]]
@@ -138,7 +145,7 @@ proc riot::write::grouped {parts groups} {
 
 proc riot::write::schematic {sizes} {
     variable banner
-    set groups [grouped [parts $sizes] $riot::negres::groups]
+    set groups [grouped [block_parts [negres_blocks $sizes] [parts $sizes]] $riot::negres::groups]
     set placed [riot::schematic::place $groups $riot::negres::pins]
     return [riot::schematic::text $placed $riot::negres::pins "negres: $banner"]
 }
@@ -151,7 +158,7 @@ proc riot::write::symbol_of {cell pins sides} {
     set half [expr {20 + 10 * $slots}]
     set text "v {xschem version=3.4.7 file_version=1.2}\n"
     append text "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
-    append text "B 4 -60 -$half 60 $half {}\n"
+    append text "L 4 -60 -$half 60 -$half {}\nL 4 60 -$half 60 $half {}\nL 4 60 $half -60 $half {}\nL 4 -60 $half -60 -$half {}\n"
     append text "T {$cell} -25 -15 0 0 0.3 0.3 {}\n"
     append text "T {@name} 65 [expr {-$half - 15}] 0 0 0.2 0.2 {}\n"
     append text "T {$banner} -60 [expr {$half + 15}] 0 0 0.1 0.1 {}\n"
@@ -205,7 +212,7 @@ proc riot::write::decision_symbol {} {
 proc riot::write::decision_schematic {cell} {
     variable banner
     set parts [device_parts [dict get $cell devices] [dict get $cell capacitors] [dict get $cell caps]]
-    set groups [grouped $parts $riot::decision::groups]
+    set groups [grouped [block_parts [decision_blocks $cell] $parts] $riot::decision::groups]
     set placed [riot::schematic::place $groups $riot::decision::pins]
     return [riot::schematic::text $placed $riot::decision::pins "decision: $banner"]
 }
@@ -317,4 +324,147 @@ Bdiff diff 0 V = v(la) - v(lb)
 .meas tran rin_ring_kohm param='1e-3 / ([format %g [expr {1.0 / $rp}]] - 2 * [format %.4g $capacitance] * ln(first / last) / [format %g $span])'
 .end
 "
+}
+
+# Sub-blocks: each kind's ports in the order of its subcircuit line (those a cell uses), and
+# the side of its symbol each takes.
+namespace eval riot::write {
+    variable kinds {
+        hold {IN left PASS left DUMP left DUMP2 left RESET left RESET2 left CLEAR left H right VDD top VSS bottom}
+        strongarm {INP left INN left CLKB left OUTP right OUTN right VDD top VSS bottom}
+        srlatch {S left R left CLRB left Q right QB right VDD top VSS bottom}
+        weight {IT left PK left T right VDD top VSS bottom}
+        detector {L left NR left PB left P right VDD top VSS bottom}
+    }
+}
+
+# A cell's device rows {name model nets w l count}: its MOS rows and its capacitors as rows.
+proc riot::write::all_rows {devices capacitors caps} {
+    set rows $devices
+    foreach {name top bottom size} $capacitors {
+        lassign [dict get $caps $size] w l
+        lappend rows [list $name cap_cmim [list $top $bottom] $w $l 1]
+    }
+    return $rows
+}
+
+# The sub-blocks of a cell from its rows and block table: a dict with cells {cell {kind rows
+# ports}}, instances {instance {cell nets}} in the table's order, and taken, the device names
+# that the blocks hold. Instances of one cell must have equal rows in the cell's own names.
+proc riot::write::blocks {rows table} {
+    variable kinds
+    set cells {}
+    set instances {}
+    set taken {}
+    foreach {cell kind instance devices nets} $table {
+        if {![dict exists $kinds $kind]} {
+            riot::fail "internal: no sub-block kind $kind"
+        }
+        set local {}
+        foreach {device name} $devices {
+            set row [lsearch -inline -index 0 $rows $device]
+            if {$row eq ""} {
+                riot::fail "internal: sub-block $instance names $device, which the cell does not have"
+            }
+            if {[dict exists $taken $device]} {
+                riot::fail "internal: $device is in two sub-blocks"
+            }
+            dict set taken $device $instance
+            lassign $row - model pins w l count
+            set mapped {}
+            foreach net $pins {
+                if {![dict exists $nets $net]} {
+                    riot::fail "internal: sub-block $instance has no name for net $net of $device"
+                }
+                lappend mapped [dict get $nets $net]
+            }
+            lappend local [list $name $model $mapped $w $l $count]
+        }
+        set local [lsort -index 0 $local]
+        set used [lsort -unique [concat {*}[lmap row $local {lindex $row 2}]]]
+        set ports {}
+        foreach {port side} [dict get $kinds $kind] {
+            if {$port in $used} {
+                lappend ports $port
+            }
+        }
+        if {[dict exists $cells $cell]} {
+            if {[dict get $cells $cell rows] ne $local} {
+                riot::fail "internal: the instances of sub-block $cell differ"
+            }
+        } else {
+            dict set cells $cell [dict create kind $kind rows $local ports $ports]
+        }
+        # the instance's nets in its cell's port order
+        set byport {}
+        dict for {net name} $nets {
+            dict set byport $name $net
+        }
+        dict set instances $instance [dict create cell $cell nets [lmap port $ports {dict get $byport $port}]]
+    }
+    return [dict create cells $cells instances $instances taken $taken]
+}
+
+# The symbol of a sub-block cell: its text and the placer's entry {model path rotation width pins}.
+proc riot::write::block_symbol {cell kind ports} {
+    variable kinds
+    set sides {}
+    set count {left 0 right 0 top 0 bottom 0}
+    foreach port $ports {
+        set side [dict get $kinds $kind $port]
+        dict set sides $port [list $side [dict get $count $side]]
+        dict incr count $side
+    }
+    set text [symbol_of $cell $ports $sides]
+    set slots [expr {max(4, [dict get $count left], [dict get $count right])}]
+    set half [expr {20 + 10 * $slots}]
+    set pins {}
+    foreach port $ports {
+        lassign [dict get $sides $port] side slot
+        set y [expr {-$half + 20 + $slot * 20}]
+        switch -- $side {
+            left { lappend pins $port -80 $y left }
+            right { lappend pins $port 80 $y right }
+            top { lappend pins $port 0 [expr {-$half - 20}] top }
+            bottom { lappend pins $port 0 [expr {$half + 20}] bottom }
+        }
+    }
+    return [list $text [dict create model $cell path $cell.sym rotation {0 0} width 280 pins $pins stubs 1]]
+}
+
+# The views of a cell's sub-blocks: {path text} of each .sch and .sym under xschem/.
+proc riot::write::block_views {blocks} {
+    set views {}
+    dict for {cell block} [dict get $blocks cells] {
+        set sheet [riot::draw::block [dict get $block kind] [dict get $block rows]]
+        riot::draw::ports sheet [dict get $block ports]
+        dict set views xschem/$cell.sch [riot::draw::text $sheet "$cell: [set riot::write::banner]"]
+        dict set views xschem/$cell.sym [lindex [block_symbol $cell [dict get $block kind] [dict get $block ports]] 0]
+    }
+    return $views
+}
+
+# The top sheet's parts: an instance a sub-block, and the devices no sub-block holds.
+proc riot::write::block_parts {blocks parts} {
+    set result {}
+    dict for {instance use} [dict get $blocks instances] {
+        set cell [dict get $use cell]
+        set entry [lindex [block_symbol $cell [dict get $blocks cells $cell kind] [dict get $blocks cells $cell ports]] 1]
+        dict set riot::schematic::symbols $cell $entry
+        lappend result [riot::schematic::part $instance $cell [dict get $use nets] ""]
+    }
+    foreach part $parts {
+        if {![dict exists $blocks taken [dict get $part name]]} {
+            lappend result $part
+        }
+    }
+    return $result
+}
+
+proc riot::write::negres_blocks {sizes} {
+    return [blocks [all_rows [dict get $sizes devices] [dict get $sizes capacitors] [dict get $sizes caps]] $riot::negres::blocks]
+}
+
+proc riot::write::decision_blocks {cell} {
+    return [blocks [all_rows [dict get $cell devices] [dict get $cell capacitors] [dict get $cell caps]] $riot::decision::blocks]
 }

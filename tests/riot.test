@@ -397,109 +397,77 @@ test views-current {the committed netlist, schematic, symbol, benches and datash
     set differ
 } -result {}
 
-# Devices of a netlist after merging parallel devices (m) and series rppd segments, as LVS
-# does, so that the schematic's groups and the netlist's single devices compare.
-proc merged_devices {text ports} {
-    set devices {}
-    foreach line [split $text \n] {
-        if {![regexp {^[Xx]} $line]} {
-            continue
-        }
-        set tokens [lrange $line 1 end]
-        set at [lsearch -regexp $tokens {^(sg13_hv_[np]mos|rppd|cap_cmim)$}]
-        if {$at < 0} {
-            error "unparsed device line: $line"
-        }
-        set params {}
-        foreach token [lrange $tokens $at+1 end] {
-            if {![regexp {^(\w+)=(\S+)$} $token -> key value]} {
-                error "unparsed parameter '$token' in: $line"
-            }
-            dict set params $key $value
-        }
-        lappend devices [list [lindex $tokens $at] [lrange $tokens 0 $at-1] $params]
-    }
-
-    # series rppd: a node that only two equal segments touch, and no port, goes
-    set merged 1
-    while {$merged} {
-        set merged 0
-        set touches {}
-        foreach device $devices {
-            foreach net [lindex $device 1] {
-                dict incr touches $net
-            }
-        }
-        for {set i 0} {$i < [llength $devices] && !$merged} {incr i} {
-            lassign [lindex $devices $i] model nets params
-            if {$model ne "rppd"} {
-                continue
-            }
-            for {set j 0} {$j < [llength $devices] && !$merged} {incr j} {
-                lassign [lindex $devices $j] other others oparams
-                if {$j == $i || $other ne "rppd" || [lindex $nets 1] ne [lindex $others 0]} {
-                    continue
-                }
-                set node [lindex $nets 1]
-                if {$node in $ports || [dict get $touches $node] != 2 || [lindex $nets 2] ne [lindex $others 2]
-                        || [dict get $params w] ne [dict get $oparams w]} {
-                    continue
-                }
-                set length [expr {[string trimright [dict get $params l] u] + [string trimright [dict get $oparams l] u]}]
-                dict set params l [format %gu $length]
-                set joined [list rppd [list [lindex $nets 0] [lindex $others 1] [lindex $nets 2]] $params]
-                set devices [lreplace $devices [expr {max($i, $j)}] [expr {max($i, $j)}]]
-                set devices [lreplace $devices [expr {min($i, $j)}] [expr {min($i, $j)}] $joined]
-                set merged 1
-            }
-        }
-    }
-
-    set counts {}
-    foreach device $devices {
-        lassign $device model nets params
-        set m [expr {[dict exists $params m] ? [dict get $params m] : 1}]
-        set params [dict remove $params m]
-        if {$model in {sg13_hv_pmos sg13_hv_nmos}} {
-            lassign $nets d g s b
-            set nets [list [lsort [list $d $s]] $g $b]
-        }
-        dict incr counts [list $model $nets [lsort -stride 2 -index 0 $params]] $m
-    }
-    return [lsort [lmap {key count} $counts {list $key $count}]]
-}
-
+# xschem's netlist of a schematic, with the project's xschemrc (the kit's, and xschem/ searched
+# for the sub-block symbols), its top level made a subcircuit of the schematic's name.
 proc xschem_netlist {schematic dir} {
+    global root
     file mkdir [file join $dir home .xschem]
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
-    exec env HOME=[file join $dir home] PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $rc \
+    exec env HOME=[file join $dir home] PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile [file join $root xschem xschemrc] \
         --tcl {set undo_type memory} -o $dir $schematic 2>@1
-    return [riot::read_file [file join $dir [file rootname [file tail $schematic]].spice]]
+    set text [riot::read_file [file join $dir [file rootname [file tail $schematic]].spice]]
+    if {[string first "IS MISSING" $text] >= 0} {
+        error "xschem found no symbol for some instance of $schematic"
+    }
+    return [regsub -all -line {^\*\*(\.subckt|\.ends)} $text {\1}]
 }
 
-test schematic-netlist {xschem netlists the schematic to the devices of the SPICE netlist, once merged} -body {
-    set ports $riot::negres::pins
-    set drawn [merged_devices [xschem_netlist [file join $root xschem negres.sch] [scratch]] $ports]
-    set written [merged_devices [riot::read_file [file join $root spice negres.spice]] $ports]
-    list [expr {[llength $drawn] > 30}] [expr {$drawn eq $written}]
-} -result {1 1}
+# netgen's comparison of two netlists of a cell with the kit's set-up, which flattens the
+# sub-blocks and merges parallel devices and series segments: "match", or what it found.
+proc lvs_compare {first second cell dir} {
+    set setup [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech netgen ihp-sg13g2_setup.tcl]
+    set one [file join $dir one.spice]
+    set two [file join $dir two.spice]
+    write_table $dir one.spice $first
+    write_table $dir two.spice $second
+    set report [file join $dir comp.out]
+    file delete -force $report
+    catch {exec netgen -batch lvs "$one $cell" "$two $cell" $setup $report 2>@1} output
+    if {![file exists $report]} {
+        return "netgen wrote no report: [lindex [split $output \n] end]"
+    }
+    set text [riot::read_file $report]
+    if {[string first "Final result: Circuits match uniquely." $text] < 0} {
+        return [lindex [regexp -all -inline -line {^Final result:.*$} $text] end]
+    }
+    if {[string first "Property errors were found" $text] >= 0} {
+        return "property errors"
+    }
+    return match
+}
 
-test decision-schematic-netlist {xschem netlists decision's schematic to the devices of its SPICE netlist, once merged} -body {
-    set ports $riot::decision::pins
-    set drawn [merged_devices [xschem_netlist [file join $root xschem decision.sch] [scratch]] $ports]
-    set written [merged_devices [riot::read_file [file join $root spice decision.spice]] $ports]
-    list [expr {[llength $drawn] > 30}] [expr {$drawn eq $written}]
-} -result {1 1}
+foreach {cell} {negres decision} {
+    test $cell-schematic-netlist "xschem netlists $cell's hierarchical schematic to its SPICE netlist, as netgen compares them" -body {
+        set dir [scratch]
+        set drawn [xschem_netlist [file join $root xschem $cell.sch] $dir]
+        list [regexp -all -line {^\.subckt } $drawn] [lvs_compare $drawn [riot::read_file [file join $root spice $cell.spice]] $cell $dir]
+    } -result [expr {$cell eq "negres" ? {3 match} : {6 match}}]
+}
 
-test merged-devices {parallel devices and series segments merge, in either order; a port stops the merge} -body {
-    set one "XA d g s b sg13_hv_pmos w=1u l=1u ng=1 m=1\nXB s g d b sg13_hv_pmos w=1u l=1u ng=1 m=2\n"
-    set two "XR2 n1 y VSS rppd w=0.5u l=40u m=1 b=0\nXR1 x n1 VSS rppd w=0.5u l=40u m=1 b=0\n"
-    list [merged_devices $one {}] [merged_devices $two {}] [llength [merged_devices $two {n1}]]
-} -result {{{{sg13_hv_pmos {{d s} g b} {l 1u ng 1 w 1u}} 3}} {{{rppd {x y VSS} {b 0 l 80u w 0.5u}} 1}} 2}
+test lvs-compare-faults {a width changed, two nets shorted and a device gone each fail the comparison} -body {
+    set dir [scratch]
+    set netlist [riot::read_file [file join $root spice decision.spice]]
+    set wide [regsub {w=13.37u} $netlist {w=12u}]
+    set short [regsub {XMOTN TRIP QTB VSS} $netlist {XMOTN TRIP LOAD VSS}]
+    set gone [regsub -line {^XMOTP .*$} $netlist {}]
+    list [lvs_compare $netlist $netlist decision $dir] [lvs_compare $wide $netlist decision $dir] \
+        [expr {[lvs_compare $short $netlist decision $dir] ne "match"}] [expr {[lvs_compare $gone $netlist decision $dir] ne "match"}]
+} -result {match {property errors} 1 1}
 
-test merged-garbled {a device line with no known model fails} -body {
-    merged_devices "XQ a b c nokit_model w=1u\n" {}
-} -returnCodes error -match glob -result {unparsed device line*}
+test subblock-pin-order {each sub-block's symbol netlists its pins in the order of Riot's subcircuit line} -body {
+    set faults {}
+    foreach {cell blocks} [list negres [riot::write::negres_blocks [slice_sizes]] \
+            decision [riot::write::decision_blocks [dict get [slice_sizes] decision]]] {
+        set drawn [xschem_netlist [file join $root xschem $cell.sch] [scratch]]
+        dict for {name block} [dict get $blocks cells] {
+            if {![regexp -line "^\\.subckt $name (.*)$" $drawn -> pins]} {
+                lappend faults "$name: no subcircuit"
+            } elseif {[string trim $pins] ne [dict get $block ports]} {
+                lappend faults "$name: $pins, not [dict get $block ports]"
+            }
+        }
+    }
+    set faults
+} -result {}
 
 test symbol-pins {the symbol's pins netlist in the subcircuit's order, each where its label is} -body {
     set dir [scratch]
@@ -562,8 +530,16 @@ proc wire_faults {group} {
 proc negres_placed {} {
     global root slice
     set sizes [slice_sizes]
-    set groups [riot::write::grouped [riot::write::parts $sizes] $riot::negres::groups]
+    set parts [riot::write::block_parts [riot::write::negres_blocks $sizes] [riot::write::parts $sizes]]
+    set groups [riot::write::grouped $parts $riot::negres::groups]
     return [riot::schematic::place $groups $riot::negres::pins]
+}
+
+proc decision_placed {} {
+    set cell [dict get [slice_sizes] decision]
+    set parts [riot::write::device_parts [dict get $cell devices] [dict get $cell capacitors] [dict get $cell caps]]
+    set groups [riot::write::grouped [riot::write::block_parts [riot::write::decision_blocks $cell] $parts] $riot::decision::groups]
+    return [riot::schematic::place $groups $riot::decision::pins]
 }
 
 test place-no-overlap {no two groups of negres overlap, in either order} -body {
@@ -585,13 +561,13 @@ test overlap-cases {boxes that touch do not overlap; boxes that share area do, i
         [riot::schematic::overlap {9 9 20 20} {0 0 10 10}]
 } -result {0 1 1}
 
-test place-wires {every wire of negres ends on a pin, a wire or a label of its own net} -body {
+test place-wires {every wire of negres's and decision's top sheets ends on a pin, a wire or a label of its own net} -body {
     set faults {}
-    foreach group [negres_placed] {
+    foreach group [concat [negres_placed] [decision_placed]] {
         lappend faults {*}[wire_faults $group]
     }
-    set faults
-} -result {}
+    list [llength [decision_placed]] $faults
+} -result {6 {}}
 
 test place-loose-end {a wire that ends in the open is found} -body {
     wire_faults {wires {{0 0 0 50 A}} pins {{0 0 A}} labels {}}
@@ -607,6 +583,125 @@ test place-sizes {a group of one device and a group of 28 both place with their 
     list [llength $placed] [wire_faults [lindex $placed 0]] [wire_faults [lindex $placed 1]] \
         [riot::schematic::overlap [dict get [lindex $placed 0] box] [dict get [lindex $placed 1] box]]
 } -result {2 {} {} 0}
+
+# sub-blocks
+
+# A sub-block's sheet as wire_faults reads it, with each device's pins.
+proc sheet_group {sheet} {
+    return [dict create wires [dict get $sheet wires] pins [dict values [dict get $sheet at]] labels [dict get $sheet labels]]
+}
+
+# Pins that a wire of another net passes through.
+proc pin_faults {sheet} {
+    set faults {}
+    dict for {key point} [dict get $sheet at] {
+        lassign $point x y net
+        foreach wire [dict get $sheet wires] {
+            lassign $wire x1 y1 x2 y2 other
+            if {$other ne $net && $x >= min($x1, $x2) && $x <= max($x1, $x2) && $y >= min($y1, $y2) && $y <= max($y1, $y2)} {
+                lappend faults "$key ($net) lies on a wire of $other"
+            }
+        }
+    }
+    return $faults
+}
+
+# Pairs of instances whose bodies overlap, a body being the box of its pins.
+proc instance_overlaps {sheet} {
+    set boxes {}
+    foreach item [dict get $sheet instances] {
+        set name [lindex $item 5]
+        set xs {}
+        set ys {}
+        dict for {key point} [dict get $sheet at] {
+            if {[lindex [split $key .] 0] eq $name} {
+                lappend xs [lindex $point 0]
+                lappend ys [lindex $point 1]
+            }
+        }
+        lappend boxes $name [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    }
+    set overlaps {}
+    foreach {a boxa} $boxes {
+        foreach {b boxb} $boxes {
+            if {[string compare $a $b] < 0} {
+                lassign $boxa l1 t1 r1 b1
+                lassign $boxb l2 t2 r2 b2
+                if {$l1 <= $r2 && $l2 <= $r1 && $t1 <= $b2 && $t2 <= $b1} {
+                    lappend overlaps "$a/$b"
+                }
+            }
+        }
+    }
+    return $overlaps
+}
+
+proc subblock_faults {kind rows} {
+    set sheet [riot::draw::block $kind $rows]
+    return [concat [instance_overlaps $sheet] [wire_faults [sheet_group $sheet]] [pin_faults $sheet]]
+}
+
+proc all_cells {} {
+    set sizes [slice_sizes]
+    return [dict merge [dict get [riot::write::negres_blocks $sizes] cells] \
+        [dict get [riot::write::decision_blocks [dict get $sizes decision]] cells]]
+}
+
+test subblocks-drawn {every sub-block: no two instances overlap, every wire ends on its own net, no pin on another net's wire} -body {
+    set faults {}
+    dict for {name block} [all_cells] {
+        foreach fault [subblock_faults [dict get $block kind] [dict get $block rows]] {
+            lappend faults "$name: $fault"
+        }
+    }
+    list [dict size [all_cells]] $faults
+} -result {7 {}}
+
+# rows of a cell without the devices named
+proc without {rows names} {
+    return [lsearch -all -inline -not -regexp $rows "^([join $names |])\\M"]
+}
+
+# the set-reset latch with a two-input NAND for QB: CLRB's devices gone, MRN2 drains into QB
+proc nand2 {rows} {
+    set result {}
+    foreach row [without $rows {MRP3 MRN3}] {
+        if {[lindex $row 0] eq "MRN2"} {
+            lset row 2 0 QB
+        }
+        lappend result $row
+    }
+    return $result
+}
+
+test subblocks-fewest-and-most {each kind drawn with the fewest devices it takes and with the most} -body {
+    set cells [all_cells]
+    set strongarm [dict get $cells decision_strongarm rows]
+    set srlatch [dict get $cells decision_srlatch rows]
+    set weight [dict get $cells negres_weight rows]
+    set cases [list \
+        hold [dict get $cells decision_hold_s rows] hold [dict get $cells decision_hold_m rows] \
+        strongarm [without $strongarm {MC1 MC2 MC3 MC4}] strongarm $strongarm \
+        srlatch [nand2 $srlatch] srlatch $srlatch \
+        weight [lmap row $weight {lset row 5 1}] weight [lmap row $weight {lset row 5 64}]]
+    set result {}
+    foreach {kind rows} $cases {
+        lappend result [llength $rows] [subblock_faults $kind $rows]
+    }
+    set result
+} -result {6 {} 9 {} 15 {} 19 {} 8 {} 10 {} 4 {} 4 {}}
+
+test subblock-no-devices {a sub-block drawn with no devices, or without one its rule needs, fails plainly} -body {
+    set one [catch {riot::draw::block hold {}} a]
+    set two [catch {riot::draw::block weight [without [dict get [all_cells] negres_weight rows] MS]} b]
+    set three [catch {riot::draw::block nokind {}} c]
+    list $one $a $two $b $three $c
+} -result {1 {internal: no device MP in the sub-block} 1 {internal: no device MS in the sub-block} 1 {internal: no drawing rule for a sub-block of kind nokind}}
+
+test subblock-instances-differ {two instances of one sub-block cell with unequal devices fail} -body {
+    set rows {{MA sg13_hv_nmos {A B C VSS} 1 1 1} {MB sg13_hv_nmos {A B C VSS} 2 1 1}}
+    riot::write::blocks $rows {cell weight X1 {MA MS} {A IT B PK C T VSS VSS} cell weight X2 {MB MS} {A IT B PK C T VSS VSS}}
+} -returnCodes error -result {internal: the instances of sub-block cell differ}
 
 test place-empty {an empty group is an error} -body {
     riot::schematic::place_group {} {}

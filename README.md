@@ -20,6 +20,11 @@ peak (doc/decision.md).
 of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on
 signoff/pending, which lists what is not built or not met yet.
 
+The schematics are hierarchical: riot write draws each repeated structure (tail weight,
+detector half, follower holds, StrongARM latch, set-reset latch) as a cell of its own under
+xschem/, and xschem/xschemrc, the kit's set-up with xschem/ added to the symbol path, lets
+xschem and CACE find them (`xschem --rcfile xschem/xschemrc xschem/decision.sch`).
+
 `make` writes Riot's views under build/views, and signoff's rebuilt check compares them with
 the committed ones in spice/, xschem/, benches/ and cace/. After a change to Riot or to
 specs/tuner.tcl, `make update-views` copies the new views over, to be committed with the
@@ -68,8 +73,8 @@ doc/negres.md: `make study` (|Rin| over the swing at tt, ss_hot and ff_cold, plo
 signoff/crossing_corners.toml),
 `make mismatch-study` (the spread of |Rin| with mismatch in one device group at a time),
 `make powerup-settle` (tank cycles until |Rin| settles after a VDD ramp, on the extracted
-cell) and `make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws the
-committed schematic as doc/negres_schematic.svg and decision's GDS as doc/decision_layout.png
+cell) and `make rc-point` (one point extracted with "c" and with "rc"). `make pictures` draws every
+committed schematic, the two cells and their sub-blocks, under doc/schematics/ and decision's GDS as doc/decision_layout.png
 and doc/decision_devices.png, and `make coupling` prints every net's wiring capacitance into
 decision's four holds from its extracted netlist.
 

@@ -72,6 +72,35 @@ UT ln N of 17.8, 28.2 and 35.6 mV (one transient at tt on the extracted cell, 20
 threshold rows (threshold, offset) are therefore measured with TRACK over four periods, and the
 ripple bench prints the difference as frame_shift_mv.
 
+## Schematic
+
+`riot write` draws xschem/decision.sch as a hierarchy of cells under xschem/, each drawn by the
+rule of its kind in riot/drawing.tcl: pMOS above nMOS, series devices stacked drain to source,
+cross-coupled pairs crossed, signals from the left, VDD along the top and VSS along the
+bottom. The top sheet places the instances of the holds, the latches and the remaining gates
+by function in six groups, each a row whose nets within the row run on labelled tracks; a net
+that reaches another group or a sub-block's pin is joined by its label. `make pictures` drew
+the views below from the committed schematics.
+
+![decision schematic](schematics/decision.svg)
+
+| cell | instances | drawn |
+| --- | --- | --- |
+| decision_hold_s | XHS (sampler, LA) | pass switch MP, pull-down MQ, follower MF, hold C, reset stack MR1 over MR2 |
+| decision_hold_r | XHR (replica, VTGT) | the same with the replica's narrower follower |
+| decision_hold_m | XHA, XHB (peak holds) | the same with a second pull-down MQ2 (the other hold's SEL) and the clear stack MK1 over MK2 |
+| decision_strongarm | XLT (threshold), XLM (memory) | tail MT, input pair MI1 and MI2, cross-coupled MP1, MP2 over MN1, MN2, resets MZ1 to MZ4 and capacitors MC1 to MC4 outside, output inverters on the right |
+| decision_srlatch | XST (TRIP), XSM (memory) | Q = NAND(S, QB) and QB = NAND(R, Q, CLRB), pMOS in parallel over nMOS in series, Q and QB crossed |
+
+![decision_hold_m](schematics/decision_hold_m.svg)
+
+![decision_strongarm](schematics/decision_strongarm.svg)
+
+![decision_srlatch](schematics/decision_srlatch.svg)
+
+The sampler's and the replica's holds are drawn the same way as decision_hold_m without MQ2
+and the clear stack (doc/schematics/decision_hold_s.svg and decision_hold_r.svg).
+
 ## Sizing
 
 `riot size` sizes the cell from specs/tuner.tcl and the gm/ID tables, and prints what it

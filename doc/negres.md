@@ -43,21 +43,38 @@ the bias while VDD rises (Results, Power-up).
 
 ## Schematic
 
-`riot write` draws xschem/negres.sch with one instance a device group, parallel devices as
-m, placed by function in five groups. Each group is a row of instances between two wiring
-channels. A net with two or more pins in a group runs on its own labelled track, a resistor
-string is drawn segment by segment with a wire between neighbours, and a net that reaches
-another group is joined by its label. `make pictures` drew the view below from the committed
-schematic.
+`riot write` draws xschem/negres.sch as a hierarchy. The repeated structures are cells of their
+own, each a .sch and a .sym under xschem/: the tail weight (negres_weight, three instances
+XW0 to XW2) and the detector half (negres_detector, XDA on LA and XDB on LB). Each is drawn by
+a rule of its kind (riot/drawing.tcl): pMOS above nMOS, series devices stacked drain to source,
+signals from the left, VDD along the top and VSS along the bottom. The top sheet places those
+instances and the remaining devices by function in five groups, each a row between two wiring
+channels: a net with two or more pins in a group runs on its own labelled track, and a net
+that reaches another group, or a pin of a sub-block's symbol, is joined by its label. Each
+resistor string is one vector instance of its segments (XRV[1:46], XRB[1:29]) on bus nets,
+showing one segment's resistance. xschem/xschemrc is the kit's set-up with xschem/ added to
+the symbol path, so that xschem and CACE find the sub-blocks. `make pictures` drew the views
+below from the committed schematics.
 
-![negres schematic](negres_schematic.svg)
+![negres schematic](schematics/negres.svg)
+
+The tail weight: IT through the inverter MIP over MIN turns the switch MS on, which passes the
+source MW's copy of the mirrored current into T.
+
+![negres_weight](schematics/negres_weight.svg)
+
+The detector half: the tank terminal L couples into X through C1 over the divider C2, the
+bleed MBL1 over MBL2 pulls X up, the clamp MC holds X's low side at NR and the follower MF
+charges P.
+
+![negres_detector](schematics/negres_detector.svg)
 
 | group | instances | what it does |
 | --- | --- | --- |
-| bias | MB1 to MB4, RB (29 segments), MSU1 to MSU3 | constant-gm reference, Ib on NB and PB, with its start-up |
-| replica stack and envelope detector | MR1 to MR3, MRS, MCA, MCB, MFA, MFB, MBLA, MBLB, MPU, C1A, C1B, C2A, C2B, CH | clamp reference NR, the two dividers, clamps and followers, the held node P |
-| V-to-I and mirror | MPD, MN2, MN1, MV, RV (46 segments) | Ik = (VDD - Q) / Rv, mirrored to PK |
-| tail weights | MW, MS, MIN and MIP for each of IT0 to IT2 | three switched copies of gain times Ik into T |
+| bias | MB1 to MB4, XRB (29 segments), MSU1 to MSU3 | constant-gm reference, Ib on NB and PB, with its start-up |
+| replica stack and envelope detector | MR1 to MR3, MRS, XDA and XDB (MCA, MFA, MBLA, C1A, C2A and their B side), MPU, CH | clamp reference NR, the two dividers, clamps and followers, the held node P |
+| V-to-I and mirror | MPD, MN2, MN1, MV, XRV (46 segments) | Ik = (VDD - Q) / Rv, mirrored to PK |
+| tail weights | XW0 to XW2 (MW, MS, MIN and MIP each) | three switched copies of gain times Ik into T |
 | pair | M1, M2 | the cross-coupled pair on LA and LB |
 
 The symbol has VDD on top, VSS below, LA and LB facing each other on the left and right, and
