@@ -100,7 +100,8 @@ Riot's own commands, from the project's root:
 | Tcl 8.6 with tcllib | Riot |
 | Magic 8.3 | layout |
 | KLayout's Python module (`$PYTHON_EXE`) | the GDS post-processing step |
-| xschem | netlisting the schematic in the tests |
+| xschem | netlisting the schematics in the tests, and `make pictures` |
+| netgen (with the kit's ihp-sg13g2_setup.tcl) | comparing each schematic's netlist with the SPICE netlist in the tests |
 | signoff | DRC, LVS, extraction and the specification's rows |
 | CACE 2.13 (PyPI, installed into build/cace-venv by `make cace` on /usr/bin/python3 with python3-tk and python3-venv) | the datasheet |
 | matplotlib (PyPI, installed into build/plotenv by `make study`) | the plot of the amplitude study |
