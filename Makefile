@@ -11,7 +11,7 @@ comma = ,
 TABLES = build/tables/sg13_hv_pmos_tt_27.csv
 SIZES = build/riot/sizes.tcl
 # the sub-blocks that riot write draws as cells of their own
-SUBBLOCKS = negres_weight negres_detector decision_hold_s decision_hold_r decision_hold_m decision_strongarm decision_srlatch
+SUBBLOCKS = negres_pair negres_weight negres_detector decision_hold_s decision_hold_r decision_hold_m decision_strongarm decision_srlatch
 COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negres.sp benches/still.sp benches/powerup.sp \
 	spice/decision.spice xschem/decision.sch xschem/decision.sym benches/ripple.sp benches/offset.sp benches/peakmem.sp \
 	$(foreach cell,$(SUBBLOCKS),xschem/$(cell).sch xschem/$(cell).sym) \

@@ -259,8 +259,8 @@ and its schematic and layout were opened. These are the cases that came back.
      - The written schematic is 109 single devices joined by labels and cannot be read.
      - medium
      - ``riot write`` draws both cells as hierarchies: the tail weight, the detector half,
-       the follower holds, the StrongARM latch with its output inverters and the set-reset
-       latch are cells of their own (.sch and .sym), each drawn by a rule of its kind, pMOS
+       the cross-coupled pair, the follower holds, the StrongARM latch with its output
+       inverters and the set-reset latch are cells of their own (.sch and .sym), each drawn by a rule of its kind, pMOS
        above nMOS, stacks drain to source, cross-coupled pairs crossed, supplies on rails.
        The top sheets place those instances and the other devices in groups by function,
        and each resistor string is one vector instance. The symbols have their supplies on

@@ -219,6 +219,7 @@ proc riot::draw::block {kind rows} {
         srlatch { return [srlatch $rows] }
         weight { return [weight $rows] }
         detector { return [detector $rows] }
+        pair { return [pair $rows] }
         default { riot::fail "internal: no drawing rule for a sub-block of kind $kind" }
     }
 }
@@ -533,6 +534,33 @@ proc riot::draw::detector {rows} {
     rail sheet MC.D
     rail sheet MF.D
     tag sheet MF.S right
+    rails sheet
+    return $sheet
+}
+
+# The cross-coupled pair: M1 and M2 face each other, their sources on T above, each drain below
+# crossed to the other's gate, A leaving to the left and B to the right.
+proc riot::draw::pair {rows} {
+    set sheet [new]
+    device sheet $rows M1 0 0 1
+    device sheet $rows M2 200 0
+    lassign [pin $sheet M1 S] ax ay tnet
+    lassign [pin $sheet M2 S] bx by
+    wire sheet $tnet $ax $ay $ax -60 $bx -60 $bx $by
+    wire sheet $tnet 100 -60 100 -80
+    dict lappend sheet labels [list 100 -80 $tnet top]
+    lassign [pin $sheet M1 D] x1 y1 a
+    lassign [pin $sheet M2 D] x2 y2 b
+    lassign [pin $sheet M1 G] g1x g1y
+    lassign [pin $sheet M2 G] g2x g2y
+    # B: M2's drain, under the pair to the left, up into M1's gate
+    wire sheet $b $x2 $y2 $x2 50 90 50 90 $g1y $g1x $g1y
+    # A: M1's drain, lower, to the right, up across B into M2's gate
+    wire sheet $a $x1 $y1 $x1 60 110 60 110 $g2y $g2x $g2y
+    wire sheet $a $x1 60 [expr {$x1 - 60}] 60
+    dict lappend sheet labels [list [expr {$x1 - 60}] 60 $a left]
+    wire sheet $b $x2 50 [expr {$x2 + 60}] 50
+    dict lappend sheet labels [list [expr {$x2 + 60}] 50 $b right]
     rails sheet
     return $sheet
 }

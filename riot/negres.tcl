@@ -9,7 +9,7 @@ namespace eval riot::negres {
         "replica stack and envelope detector" {{^MR} {^XD[AB]$} {^MPU} {^CH$}}
         "V-to-I and mirror" {{^MV$} {^XRV} {^MN[0-9]$} {^MPD$}}
         "tail weights" {{^XW[0-9]$}}
-        "pair" {{^M[12]$}}
+        "pair" {{^XP$}}
     }
     # the sub-blocks of the schematic, as decision's
     variable blocks {
@@ -20,6 +20,7 @@ namespace eval riot::negres {
             {LA L NR NR P P PB PB XA X MBLA_N1 N1 VDD VDD VSS VSS}
         negres_detector detector XDB {MCB MC MFB MF MBLB1 MBL1 MBLB2 MBL2 C1B C1 C2B C2}
             {LB L NR NR P P PB PB XB X MBLB_N1 N1 VDD VDD VSS VSS}
+        negres_pair pair XP {M1 M1 M2 M2} {LA A LB B T T}
     }
 }
 

@@ -335,6 +335,7 @@ namespace eval riot::write {
         srlatch {S left R left CLRB left Q right QB right VDD top VSS bottom}
         weight {IT left PK left T right VDD top VSS bottom}
         detector {L left NR left PB left P right VDD top VSS bottom}
+        pair {A left B right T top}
     }
 }
 

@@ -440,7 +440,7 @@ foreach {cell} {negres decision} {
         set dir [scratch]
         set drawn [xschem_netlist [file join $root xschem $cell.sch] $dir]
         list [regexp -all -line {^\.subckt } $drawn] [lvs_compare $drawn [riot::read_file [file join $root spice $cell.spice]] $cell $dir]
-    } -result [expr {$cell eq "negres" ? {3 match} : {6 match}}]
+    } -result [expr {$cell eq "negres" ? {4 match} : {6 match}}]
 }
 
 test lvs-compare-faults {a width changed, two nets shorted and a device gone each fail the comparison} -body {
@@ -655,7 +655,7 @@ test subblocks-drawn {every sub-block: no two instances overlap, every wire ends
         }
     }
     list [dict size [all_cells]] $faults
-} -result {7 {}}
+} -result {8 {}}
 
 # rows of a cell without the devices named
 proc without {rows names} {

@@ -21,7 +21,8 @@ of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that faile
 signoff/pending, which lists what is not built or not met yet.
 
 The schematics are hierarchical: riot write draws each repeated structure (tail weight,
-detector half, follower holds, StrongARM latch, set-reset latch) as a cell of its own under
+detector half, follower holds, StrongARM latch, set-reset latch) and negres's cross-coupled
+pair as a cell of its own under
 xschem/, and xschem/xschemrc, the kit's set-up with xschem/ added to the symbol path, lets
 xschem and CACE find them (`xschem --rcfile xschem/xschemrc xschem/decision.sch`).
 

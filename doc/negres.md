@@ -43,9 +43,10 @@ the bias while VDD rises (Results, Power-up).
 
 ## Schematic
 
-`riot write` draws xschem/negres.sch as a hierarchy. The repeated structures are cells of their
-own, each a .sch and a .sym under xschem/: the tail weight (negres_weight, three instances
-XW0 to XW2) and the detector half (negres_detector, XDA on LA and XDB on LB). Each is drawn by
+`riot write` draws xschem/negres.sch as a hierarchy. The repeated structures and the pair are
+cells of their own, each a .sch and a .sym under xschem/: the tail weight (negres_weight,
+three instances XW0 to XW2), the detector half (negres_detector, XDA on LA and XDB on LB) and
+the cross-coupled pair (negres_pair, XP). Each is drawn by
 a rule of its kind (riot/drawing.tcl): pMOS above nMOS, series devices stacked drain to source,
 signals from the left, VDD along the top and VSS along the bottom. The top sheet places those
 instances and the remaining devices by function in five groups, each a row between two wiring
@@ -57,6 +58,11 @@ the symbol path, so that xschem and CACE find the sub-blocks. `make pictures` dr
 below from the committed schematics.
 
 ![negres schematic](schematics/negres.svg)
+
+The pair: M1 and M2 (twelve fingers each) face each other with their sources on T, each drain
+crossed to the other's gate.
+
+![negres_pair](schematics/negres_pair.svg)
 
 The tail weight: IT through the inverter MIP over MIN turns the switch MS on, which passes the
 source MW's copy of the mirrored current into T.
@@ -75,7 +81,7 @@ charges P.
 | replica stack and envelope detector | MR1 to MR3, MRS, XDA and XDB (MCA, MFA, MBLA, C1A, C2A and their B side), MPU, CH | clamp reference NR, the two dividers, clamps and followers, the held node P |
 | V-to-I and mirror | MPD, MN2, MN1, MV, XRV (46 segments) | Ik = (VDD - Q) / Rv, mirrored to PK |
 | tail weights | XW0 to XW2 (MW, MS, MIN and MIP each) | three switched copies of gain times Ik into T |
-| pair | M1, M2 | the cross-coupled pair on LA and LB |
+| pair | XP (M1, M2) | the cross-coupled pair on LA and LB |
 
 The symbol has VDD on top, VSS below, LA and LB facing each other on the left and right, and
 IT0 to IT2 on the left under LA. signoff's LVS reads spice/negres.spice, which lists every
