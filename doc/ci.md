@@ -35,6 +35,11 @@ runs included, took 4 minutes 50 seconds of wall time on the two cores. decision
 threshold and its Monte Carlo run in `make datasheet` only (signoff/pending, cace:tuner): on six
 cores it took 12 minutes and 41 minutes of user time on 2026-12-24.
 
+CI's run of commit bf2e9e3 (2026-12-24, the hierarchical schematics, no new bench) took
+2,864 s (47.7 minutes; 86.6 minutes of user time) and ended in SIGNOFF OPEN; its tests now
+netlist every schematic with xschem and compare it with netgen. decision's peakmem in CACE took
+87, 82 and about 90 s a run (4.3 thread-minutes).
+
 The run of commit 7951a10 (2026-12-23) took 2,821 s with the same benches and settings: ripple
 30.6, offset 12.7 and peakmem 8.0 thread-minutes; the two runs differ by the machine's load,
 not by the benches.
