@@ -4,19 +4,14 @@
 # RUNS_FOLDER holds one tt_sample_N folder a sample with its offsets.csv and run.sp; NETLIST
 # says in words which netlist the runs simulated.
 source [file join [file dirname [file normalize [info script]]] decision_figures.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] riot util.tcl]
 
+# Mean, sigma (Riot's, n - 1), least and largest; too few samples fail.
 proc statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        fail "$count samples, too few for a spread"
+    if {[catch {riot::statistics $values} result]} {
+        fail $result
     }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    set sigma [expr {sqrt($sum / ($count - 1))}]
-    return [list $mean $sigma [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+    return [concat $result [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
 }
 
 # The seed of a sample, from the .option line that signoff writes into its deck.

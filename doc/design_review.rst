@@ -410,7 +410,8 @@ and its schematic and layout were opened. These are the cases that came back.
    * - Y1
      - CACE's extracted netlist left every MOS device at the kit's default pre_layout=1, so the
        models added their own overlap and fringe capacitance to Magic's: decision's offset
-       read 8.83 mV mean on it against signoff's 4.43 mV on the same layout and seeds.
+       read 8.83 mV mean on it (CACE run RUN_2026-12-24_05-01-33) against 4.43 mV in
+       signoff's run of 2026-12-24 on the same layout and seeds.
      - medium
      - ``make cace`` has CACE make its netlists first and marks their MOS devices
        pre_layout=0 (layout/cace_netlists.py); CACE's Monte Carlo then reads every offset

@@ -583,20 +583,6 @@ proc riot::cace::samples {folder data rows factor count} {
     return $samples
 }
 
-# Mean and sample standard deviation (n - 1) of a list.
-proc riot::cace::statistics {values} {
-    set count [llength $values]
-    if {$count < 2} {
-        riot::fail "a statistic of $count values"
-    }
-    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $mean) ** 2}]
-    }
-    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
-}
-
 # The limits of a row as text.
 proc riot::cace::limit_text {row} {
     set parts {}
@@ -686,7 +672,7 @@ asked for [join $only {, }] only"}]."
             foreach result $results {
                 set row [dict get $rows $result]
                 set values [lmap iteration [lsort -integer [dict keys $samples]] {lindex [dict get $samples $iteration] $k}]
-                lassign [statistics $values] mean sigma
+                lassign [riot::statistics $values] mean sigma
                 dict set statistics $result [list $mean $sigma]
                 set met [within $row $mean $sigma]
                 lappend monte [format "| %s | %d | %.3f | %.3f | %.3f | %.3f | %.3f | %.3f | %s | %s | %s | %s |" $result \

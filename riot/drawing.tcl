@@ -37,7 +37,7 @@ proc riot::draw::device {sheetVar rows name x y {flip 0}} {
     if {$model eq "cap_cmim"} {
         set attributes [format "model=cap_cmim w=%gu l=%gu m=1 spiceprefix=X" $width $length]
     }
-    dict lappend sheet instances [list $model $x $y 0 $flip $name $attributes]
+    dict lappend sheet instances [list sg13g2_pr/$model.sym $x $y [list 0 $flip] $name $attributes]
     set sign [expr {$flip ? -1 : 1}]
     foreach {pin offset} [dict get $pins $model] net $nets {
         lassign $offset dx dy
@@ -94,10 +94,10 @@ proc riot::draw::bodies {sheetVar} {
             tap sheet $net $ex
         } else {
             # a label on a short stub, above a pMOS and below an nMOS, clear of the device's text
-            set model [lindex [lsearch -inline -index 5 [dict get $sheet instances] $name] 0]
-            set ey [expr {$by + ($model eq "sg13_hv_pmos" ? -12 : 12)}]
+            set pmos [expr {[lindex [lsearch -inline -index 4 [dict get $sheet instances] $name] 0] eq "sg13g2_pr/sg13_hv_pmos.sym"}]
+            set ey [expr {$by + ($pmos ? -12 : 12)}]
             wire sheet $net $bx $by $ex $by $ex $ey
-            dict lappend sheet labels [list $ex $ey $net [expr {$model eq "sg13_hv_pmos" ? "top" : "bottom"}]]
+            dict lappend sheet labels [list $ex $ey $net [expr {$pmos ? "top" : "bottom"}]]
         }
     }
     dict unset sheet bodies
@@ -565,15 +565,6 @@ proc riot::draw::pair {rows} {
     return $sheet
 }
 
-proc riot::draw::label_orientation {side} {
-    switch -- $side {
-        left { return "0 0" }
-        right { return "0 1" }
-        top { return "1 0" }
-        bottom { return "3 0" }
-    }
-}
-
 # xschem text of a sheet, with the ports as a column of iopins on the left.
 proc riot::draw::text {sheet header} {
     set text "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -588,19 +579,7 @@ proc riot::draw::text {sheet header} {
         append text "C {iopin.sym} $left [expr {-260 + $count * 30}] 0 0 {name=p$count lab=$port}\n"
         incr count
     }
-    foreach item [dict get $sheet instances] {
-        lassign $item model x y rotation flip name attributes
-        append text "C {sg13g2_pr/$model.sym} $x $y $rotation $flip {name=$name $attributes}\n"
-    }
-    foreach item [dict get $sheet wires] {
-        lassign $item x1 y1 x2 y2 net
-        append text "N $x1 $y1 $x2 $y2 {lab=$net}\n"
-    }
     set label 0
-    foreach item [dict get $sheet labels] {
-        lassign $item x y net side
-        append text "C {lab_pin.sym} $x $y [label_orientation $side] {name=l$label sig_type=std_logic lab=$net}\n"
-        incr label
-    }
+    append text [riot::schematic::items [dict get $sheet instances] [dict get $sheet wires] [dict get $sheet labels] label]
     return $text
 }

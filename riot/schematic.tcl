@@ -262,6 +262,27 @@ proc riot::schematic::label_orientation {side} {
     }
 }
 
+# xschem lines of instances {symbol x y {rotation flip} name attributes}, wires {x1 y1 x2 y2
+# net} and labels {x y net side}, the labels numbered on from the counter in labelVar.
+proc riot::schematic::items {instances wires labels labelVar} {
+    upvar 1 $labelVar label
+    set text ""
+    foreach item $instances {
+        lassign $item symbol x y rotation name attributes
+        append text "C {$symbol} $x $y $rotation {name=$name[expr {$attributes eq "" ? "" : " $attributes"}]}\n"
+    }
+    foreach item $wires {
+        lassign $item x1 y1 x2 y2 net
+        append text "N $x1 $y1 $x2 $y2 {lab=$net}\n"
+    }
+    foreach item $labels {
+        lassign $item x y net side
+        append text "C {lab_pin.sym} $x $y [label_orientation $side] {name=l$label sig_type=std_logic lab=$net}\n"
+        incr label
+    }
+    return $text
+}
+
 # xschem text of the placed groups, with the cell's pins as iopins in a column on the left.
 proc riot::schematic::text {placed pins header} {
     set text "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
@@ -275,19 +296,7 @@ proc riot::schematic::text {placed pins header} {
     foreach group $placed {
         lassign [dict get $group box] left top right bottom
         append text "T {[dict get $group title]} [expr {$left + 10}] [expr {$top - 10}] 0 0 0.4 0.4 {}\n"
-        foreach item [dict get $group instances] {
-            lassign $item model x y rotation name attributes
-            append text "C {$model} $x $y $rotation {name=$name[expr {$attributes eq "" ? "" : " $attributes"}]}\n"
-        }
-        foreach item [dict get $group wires] {
-            lassign $item x1 y1 x2 y2 net
-            append text "N $x1 $y1 $x2 $y2 {lab=$net}\n"
-        }
-        foreach item [dict get $group labels] {
-            lassign $item x y net side
-            append text "C {lab_pin.sym} $x $y [label_orientation $side] {name=l$label sig_type=std_logic lab=$net}\n"
-            incr label
-        }
+        append text [items [dict get $group instances] [dict get $group wires] [dict get $group labels] label]
     }
     return $text
 }

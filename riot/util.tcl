@@ -147,3 +147,17 @@ proc riot::eng {value} {
     }
     return [format %g $value]
 }
+
+# Mean and sample standard deviation (n - 1) of a list of two or more numbers.
+proc riot::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        fail "$count samples, too few for a spread"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}

@@ -150,12 +150,30 @@ proc riot::write::schematic {sizes} {
     return [riot::schematic::text $placed $riot::negres::pins "negres: $banner"]
 }
 
-# Symbol of a cell: each pin on a side in a slot, the supplies on top and bottom.
-proc riot::write::symbol_of {cell pins sides} {
-    variable banner
+# Where a symbol's pins connect: the box's half height and, for each pin, its side and point,
+# each pin on a side in a slot, the supplies on top and bottom.
+proc riot::write::symbol_pins {pins sides} {
     set slots [expr {max(4, [llength [lsearch -all -inline -index 0 [dict values $sides] left]], \
         [llength [lsearch -all -inline -index 0 [dict values $sides] right]])}]
     set half [expr {20 + 10 * $slots}]
+    set points {}
+    foreach pin $pins {
+        lassign [dict get $sides $pin] side slot
+        set y [expr {-$half + 20 + $slot * 20}]
+        switch -- $side {
+            left { dict set points $pin [list left -80 $y] }
+            right { dict set points $pin [list right 80 $y] }
+            top { dict set points $pin [list top 0 [expr {-$half - 20}]] }
+            bottom { dict set points $pin [list bottom 0 [expr {$half + 20}]] }
+        }
+    }
+    return [list $half $points]
+}
+
+# Symbol of a cell from symbol_pins.
+proc riot::write::symbol_of {cell pins sides} {
+    variable banner
+    lassign [symbol_pins $pins $sides] half points
     set text "v {xschem version=3.4.7 file_version=1.2}\n"
     append text "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}\nV {}\nS {}\nE {}\n"
     append text "L 4 -60 -$half 60 -$half {}\nL 4 60 -$half 60 $half {}\nL 4 60 $half -60 $half {}\nL 4 -60 $half -60 -$half {}\n"
@@ -164,33 +182,29 @@ proc riot::write::symbol_of {cell pins sides} {
     append text "T {$banner} -60 [expr {$half + 15}] 0 0 0.1 0.1 {}\n"
     # the pins in the subcircuit's order, which is the order xschem netlists them in
     foreach pin $pins {
-        lassign [dict get $sides $pin] side slot
-        set y [expr {-$half + 20 + $slot * 20}]
+        lassign [dict get $points $pin] side px py
         switch -- $side {
             left {
-                set line [list -80 $y -60 $y]
-                set label [list -55 [expr {$y - 6}] 0 0]
+                set line [list $px $py -60 $py]
+                set label [list -55 [expr {$py - 6}] 0 0]
             }
             right {
-                set line [list 60 $y 80 $y]
-                set label [list 55 [expr {$y - 6}] 0 1]
+                set line [list 60 $py $px $py]
+                set label [list 55 [expr {$py - 6}] 0 1]
             }
             top {
-                set line [list 0 [expr {-$half - 20}] 0 -$half]
+                set line [list 0 $py 0 -$half]
                 set label [list 5 [expr {-$half + 2}] 0 0]
             }
             bottom {
-                set line [list 0 $half 0 [expr {$half + 20}]]
+                set line [list 0 $half 0 $py]
                 set label [list 5 [expr {$half - 18}] 0 0]
             }
         }
-        lassign $line x1 y1 x2 y2
-        set px [expr {$side eq "right" ? $x2 : $x1}]
-        set py [expr {$side eq "bottom" ? $y2 : $y1}]
         append text [format "B 5 %g %g %g %g {name=%s dir=inout}\n" [expr {$px - 2.5}] [expr {$py - 2.5}] \
             [expr {$px + 2.5}] [expr {$py + 2.5}] $pin]
-        append text "L 4 $x1 $y1 $x2 $y2 {}\n"
-        append text "T {$pin} [lindex $label 0] [lindex $label 1] [lindex $label 2] [lindex $label 3] 0.15 0.15 {}\n"
+        append text "L 4 [join $line] {}\n"
+        append text "T {$pin} [join $label] 0.15 0.15 {}\n"
     }
     return $text
 }
@@ -417,18 +431,10 @@ proc riot::write::block_symbol {cell kind ports} {
         dict incr count $side
     }
     set text [symbol_of $cell $ports $sides]
-    set slots [expr {max(4, [dict get $count left], [dict get $count right])}]
-    set half [expr {20 + 10 * $slots}]
     set pins {}
-    foreach port $ports {
-        lassign [dict get $sides $port] side slot
-        set y [expr {-$half + 20 + $slot * 20}]
-        switch -- $side {
-            left { lappend pins $port -80 $y left }
-            right { lappend pins $port 80 $y right }
-            top { lappend pins $port 0 [expr {-$half - 20}] top }
-            bottom { lappend pins $port 0 [expr {$half + 20}] bottom }
-        }
+    dict for {port point} [lindex [symbol_pins $ports $sides] 1] {
+        lassign $point side x y
+        lappend pins $port $x $y $side
     }
     return [list $text [dict create model $cell path $cell.sym rotation {0 0} width 280 pins $pins stubs 1]]
 }

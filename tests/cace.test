@@ -358,6 +358,10 @@ test mc-unknown-parameter {asking for a parameter the datasheet lacks fails} -bo
     mc_sheet [unit_spread 0 1] [unit_spread 0 1] {offset nothing}
 } -returnCodes error -match glob -result {no parameter nothing in *}
 
+test statistics-few {mean and sigma (n - 1) of two values, in either order; one value fails} -body {
+    list [riot::statistics {1.0 3.0}] [riot::statistics {3.0 1.0}] [catch {riot::statistics {2.0}} message] $message
+} -result {{2.0 1.4142135623730951} {2.0 1.4142135623730951} 1 {1 samples, too few for a spread}}
+
 # the Monte Carlo against signoff's
 
 test same-statistic {equal or one search step apart agree; a factor of 2 or a swapped sign in either figure does not} -body {

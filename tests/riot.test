@@ -610,7 +610,7 @@ proc pin_faults {sheet} {
 proc instance_overlaps {sheet} {
     set boxes {}
     foreach item [dict get $sheet instances] {
-        set name [lindex $item 5]
+        set name [lindex $item 4]
         set xs {}
         set ys {}
         dict for {key point} [dict get $sheet at] {

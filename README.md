@@ -42,7 +42,8 @@ against the specification (`riot cace-check`) and lets CACE extract copies of th
 keep only the ports' labels. layout/cace_netlists.py has CACE make its netlists before its runs
 and marks each MOS device of the extracted netlist post-layout (pre_layout=0): left at the
 kit's default of 1, the models add their own overlap and fringe capacitance to Magic's, which
-moved decision's offset by +4.4 mV (doc/datasheet.md). CACE then runs every row of negres at
+moved decision's offset by +4.4 mV in CACE's run RUN_2026-12-24_05-01-33 against signoff's run of
+the same day (doc/decision.md, Mismatch). CACE then runs every row of negres at
 tt, ss_hot and ff_cold that it can judge (not rin_sigma, whose statistic sigma/mean Riot does
 not take from CACE's samples, nor powerup, whose bench probes the net NB inside the cell) and,
 of decision, the parameters in DECISION_PARAMETERS, by default peakmem alone. A bench with a
