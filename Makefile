@@ -21,7 +21,7 @@ COMMITTED = spice/negres.spice xschem/negres.sch xschem/negres.sym benches/negre
 	$(addprefix cace/templates/corners/,tt.spice ss_hot.spice ff_cold.spice tt_mismatch.spice)
 VIEWS = $(addprefix build/views/,$(COMMITTED))
 
-.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings powerup-settle layout signoff rc-point mc-long coupling test clean
+.PHONY: all tables sizes views update-views pictures predict cace datasheet study mismatch-study crossings powerup-settle layout signoff rc-point mc-long coupling controller sequence test clean
 
 all: views layout
 
@@ -168,6 +168,15 @@ coupling: layout
 	signoff extract signoff/tuner.toml decision
 	tclsh benches/hold_coupling.tcl build/extracted/decision.spice > build/coupling.md || { rm -f build/coupling.md; exit 1; }
 	cat build/coupling.md
+
+# the controller's sequence logic, step 1: sizes, netlist and sequence decks under
+# build/controller, outside CI until its views and layout are in the sign-off
+controller: $(SIZES)
+	$(RIOT) controller $(SIZES)
+
+# the sequence decks at tt on the controller's netlist, outside CI
+sequence: controller
+	bash benches/sequence.sh
 
 # negres at one point extracted with "c" and "rc", outside CI
 rc-point: layout

@@ -159,3 +159,30 @@ proc riot::report::pair_label {pair} {
     lassign $pair width length fingers
     return "[format %g $width] x [format %g $length] um x $fingers"
 }
+
+proc riot::report::controller {sizes} {
+    set cell [dict get $sizes controller]
+    lassign [dict get $cell unit] uw ul
+    lassign [dict get $cell keeper] kw kl
+    set lines [list "controller: [dict get $cell count] MOS devices"]
+    lappend lines [format "  unit device W %g L %g um: edge %.1f ns into the load at ss, 85 C, 3.0 V" $uw $ul \
+        [expr {1e9 * [dict get $cell edge]}]]
+    lappend lines [format "  keeper W %g L %g um: at least %s A, %.0f times the leakage of a stored node at %s (%s A); the write path %.1f times the keeper at worst (%s)" \
+        $kw $kl [riot::eng [dict get $cell keeper_current]] \
+        [expr {[dict get $cell keeper_current] / [dict get $cell leak]}] \
+        [join [dict get $sizes spec controller leak_corner] " "] [riot::eng [dict get $cell leak]] \
+        [dict get $cell write_ratio] [dict get $cell write_corner]]
+    lappend lines [format "  without keepers a stored node would droop %.2f V over the %g ms hold of the stored code" \
+        [dict get $cell droop] [expr {1e3 * [dict get $sizes spec controller hold]}]]
+    lappend lines [format "  dwell D %d counts: tau %.1f cycles at the sweep's weight (%.1f at the highest), %d counts before TRACK leave %.1f %% of a step" \
+        [dict get $cell dwell] [dict get $cell tau] [dict get $cell tau_top] [dict get $cell settle] \
+        [expr {100 * [dict get $cell residual]}]]
+    set sequence [dict get $cell sequence]
+    lappend lines [format "  worst sequence: %d dwells, %d tank cycles clocked by CLKX, %d by the time-out at four periods a count, %d at the short dwell of %d counts" \
+        [dict get $sequence dwells] [dict get $sequence clkx] [dict get $sequence timeout] [dict get $sequence short] \
+        [dict get $cell short]]
+    set projection [dict get $cell projection]
+    lappend lines [format "  one tuning run of the tuner (%d devices) at tt on one thread: %.1f min projected" \
+        [dict get $projection devices] [expr {[dict get $projection seconds] / 60.0}]]
+    return [join $lines \n]
+}

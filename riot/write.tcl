@@ -69,6 +69,10 @@ proc riot::write::decision_netlist {cell} {
     return [subckt decision $riot::decision::pins $instances]
 }
 
+proc riot::write::controller_netlist {cell} {
+    return [subckt controller $riot::controller::pins [device_instances [dict get $cell devices]]]
+}
+
 proc riot::write::sizes_file {sizes} {
     variable banner
     set text "# $banner\n"

@@ -77,4 +77,20 @@ set spec {
         }
         weak_field {drive 0.5e-6 peaks {16.3e-3 19.4e-3 7.6e-3 4.6e-3 3.2e-3 2.5e-3 2.1e-3 1.7e-3}}
     }
+
+    controller {
+        unit {1 {0.5 1 2}}
+        keeper {0.3 10}
+        load_ff 200
+        vdd_min 3.0
+        edge_share 0.01
+        ratio 4
+        leak_corner {ff 85}
+        leak_margin 10
+        hold 3e-3
+        tank_l 3.3e-3
+        tank_rp 100e3
+        settle_taus 1.8
+        cost {device_cycle 2.5e-3 frame 2.4 others 144}
+    }
 }

@@ -2,7 +2,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach part {util toml tables lookup negres mismatch decision size schematic drawing write report predict cace} {
+foreach part {util toml tables lookup negres mismatch decision controller sequence size schematic drawing write report predict cace} {
     source [file join $root riot $part.tcl]
 }
 set slice [file join $root tests cases tables]

@@ -80,11 +80,18 @@ committed schematic, the two cells and their sub-blocks, under doc/schematics/ a
 and doc/decision_devices.png, and `make coupling` prints every net's wiring capacitance into
 decision's four holds from its extracted netlist.
 
+The controller is only partly built (step 1, doc/controller.md). `make controller` sizes its
+sequence logic and writes its netlist and four sequence decks under build/controller, and
+`make sequence` runs those decks at tt, one ngspice thread a deck, and prints each deck's
+errors and tank cycles. Neither runs in CI, because the decks take about 113 thread-minutes
+at one corner.
+
 Riot's own commands, from the project's root:
 
     tclsh riot/riot tables [--device D] [--corner C] [--temp T] [--jobs N]   # build/tables/
     tclsh riot/riot size specs/tuner.tcl [--tables DIR]                      # build/riot/sizes.tcl (runs ngspice)
     tclsh riot/riot write build/riot/sizes.tcl [--root DIR]                  # spice/, xschem/, benches/, cace/
+    tclsh riot/riot controller build/riot/sizes.tcl [--root DIR]             # build/controller/
     tclsh riot/riot predict build/riot/sizes.tcl [--netlist FILE]            # build/predict/report.txt
     tclsh riot/riot curve build/riot/sizes.tcl [--res wcs] [--temp 85]       # the law at a corner, as CSV
     tclsh riot/riot cace-check cace/decision.yaml                            # a datasheet against the specification
