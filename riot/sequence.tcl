@@ -159,27 +159,23 @@ VSH short 0 {vdd}
     # LOAD with DECIDE when this code's peak beats the kept one, and at every weight step;
     # TRIP set at DECIDE when the weight has reached the pattern's step, cleared by RESET or
     # CLEAR, as the decision cell's latch holds it
+    set code "((v(code0) > {vdd} / 2) + 2 * (v(code1) > {vdd} / 2) + 4 * (v(code2) > {vdd} / 2))"
+    set weight "((v(it1) > {vdd} / 2) + (v(it2) > {vdd} / 2))"
     set load {}
     set want {}
     foreach window [dict get $line windows] {
         set from [riot::eng [expr {[dict get $window from] * $period}]]
         set sweep [riot::eng [expr {[dict get $window sweep] * $period}]]
         set to [riot::eng [expr {[dict get $window to] * $period}]]
-        set members [join [lmap code [dict get $window loads] {string cat "abs(v(codev) - $code) < 0.5"}] " || "]
+        set members [join [lmap member [dict get $window loads] {string cat "abs($code - $member) < 0.5"}] " || "]
         lappend load "(time >= $from && time < $sweep) ? (($members) ? 1 : 0)" "(time >= $sweep && time < $to) ? 1"
         if {[dict get $window trip] ne "none"} {
-            lappend want "(time >= $from && time < $to) ? ((v(itv) >= [dict get $window trip] - 0.5) ? 1 : 0)"
+            lappend want "(time >= $from && time < $to) ? (($weight >= [dict get $window trip] - 0.5) ? 1 : 0)"
         }
     }
     append text "
-* smooth levels, each behavioural output through 1 kOhm and 10 pF: a step from a B source
-* stops ngspice
-Bcode coden 0 V = 0.5 * (7 + tanh(20 * (v(code0) - {vdd} / 2)) + 2 * tanh(20 * (v(code1) - {vdd} / 2)) + 4 * tanh(20 * (v(code2) - {vdd} / 2)))
-Rcode coden codev 1k
-Ccode codev 0 10p
-Bweight itn 0 V = 0.5 * (2 + tanh(20 * (v(it1) - {vdd} / 2)) + tanh(20 * (v(it2) - {vdd} / 2)))
-Rweight itn itv 1k
-Cweight itv 0 10p
+* each behavioural output through 1 kOhm: a step from a B source stops ngspice. The levels are
+* read inside the B sources, since a B source reading CODE on its own node stopped it too
 Bload loadn 0 V = v(decide) * ([join $load " : "] : 0)
 Rload loadn load 1k
 Cload load 0 1p
