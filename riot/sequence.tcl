@@ -103,8 +103,7 @@ proc riot::sequence::timeline {deck short} {
         set sweep_end [expr {$begin + 2 + 8 * $short}]
         set done [expr {$begin + 2 + $dwells * $short}]
         set end [expr {$done + 3}]
-        lappend windows [dict create from $first sweep [expr {$sweep_end + 3}] to [expr {$end + $after}] \
-            loads $loads trip $trip]
+        lappend windows [dict create begin $begin dwells $dwells to [expr {$end + $after}] loads $loads trip $trip]
         lappend rows [list expect $name $first $end $code $it 1 $miss]
         lappend rows [list hold ${name}_after $end [expr {$end + $after - 0.25}]]
         # START falls and rises for the next pattern
@@ -156,36 +155,26 @@ VSH short 0 {vdd}
         append text [toggles V$input [string tolower $input] $times]
     }
 
-    # LOAD with DECIDE when this code's peak beats the kept one, and at every weight step;
-    # TRIP set at DECIDE when the weight has reached the pattern's step, cleared by RESET or
-    # CLEAR, as the decision cell's latch holds it
-    set code "((v(code0) > {vdd} / 2) + 2 * (v(code1) > {vdd} / 2) + 4 * (v(code2) > {vdd} / 2))"
-    set weight "((v(it1) > {vdd} / 2) + (v(it2) > {vdd} / 2))"
+    # LOAD and TRIP as the decision cell answers, placed by the plan rather than by DECIDE, since
+    # behavioural sources reading the controller's outputs stopped ngspice. LOAD is high in the
+    # middle of each dwell whose code beats the kept peak, and of every weight step; TRIP is
+    # high from the pattern's weight step on, and through the sweep when it trips at once.
     set load {}
-    set want {}
+    set trip {}
     foreach window [dict get $line windows] {
-        set from [riot::eng [expr {[dict get $window from] * $period}]]
-        set sweep [riot::eng [expr {[dict get $window sweep] * $period}]]
-        set to [riot::eng [expr {[dict get $window to] * $period}]]
-        set members [join [lmap member [dict get $window loads] {string cat "abs($code - $member) < 0.5"}] " || "]
-        lappend load "(time >= $from && time < $sweep) ? (($members) ? 1 : 0)" "(time >= $sweep && time < $to) ? 1"
-        if {[dict get $window trip] ne "none"} {
-            lappend want "(time >= $from && time < $to) ? (($weight >= [dict get $window trip] - 0.5) ? 1 : 0)"
+        set first [expr {[dict get $window begin] + 2}]
+        for {set dwell 0} {$dwell < [dict get $window dwells]} {incr dwell} {
+            if {$dwell >= 8 || $dwell in [dict get $window loads]} {
+                lappend load [expr {($first + $short * $dwell + 3) * $period}] [expr {($first + $short * $dwell + 6) * $period}]
+            }
+        }
+        set step [dict get $window trip]
+        if {$step ne "none"} {
+            set from [expr {$step == 0 ? $first : $first + $short * (8 + $step) + 1}]
+            lappend trip [expr {$from * $period}] [expr {[dict get $window to] * $period}]
         }
     }
-    append text "
-* each behavioural output through 1 kOhm: a step from a B source stops ngspice. The levels are
-* read inside the B sources, since a B source reading CODE on its own node stopped it too
-Bload loadn 0 V = v(decide) * ([join $load " : "] : 0)
-Rload loadn load 1k
-Cload load 0 1p
-Bwant wantn 0 V = {vdd} * ([join [concat $want 0] " : "])
-Rwant wantn want 1k
-Cwant want 0 10p
-Btrip 0 trip I = 1e-4 * ((v(want) - v(trip)) * v(decide) - v(trip) * (v(reset) + v(clear))) / {vdd}
-Ctrip trip 0 1p
-Rtrip trip 0 1G
-
+    append text [toggles VLOAD load $load] [toggles VTRIP trip $trip] "
 X1 clkx start por trip load fc fcode0 fcode1 fcode2 fon nroff short code0 code1 code2 it0 it1 it2 track reset decide clear done miss vdd vss controller
 "
     set stop [expr {[dict get $line stop] * $period}]

@@ -101,7 +101,7 @@ corner, against 15 for all the controller's rows at every corner.
 | device budget, 200 for this step | missed: 479 |
 | projected tuning run, 7.5 minutes | missed: about 37 |
 | schematic and symbol with gate and flip-flop sub-blocks | not built |
-| sequence decks run to their end | not yet: the first runs stopped where a behavioural source read CODE on a node of its own |
+| sequence decks run to their end | not yet: the first runs stopped where behavioural sources read the controller's outputs, so LOAD and TRIP are now sources placed by the plan of each deck |
 | layout, DRC, LVS and extraction through signoff | not built |
 | supply current in make predict | not built |
 
