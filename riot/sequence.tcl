@@ -25,7 +25,8 @@ namespace eval riot::sequence {
         sequence_4 {start_in_hold 0 tests 0 patterns {best4_trip0}}
     }
     variable options "reltol=3e-4 chgtol=1e-16"
-    # counts from the release of POR until C3 ends the power-on hold
+    # counts from the release of POR until C3 ends the power-on hold, with SHORT high as in
+    # every deck
     variable hold_counts 64
 }
 

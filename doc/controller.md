@@ -21,7 +21,7 @@ is in CI yet, and the cell has no schematic, symbol or layout yet (see Status).
 | Pin | Dir | Function |
 |---|---|---|
 | CLKX | in | tank clock, one rising edge a cycle (a pin until step 2) |
-| START | in | a rising edge starts a sequence |
+| START | in | sampled at CLKX's rising edges; a sequence starts when START, low at one edge, is high at the next, so a pulse must last at least one tank period |
 | POR | in | power-on reset, high while VDD rises (a pin until step 2) |
 | TRIP | in | decision cell: the held peak is at or above VTGT |
 | LOAD | in | decision cell: this code's peak beat the kept one, high until DECIDE falls |
@@ -56,9 +56,12 @@ runs from the middle of L0 to the middle of L1, TRACK from L2 to L5 (four tank p
 DECIDE from the middle of L6 to the middle of L7. RESET, TRACK and DECIDE come straight from
 flip-flops, each fed by a decode of the count that has settled for half a period. The decision
 cell also raises LOAD at weight steps, when the higher weight's peak beats the kept one, so
-the latches only open on LOAD while C3 is low. After POR the dwell's clock runs until C3, 64
-counts, with every I_T switch off, and START is not taken before. The bank shows the stored
-code (zero) through that hold, so it stays still.
+the latches only open on LOAD while C3 is low.
+
+After POR the dwell's clock runs until C3, eight dwells (256 counts, or 64 with SHORT high),
+with every I_T switch off. START is not taken before that. A START pulse inside the hold is
+lost, while START held high through it starts a sequence when the hold ends. The bank shows
+the stored code (zero) through the hold, so it stays still.
 
 ## Sizing
 
